@@ -1,0 +1,140 @@
+"""The whole channel in one ngspice session, for the command benches.
+
+The trim search and the measurement run in the same session, because a session keeps
+its mismatch sample across alterparam and reset.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from spice_session import SpiceError, SpiceSession  # noqa: E402
+import trim  # noqa: E402
+
+# TRIM CONDITION
+# The code is chosen per die at 27 C and 3.3 V on the tester, then held.
+TRIM_TEMP = 27
+TRIM_VDD = 3.3
+TRIM_VDDD = 1.2
+RESET_CODE = 16
+
+CHANNEL = """
+Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
+"""
+
+# PHOTODIODES
+# A 1 nA spot at position POS over 200 pA, times LIGHT; LIGHT = 0 leaves every row dark.
+SPOT = "\n".join(
+    [".param light=0", "Vpos POS 0 0"]
+    + [f"Bph{n} ROW{n} 0 I = {{light}}*(200p + 0.5n*((1-abs(v(POS)-{n})) + abs(1-abs(v(POS)-{n}))))" for n in range(8)])
+
+
+# INJECTION SEQUENCE
+# The tester selects input n from 1 ms + n ms for 1 ms, through 100 Ohm, while SEQUENCE
+# is 1. The channel powers up dark from 0 V node voltages first, because an operating
+# point with dark rows is not found reliably.
+SETTLE = 1e-3
+HOLD = 1e-3
+INJECTION = "\n".join(
+    [".param sequence=1"]
+    + [f"Vj{n} J{n} 0 PWL(0 0 {SETTLE + n * HOLD} 0 {SETTLE + n * HOLD + 5e-9} {{vddd*sequence}} "
+       f"{SETTLE + (n + 1) * HOLD} {{vddd*sequence}} {SETTLE + (n + 1) * HOLD + 5e-9} 0)\nRj{n} J{n} INJ{n} 100"
+       for n in range(8)])
+
+
+def injection_readings(channel):
+    """VOUT at the end of each 1 ms step of 1 nA into one dark input, and VREF."""
+    channel.session.command("save vout vref")
+    channel.session.tran("1u", SETTLE + 8 * HOLD, 0, "5u", uic=True)
+    time = channel.session.vector("time")
+    vout = channel.session.vector("vout")
+    vref = channel.session.vector("vref")
+    ends = [SETTLE + (n + 1) * HOLD - 2e-6 for n in range(8)]
+    return [float(np.interp(end, time, vout)) for end in ends], float(np.interp(ends[-1], time, vref))
+
+
+def position_mv(n):
+    """Specified position of input n against VREF."""
+    return -45.0 + 90.0 * n / 7
+
+
+def condition():
+    """The corner's conditions and files, as the sign-off hands them to a command."""
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VDDD")
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise SystemExit("run from the sign-off: missing " + ", ".join(f"SIGNOFF_{name}" for name in missing))
+    found = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    for name in ("vdd", "temp", "vddd"):
+        found[name] = float(found[name])
+    return found
+
+
+class Channel:
+    """The channel with the rig's reference, code and load, and the given stimulus."""
+
+    def __init__(self, stimulus, corner):
+        self.corner = corner
+        os.chdir(corner["dir"])
+        self.session = SpiceSession(directory=corner["dir"])
+        self.load(stimulus)
+
+    def load(self, stimulus, name="session"):
+        """Load the channel with this stimulus; the header's seed draws the same mismatch
+        sample at every load."""
+        corner = self.corner
+        deck = "\n".join([
+            "shrike-spot channel session",
+            f".include {corner['header']}",
+            f".include {corner['netlist']}",
+            f".include {ROOT}/top/shrike_channel.spice",
+            f".include {ROOT}/benches/supplies.inc",
+            f".include {ROOT}/benches/rig.inc",
+            stimulus,
+            CHANNEL,
+            ".end",
+        ])
+        pathlib.Path(f"{name}.sp").write_text(deck)
+        self.session.load(deck, replace={"$ROOT": ROOT})
+        self.temp = corner["temp"]
+
+    def draws(self):
+        """Threshold draws of a few core devices, to show that two loads share a sample."""
+        names = ["xma0.nsg13_hv_pmos", "xmb7.nsg13_hv_pmos", "xmd0.nsg13_hv_nmos", "xmo39.nsg13_hv_nmos"]
+        found = []
+        for name in names:
+            line = self.session.command(f"print @n.xchan.xopen.xcore.{name}[delvto]")[-1]
+            found.append(float(line.split("=")[-1]))
+        return found
+
+    def set(self, **params):
+        """Change parameters; the reset that this needs also restores the temperature."""
+        for name, value in params.items():
+            self.session.command(f"alterparam {name} = {value}")
+        self.session.reset()
+        self.session.command(f"option temp = {self.temp}")
+
+    def at_trim_condition(self):
+        self.temp = TRIM_TEMP
+        self.set(vdd=TRIM_VDD, vddd=TRIM_VDDD)
+
+    def at_corner(self):
+        self.temp = self.corner["temp"]
+        self.set(vdd=self.corner["vdd"], vddd=self.corner["vddd"])
+
+    def op(self, *names):
+        self.session.op()
+        return [float(self.session.value(name)) for name in names]
+
+    def close(self):
+        self.session.close()
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

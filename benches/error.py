@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Centroid error after trim: trim search at 27 C and 3.3 V, then 29 spot positions at the corner."""
+
+import numpy as np
+
+from channel_session import (INJECTION, RESET_CODE, SPOT, Channel, condition, injection_readings, position_mv,
+                             report, trim)
+
+def ideal_moment(position, vref):
+    """First moment of the spot over 200 pA at the specified positions, in volts."""
+    currents = np.array([200e-12 + 1e-9 * np.clip(1 - np.abs(position - n), 0, None) for n in range(8)])
+    places = np.array([position_mv(n) * 1e-3 for n in range(8)])[:, None]
+    return vref + (currents * places).sum(axis=0) / currents.sum(axis=0)
+
+
+def main():
+    corner = condition()
+    channel = Channel(SPOT + "\n" + INJECTION, corner)
+
+    # trim search on the tester: one sequence at the reset code, one at the code it gives
+    channel.at_trim_condition()
+    readings, vref = injection_readings(channel)
+    report("untrimmed_offset_mv", 1e3 * trim.offset(readings, vref))
+    first = trim.trim_code(readings, vref, RESET_CODE)
+    channel.set(code=first.code)
+    again, vref_again = injection_readings(channel)
+    report("first_code", first.code)
+    report("first_code_residual_mv", 1e3 * trim.offset(again, vref_again))
+    chosen = trim.trim_code(readings, vref, RESET_CODE, second=(first.code, again))
+    if not chosen.in_range:
+        print(chosen.message)
+    report("code", chosen.code)
+    report("residual_mv", 1e3 * chosen.residual)
+    channel.set(code=chosen.code)
+
+    # 29 positions at the corner with the code held
+    channel.at_corner()
+    channel.set(light=1, sequence=0)
+    channel.session.command("save pos vout vref")
+    channel.session.command("dc vpos 0 7 0.25")
+    position = channel.session.vector("pos")
+    vout = channel.session.vector("vout")
+    vref = channel.session.vector("vref")
+    if len(position) != 29:
+        raise SystemExit(f"the sweep gave {len(position)} positions, not 29")
+    error = (vout - ideal_moment(position, vref)) * 1e3
+    for x, e in zip(position, error):
+        print(f"position {x:.2f} error {e:+.3f} mV")
+    report("offset_mv", error.mean())
+    report("error_mv", np.abs(error).max())
+    channel.close()
+
+
+if __name__ == "__main__":
+    main()

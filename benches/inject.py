@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Injection steps with the controller acting: trim search at 27 C and 3.3 V, then the
+eight 1 ms steps at the corner with every input dark."""
+
+import numpy as np
+
+from channel_session import (INJECTION, RESET_CODE, ROOT, Channel, condition, injection_readings, position_mv,
+                             report, trim)
+
+# TESTER
+# 100 kHz clock with 5 ns edges, reset released at 1 ms, start pulsed at 1.05 ms, each
+# through 100 Ohm. The controller holds each input for 100 clocks. The channel powers up
+# dark from 0 V node voltages during the first millisecond, because an operating point
+# with dark rows is not found reliably.
+TESTER = f"""
+.include {ROOT}/benches/ctrl_cosim.inc
+Vclk CLKSRC 0 PULSE(0 {{vddd}} 2u 5n 5n 4.995u 10u)
+Rclk CLKSRC CLK 100
+Vrst RSTSRC 0 PWL(0 0 1m 0 1.000005m {{vddd}})
+Rrst RSTSRC RSTN 100
+Vstart STARTSRC 0 PWL(0 0 1.05m 0 1.050005m {{vddd}} 1.07m {{vddd}} 1.070005m 0)
+Rstart STARTSRC START 100
+Xctrl CLK RSTN START INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE shrike_ctrl_cosim
+Cbusy BUSY 0 20f
+Cdone DONE 0 20f
+"""
+STOP = 9.3e-3
+HOLD = 1e-3
+SAVED = ["time", "vout", "vref"] + [f"inj{n}" for n in range(8)] + [f"row{n}" for n in range(8)]
+
+
+def sequence(channel, vddd):
+    """Run the controller's sequence; return the step ends and the waveforms."""
+    channel.session.command("save " + " ".join(name for name in SAVED if name != "time"))
+    channel.session.tran("0.5u", STOP, 0, "2u", uic=True)
+    waves = {name: channel.session.vector(name) for name in SAVED}
+    time = waves["time"]
+    ends = []
+    for n in range(8):
+        high = waves[f"inj{n}"] > vddd / 2
+        if not high.any():
+            raise SystemExit(f"the controller never selected input {n}")
+        first, last = time[high][0], time[high][-1]
+        if not 0.98 * HOLD < last - first < 1.02 * HOLD:
+            raise SystemExit(f"input {n} was selected for {(last - first) * 1e3:.3f} ms, not 1 ms")
+        if ends and first < ends[-1] - 1e-6:
+            raise SystemExit(f"input {n} was selected before input {n - 1} was released")
+        ends.append(last)
+    return ends, waves
+
+
+def at(waves, name, moment):
+    return float(np.interp(moment, waves["time"], waves[name]))
+
+
+def readings(ends, waves):
+    """VOUT just before each step ends, and VREF there."""
+    vout = [at(waves, "vout", end - 2e-6) for end in ends]
+    vref = at(waves, "vref", ends[-1] - 2e-6)
+    return vout, vref
+
+
+def main():
+    corner = condition()
+    if not (ROOT / "build/rtl/shrike_ctrl_cosim.vvp").is_file():
+        raise SystemExit("build/rtl/shrike_ctrl_cosim.vvp is missing: run make rtl")
+    vddd = corner["vddd"]
+
+    # trim search on the tester, with the injection selected by the tester's own sources
+    channel = Channel(INJECTION, corner)
+    draws = channel.draws()
+    channel.at_trim_condition()
+    vout, vref = injection_readings(channel)
+    report("untrimmed_offset_mv", 1e3 * trim.offset(vout, vref))
+    code = trim.trim_code(vout, vref, RESET_CODE).code
+    report("code", code)
+
+    # The controller's d_cosim runs one analysis a process, so the steps at the corner
+    # run on a second load of the same die with the code held.
+    channel.load(TESTER + f"\n.param code={code}", "steps")
+    if channel.draws() != draws:
+        raise SystemExit(f"the second load drew another mismatch sample: {draws} against {channel.draws()}")
+    ends, waves = sequence(channel, vddd)
+    vout, vref = readings(ends, waves)
+    start = ends[0] - HOLD - 5e-6
+    rows = [(at(waves, f"row{k}", start) - at(waves, "vref", start)) * 1e3 for k in range(8)]
+    print("before the first step, rows against VREF (mV): " + " ".join(f"{row:+.1f}" for row in rows))
+    errors = []
+    for n, end in enumerate(ends):
+        errors.append((vout[n] - vref) * 1e3 - position_mv(n))
+        rows = [(at(waves, f"row{k}", end - 2e-6) - at(waves, "vref", end - 2e-6)) * 1e3 for k in range(8)]
+        print(f"step {n}: VOUT {errors[-1]:+.2f} mV from its position; rows against VREF (mV): "
+              + " ".join(f"{row:+.1f}" for row in rows))
+    report("error_mv", max(abs(error) for error in errors))
+    channel.close()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,49 @@
+shrike-spot centroid loop gain through VC and the buffer, probe at the B gates
+
+.include top/shrike_channel.spice
+
+.include benches/supplies.inc
+.include benches/rig.inc
+.include benches/idle_inject.inc
+
+* PHOTODIODES
+* 1 nA spot on inputs 3 and 4 over 200 pA, all scaled by LIGHT.
+.param light=1
+Iph0 ROW0 0 {200p*light}
+Iph1 ROW1 0 {200p*light}
+Iph2 ROW2 0 {200p*light}
+Iph3 ROW3 0 {700p*light}
+Iph4 ROW4 0 {700p*light}
+Iph5 ROW5 0 {200p*light}
+Iph6 ROW6 0 {200p*light}
+Iph7 ROW7 0 {200p*light}
+
+* CHANNEL WITH THE PROBE
+* The probe sits between the buffer output and the B gates, which draw no current.
+Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 VOUT GATEB RXT RXT shrike_channel_open
+Vprobe GATEB VOUT dc 0 ac 1
+
+.control
+save v(VOUT) v(GATEB)
+let worst = 1000
+foreach scale 0.5 1 2
+  alterparam light = $scale
+  reset
+  ac dec 20 1 10meg
+  let loop = -v(VOUT)/v(GATEB)
+  let loop_db = db(loop)
+  let loop_phase = 180*cph(loop)/pi
+  meas ac crossover_hz when loop_db=0 fall=1
+  meas ac phase_deg find loop_phase at=crossover_hz
+  let margin = 180 + phase_deg
+  echo "light $scale margin_deg = $&margin crossover_hz = $&crossover_hz"
+  if margin < worst
+    let worst = margin
+  end
+end
+let pm_deg = worst
+print pm_deg
+.endc
+.end

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Plot the transfer bench's error against spot position from its ngspice log."""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROW = re.compile(r"^\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def read_error(log):
+    """Spot positions and errors (mV) from the 'print x err' table of a transfer log."""
+    text = pathlib.Path(log).read_text(errors="replace")
+    if "Index" not in text or " err" not in text:
+        raise ValueError(f"{log}: no position and error table")
+    table = text[text.index(" err"):]
+    points = [(float(m[2]), float(m[3])) for m in map(ROW.match, table.split("\n")) if m]
+    if len(points) != 29:
+        raise ValueError(f"{log}: {len(points)} positions where 29 were expected")
+    return points
+
+
+def main(folder, png):
+    logs = sorted(pathlib.Path(folder).glob("**/transfer/tt*/run.log"), key=lambda path: path.stat().st_mtime)
+    if not logs:
+        raise SystemExit(f"no transfer run log under {folder}")
+    points = read_error(logs[-1])
+    mean = sum(error for _, error in points) / len(points)
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    axes.plot([x for x, _ in points], [error - mean for _, error in points], "o-", markersize=3)
+    axes.axhline(4, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(-4, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("spot position (input)")
+    axes.set_ylabel("error after offset (mV)")
+    axes.set_title(f"transfer at tt, schematic, offset {mean:.2f} mV", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    print(f"wrote {png} from {logs[-1]}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -1,0 +1,3 @@
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}

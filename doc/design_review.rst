@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. A second
+review of the plan found four more cases (C1 to C4). Each finding is kept here with the
+bench or run that covers it. Figures for these benches are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ratio trim does not cancel voltage offsets away from the trim condition. A
+       die with 5 mV of buffer offset, trimmed dark at 27 C, errs by 3.6 mV at ff_hot.
+     - serious
+     - The B gates are driven from VOUT, so the buffer sits inside the centroid loop and
+       its offset drops out. The subtracting mirror is sized for a small dVth.
+     - ``error`` with 10 mismatch samples at every corner, printing each sample's
+       untrimmed offset; ``loop_network`` with the buffer inside the loop.
+   * - R2
+     - Code 16 gives M = 48/47 with 32 legs and no fixed unit, so a perfect die keeps
+       -0.72 mV after trim.
+     - serious
+     - One fixed unit on the diode side and N = 40, so M = (N + c)/(N + 32 - c) and
+       code 16 gives M = 1.
+     - ``trim`` at every corner; ``error`` printing the chosen code's residual.
+   * - R3
+     - A row above its set point recovers only through its photocurrent, which takes
+       10 to 20 ms after a supply ramp.
+     - serious
+     - The input amplifier's output swing is clamped so the mirror sources at most
+       about 50 nA, and a pull-down that conducts only while the mirror input is cut off
+       brings the row back.
+     - ``startup`` at both ramps and every corner, printing each row's peak above its
+       set point (own row ``startup_rows``).
+   * - R4
+     - A dark row has no defined level, so every injection step misses.
+     - serious
+     - The same pull-down holds a dark row near its set point and is off in normal
+       operation.
+     - ``inject`` printing every row against its set point; ``dark``, an all-dark
+       power-up of the channel (own row ``dark_rows``).
+   * - R5
+     - A PTAT string current makes the span drift to +-41 mV at 0 C and +-51 mV at 70 C.
+     - serious
+     - I_S is VREF over an rppd resistor built from the string's own unit, forced by a
+       small amplifier, so the span is 90 mV times a resistor ratio.
+     - ``transfer`` printing the end-tap span at every corner; ``loop_string``.
+   * - R6
+     - The error budget recomputes over 4 mV at ff_hot.
+     - serious
+     - Pairs of 85 um2 per device, mirror units of 100 um2, R1, R2 and R5.
+     - ``transfer`` at every corner; ``error`` with samples at every corner.
+   * - R7
+     - The input loop's phase margin is thin at the highest current.
+     - minor
+     - A0 of about 7 with a defined amplifier output conductance and at least 60 nA per
+       amplifier side.
+     - ``loop_input`` at every corner from 0.1 to 2.4 nA.
+   * - R8
+     - A controller reset would return the trim code to 16.
+     - minor
+     - The trim register gets its own power-on reset, and start re-arms the controller.
+     - Not built yet: the trim register is listed in ``signoff/pending``.
+   * - C1
+     - Errors judged against the simulated taps let a wrong string span pass every row.
+     - serious
+     - Every bench takes the ideal moment from VREF + (-45 + 90 n/7) mV at the VREF pin,
+       and the trim procedure sees only VOUT and VREF. String and R_X mismatch enter
+       through the mismatch samples of ``error``.
+     - ``transfer``, ``error``, ``inject``, ``startup``; the trim procedure's tests.
+   * - C2
+     - Trim legs at 5.9 um2 per unit reverse the code 15 to 16 step on about 2% of dies,
+       and the trim rows run without mismatch.
+     - serious
+     - Mirror unit of 30 um2 (step sigma about 0.21 LSB). The loop was rechecked with the
+       added capacitance at IA.
+     - Own rows ``trim_step_samples`` and ``trim_monotonic_samples``: ``trim`` over 10
+       fixed mismatch seeds at typical.
+   * - C3
+     - The start-up bench passes a channel that never starts, because a stuck output is
+       already at its final value.
+     - serious
+     - The final value comes from the live operating point with an off-centre spot and is
+       checked against the ideal moment; the ramped output must reach and hold it.
+     - ``startup``
+   * - C4
+     - The trim code is lost at every power-down, and nothing generates the register's
+       power-on reset.
+     - serious
+     - The host stores the code and reloads it after every power-up through a driven
+       trim-reset port; a power cycle followed by a reload is to be tested.
+     - Not built yet: listed with the trim register in ``signoff/pending``.
