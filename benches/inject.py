@@ -2,6 +2,8 @@
 """Injection steps with the controller acting: trim search at 27 C and 3.3 V, then the
 eight 1 ms steps at the corner with every input dark."""
 
+import pathlib
+
 import numpy as np
 
 from channel_session import (INJECTION, RESET_CODE, ROOT, Channel, condition, injection_readings, position_mv,
@@ -12,13 +14,12 @@ from channel_session import (INJECTION, RESET_CODE, ROOT, Channel, condition, in
 # through 100 Ohm. The controller holds each input for 100 clocks. The channel powers up
 # dark from 0 V node voltages during the first millisecond, because an operating point
 # with dark rows is not found reliably.
-TESTER = f"""
-.include {ROOT}/benches/ctrl_cosim.inc
-Vclk CLKSRC 0 PULSE(0 {{vddd}} 2u 5n 5n 4.995u 10u)
+TESTER = """
+Vclk CLKSRC 0 PULSE(0 {vddd} 2u 5n 5n 4.995u 10u)
 Rclk CLKSRC CLK 100
-Vrst RSTSRC 0 PWL(0 0 1m 0 1.000005m {{vddd}})
+Vrst RSTSRC 0 PWL(0 0 1m 0 1.000005m {vddd})
 Rrst RSTSRC RSTN 100
-Vstart STARTSRC 0 PWL(0 0 1.05m 0 1.050005m {{vddd}} 1.07m {{vddd}} 1.070005m 0)
+Vstart STARTSRC 0 PWL(0 0 1.05m 0 1.050005m {vddd} 1.07m {vddd} 1.070005m 0)
 Rstart STARTSRC START 100
 Xctrl CLK RSTN START INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE shrike_ctrl_cosim
 Cbusy BUSY 0 20f
@@ -60,10 +61,23 @@ def readings(ends, waves):
     return vout, vref
 
 
+def controller():
+    """The d_cosim wrapper, reading the compiled controller through a link in the run
+    folder: ngspice lowers the case of the path it hands to Icarus."""
+    compiled = ROOT / "build/rtl/shrike_ctrl_cosim.vvp"
+    if not compiled.is_file():
+        raise SystemExit(f"{compiled} is missing: run make rtl")
+    link = pathlib.Path("shrike_ctrl_cosim.vvp")
+    link.unlink(missing_ok=True)
+    link.symlink_to(compiled)
+    text = (ROOT / "benches/ctrl_cosim.inc").read_text()
+    if "$ROOT/build/rtl/shrike_ctrl_cosim.vvp" not in text:
+        raise SystemExit("benches/ctrl_cosim.inc no longer names $ROOT/build/rtl/shrike_ctrl_cosim.vvp")
+    return text.replace("$ROOT/build/rtl/shrike_ctrl_cosim.vvp", "./shrike_ctrl_cosim.vvp")
+
+
 def main():
     corner = condition()
-    if not (ROOT / "build/rtl/shrike_ctrl_cosim.vvp").is_file():
-        raise SystemExit("build/rtl/shrike_ctrl_cosim.vvp is missing: run make rtl")
     vddd = corner["vddd"]
 
     # trim search on the tester, with the injection selected by the tester's own sources
@@ -77,7 +91,7 @@ def main():
 
     # The controller's d_cosim runs one analysis a process, so the steps at the corner
     # run on a second load of the same die with the code held.
-    channel.load(TESTER + f"\n.param code={code}", "steps")
+    channel.load(controller() + TESTER + f"\n.param code={code}", "steps")
     if channel.draws() != draws:
         raise SystemExit(f"the second load drew another mismatch sample: {draws} against {channel.draws()}")
     ends, waves = sequence(channel, vddd)
