@@ -51,7 +51,7 @@ INJECTION = "\n".join(
 def injection_readings(channel):
     """VOUT at the end of each 1 ms step of 1 nA into one dark input, and VREF."""
     channel.session.command("save vout vref")
-    channel.session.tran("1u", SETTLE + 8 * HOLD, 0, "5u", uic=True)
+    channel.tran(SETTLE + 8 * HOLD)
     time = channel.session.vector("time")
     vout = channel.session.vector("vout")
     vref = channel.session.vector("vref")
@@ -127,6 +127,18 @@ class Channel:
     def at_corner(self):
         self.temp = self.corner["temp"]
         self.set(vdd=self.corner["vdd"], vddd=self.corner["vddd"])
+
+    def tran(self, stop, max_step=5e-6):
+        """A transient from 0 V node voltages. Where ngspice stops with a time step too
+        small, the run is repeated once with a quarter of the largest step, and says so."""
+        try:
+            return self.session.tran("1u", stop, 0, max_step, uic=True)
+        except SpiceError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"time step too small with a largest step of {max_step:g} s; "
+                  f"repeated with {max_step / 4:g} s", flush=True)
+            return self.session.tran("1u", stop, 0, max_step / 4, uic=True)
 
     def op(self, *names):
         self.session.op()

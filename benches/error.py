@@ -6,6 +6,13 @@ import numpy as np
 from channel_session import (INJECTION, RESET_CODE, SPOT, Channel, condition, injection_readings, position_mv,
                              report, trim)
 
+# SPOT STAIRCASE
+POWER_UP = 1e-3
+DWELL = 300e-6
+STAIRCASE = "Vpos POS 0 PWL(0 0 " + " ".join(
+    f"{POWER_UP + k * DWELL:.6g} {(k - 1) / 4:g} {POWER_UP + k * DWELL + 1e-6:.6g} {k / 4:g}" for k in range(1, 29)) + ")"
+
+
 def ideal_moment(position, vref):
     """First moment of the spot over 200 pA at the specified positions, in volts."""
     currents = np.array([200e-12 + 1e-9 * np.clip(1 - np.abs(position - n), 0, None) for n in range(8)])
@@ -15,34 +22,39 @@ def ideal_moment(position, vref):
 
 def main():
     corner = condition()
-    channel = Channel(SPOT + "\n" + INJECTION, corner)
+    channel = Channel(SPOT.replace("Vpos POS 0 0", STAIRCASE) + "\n" + INJECTION, corner)
 
     # trim search on the tester: one sequence at the reset code, one at the code it gives
     channel.at_trim_condition()
     readings, vref = injection_readings(channel)
     report("untrimmed_offset_mv", 1e3 * trim.offset(readings, vref))
     first = trim.trim_code(readings, vref, RESET_CODE)
-    channel.set(code=first.code)
-    again, vref_again = injection_readings(channel)
     report("first_code", first.code)
-    report("first_code_residual_mv", 1e3 * trim.offset(again, vref_again))
-    chosen = trim.trim_code(readings, vref, RESET_CODE, second=(first.code, again))
+    chosen = first
+    if first.code != RESET_CODE:
+        channel.set(code=first.code)
+        again, vref_again = injection_readings(channel)
+        report("first_code_residual_mv", 1e3 * trim.offset(again, vref_again))
+        chosen = trim.trim_code(readings, vref, RESET_CODE, second=(first.code, again))
     if not chosen.in_range:
         print(chosen.message)
     report("code", chosen.code)
     report("residual_mv", 1e3 * chosen.residual)
     channel.set(code=chosen.code)
 
-    # 29 positions at the corner with the code held
+    # 29 positions at the corner with the code held, a quarter step every 300 us after a
+    # 1 ms power-up at position 0, because an operating point is not found on every die
     channel.at_corner()
     channel.set(light=1, sequence=0)
     channel.session.command("save pos vout vref")
-    channel.session.command("dc vpos 0 7 0.25")
-    position = channel.session.vector("pos")
-    vout = channel.session.vector("vout")
-    vref = channel.session.vector("vref")
-    if len(position) != 29:
-        raise SystemExit(f"the sweep gave {len(position)} positions, not 29")
+    channel.tran(POWER_UP + 29 * DWELL)
+    time = channel.session.vector("time")
+    ends = POWER_UP + DWELL * (np.arange(29) + 1) - 2e-6
+    position = np.interp(ends, time, channel.session.vector("pos"))
+    vout = np.interp(ends, time, channel.session.vector("vout"))
+    vref = np.interp(ends, time, channel.session.vector("vref"))
+    if np.abs(position - np.arange(29) / 4).max() > 1e-3:
+        raise SystemExit("the spot positions of the staircase are not the quarter steps")
     error = (vout - ideal_moment(position, vref)) * 1e3
     for x, e in zip(position, error):
         print(f"position {x:.2f} error {e:+.3f} mV")

@@ -30,15 +30,12 @@ HOLD = 1e-3
 SAVED = ["time", "vout", "vref"] + [f"inj{n}" for n in range(8)] + [f"row{n}" for n in range(8)]
 
 
-def sequence(channel, vddd):
-    """Run the controller's sequence; return the step ends and the waveforms."""
-    channel.session.command("save " + " ".join(name for name in SAVED if name != "time"))
-    channel.session.tran("0.5u", STOP, 0, "2u", uic=True)
-    waves = {name: channel.session.vector(name) for name in SAVED}
-    time = waves["time"]
+def step_ends(time, selects, vddd):
+    """End time of each input's 1 ms selection, checking that the inputs come one at a
+    time and in order."""
     ends = []
-    for n in range(8):
-        high = waves[f"inj{n}"] > vddd / 2
+    for n, select in enumerate(selects):
+        high = select > vddd / 2
         if not high.any():
             raise SystemExit(f"the controller never selected input {n}")
         first, last = time[high][0], time[high][-1]
@@ -47,7 +44,22 @@ def sequence(channel, vddd):
         if ends and first < ends[-1] - 1e-6:
             raise SystemExit(f"input {n} was selected before input {n - 1} was released")
         ends.append(last)
-    return ends, waves
+    return ends
+
+
+def sequence(channel, vddd):
+    """Run the controller's sequence once; return the step ends and the waveforms."""
+    channel.session.command("save " + " ".join(name for name in SAVED if name != "time"))
+    channel.session.tran("0.5u", STOP, 0, "2u", uic=True)
+    waves = {name: channel.session.vector(name) for name in SAVED}
+    return step_ends(waves["time"], [waves[f"inj{n}"] for n in range(8)], vddd), waves
+
+
+def worst_error_mv(vout, vref):
+    """Largest distance of a step's output from its input's position, mV."""
+    if len(vout) != 8:
+        raise ValueError(f"{len(vout)} step readings, 8 needed")
+    return max(abs((value - vref) * 1e3 - position_mv(n)) for n, value in enumerate(vout))
 
 
 def at(waves, name, moment):
@@ -105,7 +117,7 @@ def main():
         rows = [(at(waves, f"row{k}", end - 2e-6) - at(waves, "vref", end - 2e-6)) * 1e3 for k in range(8)]
         print(f"step {n}: VOUT {errors[-1]:+.2f} mV from its position; rows against VREF (mV): "
               + " ".join(f"{row:+.1f}" for row in rows))
-    report("error_mv", max(abs(error) for error in errors))
+    report("error_mv", worst_error_mv(vout, vref))
     channel.close()
 
 

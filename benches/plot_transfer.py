@@ -26,7 +26,7 @@ def read_error(log):
 
 
 def main(folder, png):
-    logs = sorted(pathlib.Path(folder).glob("**/transfer/tt*/run.log"), key=lambda path: path.stat().st_mtime)
+    logs = sorted(pathlib.Path(folder).glob("**/transfer/tt/run.log"), key=lambda path: path.stat().st_mtime)
     if not logs:
         raise SystemExit(f"no transfer run log under {folder}")
     points = read_error(logs[-1])

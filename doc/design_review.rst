@@ -59,8 +59,10 @@ bench or run that covers it. Figures for these benches are in the README's resul
    * - R7
      - The input loop's phase margin is thin at the highest current.
      - minor
-     - A0 of about 7 with a defined amplifier output conductance and at least 60 nA per
-       amplifier side.
+     - 60 nA per amplifier side. The gate conductance comes from a diode carrying 12 times
+       the mirror current, which also clamps the mirror, and a translinear partner that
+       holds it up at low light, so the gate pole stays above the row crossover from 0.1
+       to 2.4 nA.
      - ``loop_input`` at every corner from 0.1 to 2.4 nA.
    * - R8
      - A controller reset would return the trim code to 16.
