@@ -80,8 +80,8 @@ bench or run that covers it. Figures for these benches are in the README's resul
      - Trim legs at 5.9 um2 per unit reverse the code 15 to 16 step on about 2% of dies,
        and the trim rows run without mismatch.
      - serious
-     - Mirror unit of 30 um2 (step sigma about 0.21 LSB). The loop was rechecked with the
-       added capacitance at IA.
+     - Mirror unit of 30 um2, a step sigma of about 0.21 LSB by hand. The centroid loop was
+       rechecked with the added capacitance at IA (``loop_network``).
      - Own rows ``trim_step_samples`` and ``trim_monotonic_samples``: ``trim`` over 10
        fixed mismatch seeds at typical.
    * - C3

@@ -38,9 +38,53 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
 
 ## Results
 
-Schematic figures from the sign-off run `signoff run signoff/shrike.toml` (worst value over
-the corners tt, ss_cold and ff_hot, and over mismatch samples where a row has them).
-RESULTS_TABLE
+Every figure is from the schematic, taken from the CI run (`make check`, which runs
+`signoff run signoff/shrike.toml`) on a clean clone of commit 10523ab, whose circuits and benches are the ones here. Each
+is the worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed mismatch samples
+where a row has them. The last four rows are the project's own, from the design reviews.
+The sign-off's verdict for that run was SIGNOFF OPEN: every failing item is a part not built
+yet, listed in signoff/pending.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| centroid transfer error, offset removed, typical | at most 4 mV | 0.996 mV | tt | met on the schematic |
+| centroid transfer error, offset removed, every corner | at most 4 mV | 1.15 mV | ss_cold | met on the schematic |
+| centroid error against the ideal first moment, every spot position, after trim, across mismatch seeds | at most 4 mV | 2.19 mV | ss_cold sample 4 | met on the schematic |
+| stretch: error after trim at most 3 mV | at most 3 mV | 2.19 mV | ss_cold sample 4 | met on the schematic (stretch) |
+| trim range above the untrimmed code | at least 15 mV | 23.4 mV | ss_cold | met on the schematic |
+| trim range below the untrimmed code | at least 15 mV | 21.8 mV | ss_cold | met on the schematic |
+| largest output step between neighbouring trim codes | at most 2.5 mV | 1.89 mV | ff_hot | met on the schematic |
+| 1 where the output moves one way at every code step | at least 1 | 1 | tt | met on the schematic |
+| untrimmed offset, printed | no limit | -1.36 to +0.33 mV | tt, 10 samples | measured on the schematic (stretch) |
+| centroid shift when all currents are scaled by 0.5 and by 2 | at most 2 mV | 0.277 mV | ss_cold | met on the schematic |
+| settling to 5% of the step after an end-to-end spot jump, 200 pA background | at most 200 us | 128 us | ff_hot | met on the schematic |
+| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting, against its position | at most 5 mV | 1.34 mV | ff_hot | met on the schematic |
+| supply current, typical, 3.3 V, 27 C | at most 6 uA | 3.69 uA | tt | met on the schematic |
+| stretch: small-signal bandwidth, 1 nA spot over 200 pA background | at least 10 kHz | 4.65 kHz | ff_hot | missed on the schematic (stretch) |
+| phase margin of the regulated input mirror's loop, 0.1 to 2.4 nA per input | at least 45 deg | 68.3 deg | ss_cold | met on the schematic |
+| phase margin of the centroid loop through the error node and the buffer, at every light level | at least 45 deg | 74.1 deg | ff_hot | met on the schematic |
+| phase margin of the Miller buffer as a follower into 10 pF | at least 60 deg | 73.9 deg | ff_hot | met on the schematic |
+| phase margin of the amplifier that sets the string current from VREF | at least 45 deg | 62 deg | tt | met on the schematic |
+| from the end of a supply ramp until the output holds within 2 mV of its final value, 1 nA spot over 200 pA | at most 1000 us | 466 us | ss_cold tramp=1e-05 | met on the schematic |
+| Verilog-A model against transistors on the centroid transfer | at most 1.5 mV |  |  | not built yet (pending) |
+| self-checking bench failures | at most 0 |  |  | not built yet (pending) |
+| outputs unknown after reset | at most 0 |  |  | not built yet (pending) |
+| worst setup slack, slow and fast corners | at least 0 ns |  |  | not built yet (pending) |
+| worst hold slack, slow and fast corners | at least 0 ns |  |  | not built yet (pending) |
+| routing, DRC and antenna violations | at most 0 |  |  | not built yet (pending) |
+| every row against VREF 2 ms after an all-dark power-up (dark-row pull-down) | at most 50 mV | 20.6 mV | ff_hot | met on the schematic |
+| each row's peak above its set point after a supply ramp (input clamp and pull-down) | at most 20 mV | 0.899 mV | ff_hot tramp=0.001 | met on the schematic |
+| largest trim step over fixed mismatch seeds | at most 2.5 mV | 2.28 mV | tt sample 4 | met on the schematic |
+| trim monotonic over fixed mismatch seeds | at least 1 | 1 | tt sample 1 | met on the schematic |
+
+The stretch bandwidth is missed: the centroid loop crosses over near 4 kHz at this light,
+set by the 5 pF at VC against the pairs' transconductance. The error after trim meets the
+stretch goal of 3 mV.
+
+The plot below is the transfer error at tt after the mean offset is taken out, from
+`make sim` on the same circuits (schematic).
+
+![transfer at tt](doc/transfer_tt.png)
 
 ## Use
 
@@ -97,7 +141,11 @@ side of the subtracting mirror.
 
 The trim code is chosen per die at 27 C and 3.3 V from the eight readings of an injection
 sequence (trim/), then held at every corner. The code is not stored on the die, so the host
-must load it after every power-up.
+must load it after every power-up. Until VDDD is up the shifters give code 0, not 16.
+
+VREF should not be applied before VDD. With VDD at 0 V about 2 uA flow from VREF through the
+string into the drain junction of the STRHI source (seen in a run of the bias block outside
+CI).
 
 ## Layout of the repository
 
