@@ -63,7 +63,8 @@ bench or run that covers it. Figures for these benches are in the README's resul
        the mirror current, which also clamps the mirror, and a translinear partner that
        holds it up at low light, so the gate pole stays above the row crossover from 0.1
        to 2.4 nA.
-     - ``loop_input`` at every corner from 0.1 to 2.4 nA.
+     - ``loop_input`` at every corner from 0.1 to 2.4 nA. A block run outside CI at tt with
+       the amplifier bias at -20% and +20% gave 66.7 and 64.7 deg (schematic, not kept).
    * - R8
      - A controller reset would return the trim code to 16.
      - minor
