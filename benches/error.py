@@ -40,12 +40,11 @@ def main():
         print(chosen.message)
     report("code", chosen.code)
     report("residual_mv", 1e3 * chosen.residual)
-    channel.set(code=chosen.code)
 
     # 29 positions at the corner with the code held, a quarter step every 300 us after a
     # 1 ms power-up at position 0, because an operating point is not found on every die
     channel.at_corner()
-    channel.set(light=1, sequence=0)
+    channel.set(code=chosen.code, light=1, sequence=0)
     channel.session.command("save pos vout vref")
     channel.tran(POWER_UP + 29 * DWELL)
     time = channel.session.vector("time")

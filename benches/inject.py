@@ -55,15 +55,26 @@ def sequence(channel, vddd):
     return step_ends(waves["time"], [waves[f"inj{n}"] for n in range(8)], vddd), waves
 
 
-def worst_error_mv(vout, vref):
-    """Largest distance of a step's output from its input's position, mV."""
+def step_errors_mv(vout, vref):
+    """Each step's output against its input's position, mV."""
     if len(vout) != 8:
         raise ValueError(f"{len(vout)} step readings, 8 needed")
-    return max(abs((value - vref) * 1e3 - position_mv(n)) for n, value in enumerate(vout))
+    return [(value - vref) * 1e3 - position_mv(n) for n, value in enumerate(vout)]
+
+
+def worst_error_mv(vout, vref):
+    """Largest distance of a step's output from its input's position, mV."""
+    return max(abs(error) for error in step_errors_mv(vout, vref))
 
 
 def at(waves, name, moment):
     return float(np.interp(moment, waves["time"], waves[name]))
+
+
+def rows_mv(waves, moment):
+    """Every row against VREF at one moment, mV, as text."""
+    vref = at(waves, "vref", moment)
+    return " ".join(f"{(at(waves, f'row{k}', moment) - vref) * 1e3:+.1f}" for k in range(8))
 
 
 def readings(ends, waves):
@@ -108,15 +119,10 @@ def main():
         raise SystemExit(f"the second load drew another mismatch sample: {draws} against {channel.draws()}")
     ends, waves = sequence(channel, vddd)
     vout, vref = readings(ends, waves)
-    start = ends[0] - HOLD - 5e-6
-    rows = [(at(waves, f"row{k}", start) - at(waves, "vref", start)) * 1e3 for k in range(8)]
-    print("before the first step, rows against VREF (mV): " + " ".join(f"{row:+.1f}" for row in rows))
-    errors = []
-    for n, end in enumerate(ends):
-        errors.append((vout[n] - vref) * 1e3 - position_mv(n))
-        rows = [(at(waves, f"row{k}", end - 2e-6) - at(waves, "vref", end - 2e-6)) * 1e3 for k in range(8)]
-        print(f"step {n}: VOUT {errors[-1]:+.2f} mV from its position; rows against VREF (mV): "
-              + " ".join(f"{row:+.1f}" for row in rows))
+    print("before the first step, rows against VREF (mV): " + rows_mv(waves, ends[0] - HOLD - 5e-6))
+    for n, (end, error) in enumerate(zip(ends, step_errors_mv(vout, vref))):
+        print(f"step {n}: VOUT {error:+.2f} mV from its position; rows against VREF (mV): "
+              + rows_mv(waves, end - 2e-6))
     report("error_mv", worst_error_mv(vout, vref))
     channel.close()
 
