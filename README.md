@@ -39,7 +39,7 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
 ## Results
 
 Every figure is from the schematic, taken from the CI run (`make check`, which runs
-`signoff run signoff/shrike.toml`) on a clean clone of commit 10523ab, whose circuits and benches are the ones here. Each
+`signoff run signoff/shrike.toml`) on a clean clone of commit 17e3a41, whose circuits and benches are the ones here. Each
 is the worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed mismatch samples
 where a row has them. The last four rows are the project's own, from the design reviews.
 The sign-off's verdict for that run was SIGNOFF OPEN: every failing item is a part not built
