@@ -1,11 +1,12 @@
 # shrike-spot build, benches and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic synth sim test check clean
+.PHONY: all rtl logic synth layout plot sim test check clean
 
 all: rtl
 
@@ -31,6 +32,16 @@ synth: rtl/shrike_ctrl.sv
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $<; synth -top shrike_ctrl; check -assert; stat"
 
+# LAYOUT
+# The drawn core from the kit's PCells, and its plot for the documentation.
+layout: $(BUILD)/gds/shrike_core.gds
+
+$(BUILD)/gds/shrike_core.gds: layout/shrike_core.py
+	$(PYTHON_EXE) layout/shrike_core.py $@
+
+plot: layout
+	$(PYTHON_EXE) layout/plot_core.py $(BUILD)/gds/shrike_core.gds doc/core_layout.png
+
 # ONE BENCH
 # The channel's transfer at typical, with its plot.
 sim: rtl
@@ -41,7 +52,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # EVERYTHING CI RUNS
-check: rtl logic synth test
+check: layout rtl logic synth test
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -181,8 +181,4 @@ XSD4 IA TRIMB4 LEG4 VSS sg13_hv_nmos w=1u l=1u
 * 5 pF sets the centroid loop's dominant pole below the mirror pole at IA.
 XCVC VC VSS cap_cmim w=57.7u l=57.7u
 
-* wire loads
-XwIA IA VSS cparasitic c=80f
-XwVC VC VSS cparasitic c=80f
-XwVOUT VOUT VSS cparasitic c=60f
 .ends shrike_core
