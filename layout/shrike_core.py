@@ -1,7 +1,9 @@
 import os
 import sys
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
+if not os.path.isdir(os.path.join(kit, "sg13g2_pycell_lib")):
+    sys.exit(f"shrike_core.py: no IHP SG13G2 PCell library at {kit} (set PDK_ROOT)")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
