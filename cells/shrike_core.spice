@@ -5,6 +5,7 @@
 * STRING
 * 14 units of 32.1 kOhm, so 0.2 uA gives 6.43 mV a unit and 90 mV end to end.
 * The unit must stay the one that R_X in shrike_bias is built from.
+* The end dummies of the drawn string are shorted to VSS and not listed here.
 XRS0 STRLO S1 VSS rppd w=0.5u l=63.02u
 XRS1 S1 P1 VSS rppd w=0.5u l=63.02u
 XRS2 P1 S3 VSS rppd w=0.5u l=63.02u
@@ -23,6 +24,7 @@ XRS13 S13 STRHI VSS rppd w=0.5u l=63.02u
 * PAIRS
 * 85 um2 each for 0.7 mV pair sigma; W/L above 1 keeps 12 nA tails in weak inversion.
 * Each pair sits in its own well tied to its tail, so body effect does not widen the tanh.
+* Each device is drawn as two 5u halves in A B B A order, which LVS merges.
 XMA0 IA STRLO TAIL0 TAIL0 sg13_hv_pmos w=10u l=8.5u
 XMB0 VC VOUT TAIL0 TAIL0 sg13_hv_pmos w=10u l=8.5u
 XMA1 IA P1 TAIL1 TAIL1 sg13_hv_pmos w=10u l=8.5u
@@ -42,6 +44,7 @@ XMB7 VC VOUT TAIL7 TAIL7 sg13_hv_pmos w=10u l=8.5u
 
 * SUBTRACTING MIRROR
 * Unit 3u/10u, 30 um2: a 1.3 mV unit sigma keeps the code 15 to 16 step from reversing.
+* Diode, output and leg units share one common-centroid array inside shorted dummies.
 * Diode side: 40 fixed units and the extra unit that makes code 16 a ratio of 1.
 XMD0 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMD1 IA IA VSS VSS sg13_hv_nmos w=3u l=10u

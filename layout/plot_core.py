@@ -14,7 +14,7 @@ LAYERS = [
     (10, 0, 0xe0a020),   # Metal2
     (30, 0, 0x20b0b0),   # Metal3
     (50, 0, 0x806040),   # Metal4
-    (36, 0, 0x909090),   # MIM
+    (36, 0, 0x303030),   # MIM, drawn as an outline over the mirror
 ]
 
 
@@ -38,7 +38,8 @@ def main(gds, png):
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5
+        props.dither_pattern = 1 if layer == 36 else 5
+        props.width = 3 if layer == 36 else 1
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.set_config("background-color", "#ffffff")

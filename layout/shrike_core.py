@@ -114,7 +114,7 @@ SLOT = {"LEG0": 0, "LEG1": 1, "LEG2": 2, "LEG3": 3, "LEG4": 4, "VC": 5, "IA": 6}
 
 
 def array_row(row, plan):
-    """One row of the mirror; odd rows are mirrored so that two rows share a rail."""
+    """One row of the mirror. Odd rows are mirrored, so two rows share one rail."""
     base = RAIL * (row // 2)
     up = row % 2 == 0
 
@@ -126,12 +126,14 @@ def array_row(row, plan):
     for column in range(10):
         x = ARRAY_X + COLUMN * column
         name = plan.get((column, row))
+        # Activ starts 1 um above the rail, so the gates clear the tap's pSD by 0.4 um.
+        # The PCells draw no gate contact, so each gate gets a poly pad with one Cont.
         place(unit, x, y(1.0), flip=not up)
         source, drain, gate = x + 0.15, x + 10.53, x + 5.34
         via(gate, y(4.23), "GatPoly", "Metal1")
         vwire("Metal1", source, y(0.2), y(1.0), 0.16)
         if name is None:
-            # dummy: drain, gate and source on the rail
+            # dummy shorted to the rail
             vwire("Metal1", drain, y(0.2), y(1.0), 0.16)
             vwire("Metal1", source, y(4.0), y(4.31), 0.16)
             rect("Metal1", source - 0.08, y(4.15), gate, y(4.31))
@@ -209,7 +211,7 @@ def string():
         ends[k] = y
     left, right = STRING_X - 0.28, STRING_X + RES_L + 0.3
 
-    # dummies: both ends on VSS
+    # dummies with both ends on VSS
     for k in (-1, 14):
         via(left, ends[k], "Metal1", "Metal2")
         via(right, ends[k], "Metal1", "Metal2")
@@ -224,7 +226,7 @@ def string():
         vwire("Metal1", left, ends[2 * m] - 0.23, ends[2 * m + 1] + 0.23, 0.3)
     pin("Metal1", "VREF", left - 0.15, ends[6] + 1.0, left + 0.15, ends[7] - 1.0)
 
-    # right ends: taps beside their pair rows
+    # taps beside their pair rows
     taps = {}
     for n in range(8):
         track = PAIRS_Y + PAIR_ROW * n + 5.5
@@ -277,6 +279,8 @@ def pair_row(n, tap_x):
     # well, its tap and the tail
     width = PAIR_DEVICE * 6 - 0.62
     place(pcell("ntap1", w=f"{width:.2f}u", l="0.78u"), PAIRS_X, base)
+    # The thick-oxide well must enclose its tap by 0.62 um, and one pSD over the
+    # row closes the gaps that the halves' own pSD leave.
     rect("NWell", PAIRS_X - 0.62, base - 0.62, PAIRS_X + width + 0.62, base + 7.15)
     rect("pSD", PAIRS_X - 0.18, base + 1.13, PAIRS_X + PAIR_DEVICE * 5 + 9.36, base + 6.93)
     rect("ThickGateOx", PAIRS_X - 0.62, base - 0.62, PAIRS_X + width + 0.62, base + 7.15)
@@ -285,7 +289,7 @@ def pair_row(n, tap_x):
 
 
 # CAPACITOR
-# cap_cmim over the mirror; the Metal5 plate is VSS and shields the array from VC.
+# The cap_cmim lies over the mirror, and its Metal5 plate on VSS shields the array from VC.
 def capacitor():
     side = 57.7
     x, y = 45.0, 4.0
@@ -311,7 +315,7 @@ def trunks():
     pin("Metal3", "VC", TRUNK["VC"] - 0.15, high - 1.0, TRUNK["VC"] + 0.15, high)
     pin("Metal3", "VOUT", TRUNK["VOUT"] - 0.15, high - 1.0, TRUNK["VOUT"] + 0.15, high)
     pin("Metal2", "VSS", VSS_TRUNK - 0.15, -1.6, VSS_TRUNK + 0.15, -0.6)
-    # VDD has no device in the core; it is only passed through
+    # VDD has no device in the core, so its pin is a lone pad
     pin("Metal1", "VDD", 5.0, 66.0, 6.0, 67.0)
 
 
