@@ -73,8 +73,8 @@ def pin(layer, name, x1, y1, x2, y2):
 # pairs share the upper half, and vertical Metal3 trunks on the right join them.
 ARRAY_X = 19.0
 COLUMN = 11.0            # nmosHV 3u/10u is 10.68 um of Activ
-RAIL = 9.0               # substrate rail pitch, two mirrored rows between rails
-PAIRS_X, PAIRS_Y = 70.0, 74.2
+RAIL = 8.76              # substrate rail pitch, two mirrored rows between rails
+PAIRS_X, PAIRS_Y = 70.0, 72.3
 PAIR_ROW = 9.6           # wells of different tails, nBuLay of the tap 2.2 um from the next well
 PAIR_DEVICE = 9.8        # pmosHV 5u/8.5u wells abut
 STRING_X = 2.5
@@ -128,21 +128,26 @@ def array_row(row, plan):
         name = plan.get((column, row))
         # Activ starts 1 um above the rail, so the gates clear the tap's pSD by 0.4 um.
         # The PCells draw no gate contact, so each gate gets a poly pad with one Cont.
+        # Facing rows put their pads 2 um either side of the gate centre, which lets
+        # the rows close up to 0.2 um between a pad and the opposite gate.
         place(unit, x, y(1.0), flip=not up)
-        source, drain, gate = x + 0.15, x + 10.53, x + 5.34
-        via(gate, y(4.23), "GatPoly", "Metal1")
+        source, drain = x + 0.15, x + 10.53
+        pad = x + 5.34 + (-2.0 if up else 2.0)
+        via(pad, y(4.23), "GatPoly", "Metal1")
         vwire("Metal1", source, y(0.2), y(1.0), 0.16)
         if name is None:
             # dummy shorted to the rail
             vwire("Metal1", drain, y(0.2), y(1.0), 0.16)
-            vwire("Metal1", source, y(4.0), y(4.31), 0.16)
-            rect("Metal1", source - 0.08, y(4.15), gate, y(4.31))
+            side = source if up else drain
+            vwire("Metal1", side, y(4.0), y(4.31), 0.16)
+            rect("Metal1", side, y(4.15), pad, y(4.31))
+            rect("Metal1", side - 0.08, y(4.15), side + 0.08, y(4.31))
             continue
         net = DRAIN_NET[name]
-        for node, target, x_node in (("drain", net, drain), ("gate", "IA", gate)):
+        for node, target, x_node in (("drain", net, drain), ("gate", "IA", pad)):
             track_y = y(1.3 + 0.42 * SLOT[target])
             if node == "gate":
-                vwire("Metal1", gate, y(4.23), track_y)
+                vwire("Metal1", pad, y(4.23), track_y)
             via(x_node, track_y, "Metal1", "Metal2")
             tracks.setdefault(target, [track_y, x_node])
             tracks[target][1] = min(tracks[target][1], x_node)
@@ -162,7 +167,7 @@ def mirror_array():
         place(tap, ARRAY_X, y - 0.39)
         rect("Metal1", VSS_TRUNK - 0.2, y - 0.3, ARRAY_X + width, y + 0.3)
         via(VSS_TRUNK, y, "Metal1", "Metal2")
-    vwire("Metal2", VSS_TRUNK, -1.6, RAIL * 8 + 0.3, 0.3)
+    vwire("Metal2", VSS_TRUNK, -0.3, RAIL * 8 + 0.3, 0.3)
     rect("ThickGateOx", ARRAY_X - 0.6, -0.69, ARRAY_X + width + 0.6, RAIL * 8 + 0.69)
     return plan
 
@@ -190,12 +195,11 @@ def switches():
         name = f"TRIM{k}" if side == "O" else f"TRIMB{k}"
         hwire("Metal2", x + 0.84, EDGE, y + 1.23)
         pin("Metal2", name, EDGE - 0.6, y + 1.13, EDGE, y + 1.33)
-    rect("ThickGateOx", SWITCH_X - 0.6, -1.5, SWITCH_X + 2.3, 3.0 + 6.6 * 9 + 3.0)
+    rect("ThickGateOx", SWITCH_X - 0.6, 1.5, SWITCH_X + 2.3, 3.0 + 6.6 * 9 + 3.0)
+    # a tap column beside the switches, on the bottom rail
     tap = pcell("ptap1", w="0.78u", l="60u")
     place(tap, SWITCH_X + 3.2, 0.0)
-    rect("Metal1", SWITCH_X + 3.3, -1.2, SWITCH_X + 3.9, 0.2)
-    rect("Metal1", VSS_TRUNK - 0.2, -1.8, SWITCH_X + 3.9, -1.2)
-    via(VSS_TRUNK, -1.5, "Metal1", "Metal2")
+    rect("Metal1", ARRAY_X, -0.3, SWITCH_X + 3.9, 0.3)
 
 
 # STRING
@@ -217,9 +221,9 @@ def string():
         via(right, ends[k], "Metal1", "Metal2")
         hwire("Metal2", VSS_STRING, right, ends[k])
         via(VSS_STRING, ends[k], "Metal2", "Metal3")
-    vwire("Metal3", VSS_STRING, -1.8, ends[14] + 0.2, 0.3)
-    hwire("Metal3", VSS_STRING, VSS_TRUNK, -1.5, 0.3)
-    via(VSS_TRUNK, -1.5, "Metal2", "Metal3")
+    vwire("Metal3", VSS_STRING, -0.15, ends[14] + 0.2, 0.3)
+    hwire("Metal3", VSS_STRING, VSS_TRUNK, 0.0, 0.3)
+    via(VSS_TRUNK, 0.0, "Metal2", "Metal3")
 
     # left ends in pairs
     for m in range(7):
@@ -306,7 +310,7 @@ def capacitor():
 
 # TRUNKS AND PINS
 def trunks():
-    low, high = -1.0, PAIRS_Y + PAIR_ROW * 7 + 5.0
+    low, high = 0.5, PAIRS_Y + PAIR_ROW * 7 + 5.0
     for net in ("IA", "VC"):
         vwire("Metal3", TRUNK[net], low, high, 0.3)
     for k in range(5):
@@ -314,7 +318,7 @@ def trunks():
     vwire("Metal3", TRUNK["VOUT"], PAIRS_Y, high, 0.3)
     pin("Metal3", "VC", TRUNK["VC"] - 0.15, high - 1.0, TRUNK["VC"] + 0.15, high)
     pin("Metal3", "VOUT", TRUNK["VOUT"] - 0.15, high - 1.0, TRUNK["VOUT"] + 0.15, high)
-    pin("Metal2", "VSS", VSS_TRUNK - 0.15, -1.6, VSS_TRUNK + 0.15, -0.6)
+    pin("Metal2", "VSS", VSS_TRUNK - 0.15, 1.0, VSS_TRUNK + 0.15, 2.0)
     # VDD has no device in the core, so its pin is a lone pad
     pin("Metal1", "VDD", 5.0, 66.0, 6.0, 67.0)
 
