@@ -43,7 +43,7 @@ def vwire(layer, x, y1, y2, width=0.2):
 def pcell(name, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in cache:
-        cache[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        cache[key] = layout.create_cell(name, "SG13_dev", params)
     return cache[key]
 
 
