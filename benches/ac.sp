@@ -4,6 +4,7 @@ shrike-spot small-signal bandwidth, spot modulated between inputs 3 and 4
 .include benches/supplies.inc
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset.inc
 
 * PHOTODIODES
 * 1 nA spot over 200 pA; the AC part moves light from input 3 to input 4.
@@ -21,7 +22,13 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
 
 .control
-save v(VOUT)
+save v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
+op
+let state_vout_mv = abs(v(VOUT) - v(VREF))*1e3
+let state_span_low_mv = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+let state_span_high_mv = state_span_low_mv
+print state_vout_mv state_span_low_mv state_span_high_mv
+
 ac dec 20 10 10meg
 let gain_db = db(v(VOUT))
 meas ac low_db find gain_db at=10

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from check_state import state_problems  # noqa: E402
 from spice_session import SpiceError, SpiceSession  # noqa: E402
 import trim  # noqa: E402
 
@@ -96,6 +97,7 @@ class Channel:
             f".include {ROOT}/top/shrike_channel.spice",
             f".include {ROOT}/benches/supplies.inc",
             f".include {ROOT}/benches/rig.inc",
+            f".include {ROOT}/benches/nodeset.inc",
             stimulus,
             CHANNEL,
             ".end",
@@ -105,11 +107,13 @@ class Channel:
         self.temp = corner["temp"]
 
     def draws(self):
-        """Threshold draws of a few core devices, to show that two loads share a sample."""
-        names = ["xma0.nsg13_hv_pmos", "xmb7.nsg13_hv_pmos", "xmd0.nsg13_hv_nmos", "xmo39.nsg13_hv_nmos"]
+        """Threshold draws of a few devices, to show that two loads share a sample. They
+        are taken from blocks that stay schematic, whose device names hold."""
+        names = ["xin0.xmi.nsg13_hv_pmos", "xin7.xm1.nsg13_hv_nmos", "xbias.xma1.nsg13_hv_nmos",
+                 "xbuf.xm6.nsg13_hv_pmos"]
         found = []
         for name in names:
-            line = self.session.command(f"print @n.xchan.xopen.xcore.{name}[delvto]")[-1]
+            line = self.session.command(f"print @n.xchan.xopen.{name}[delvto]")[-1]
             found.append(float(line.split("=")[-1]))
         return found
 
@@ -141,7 +145,14 @@ class Channel:
             return self.session.tran("1u", stop, 0, max_step / 4, uic=True)
 
     def op(self, *names):
+        """An operating point, refused where ngspice flags it or where VOUT or the string
+        span lies far from the sane state."""
         self.session.op()
+        vout, vref, high, low = (float(self.session.value(name)) for name in
+                                 ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)"))
+        found = state_problems([(vout - vref) * 1e3], [(high - low) * 1e3])
+        if found:
+            raise SpiceError("false operating point: " + "; ".join(found))
         return [float(self.session.value(name)) for name in names]
 
     def close(self):

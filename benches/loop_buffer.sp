@@ -4,6 +4,7 @@ shrike-spot buffer loop gain as a follower, probe at its inverting input
 .include benches/supplies.inc
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset_open.inc
 
 * PHOTODIODES
 * 1 nA spot split between inputs 3 and 4, over 200 pA on every input
@@ -27,8 +28,13 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 Vprobe FB VOUT dc 0 ac 1
 
 .control
-save v(VOUT) v(FB)
+save v(VOUT) v(FB) v(VOUT) v(VREF) v(xchan.strhi) v(xchan.strlo)
 op
+let state_vout_mv = abs(v(VOUT) - v(VREF))*1e3
+let state_span_low_mv = (v(xchan.strhi) - v(xchan.strlo))*1e3
+let state_span_high_mv = state_span_low_mv
+print state_vout_mv state_span_low_mv state_span_high_mv
+
 ac dec 40 1 100meg
 let loop = -v(VOUT)/v(FB)
 let loop_db = db(loop)

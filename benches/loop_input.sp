@@ -4,6 +4,7 @@ shrike-spot input mirror loop gain on input 3, probe between the row and its sen
 .include benches/supplies.inc
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset_open.inc
 
 * PHOTODIODES
 * Input 3 is stepped from 0.1 to 2.4 nA below, the others sit at 200 pA.
@@ -24,10 +25,28 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 Vprobe SENSE3 ROW3 dc 0 ac 1
 
 .control
-save v(ROW3) v(SENSE3)
+save v(ROW3) v(SENSE3) v(VOUT) v(VREF) v(xchan.strhi) v(xchan.strlo)
+let state_vout_mv = 0
+let state_span_low_mv = 1e3
+let state_span_high_mv = 0
 let worst = 1000
 foreach light 100p 300p 1000p 2400p
   alter Iph3 dc = $light
+
+  * worst state so far
+  op
+  let away = abs(v(VOUT) - v(VREF))*1e3
+  let span = (v(xchan.strhi) - v(xchan.strlo))*1e3
+  if away > state_vout_mv
+    let state_vout_mv = away
+  end
+  if span < state_span_low_mv
+    let state_span_low_mv = span
+  end
+  if span > state_span_high_mv
+    let state_span_high_mv = span
+  end
+
   ac dec 40 1 10meg
   let loop = -v(ROW3)/v(SENSE3)
   let loop_db = db(loop)
@@ -55,6 +74,7 @@ foreach light 100p 300p 1000p 2400p
   end
 end
 let pm_deg = worst
+print state_vout_mv state_span_low_mv state_span_high_mv
 print pm_deg
 .endc
 .end

@@ -5,6 +5,7 @@ shrike-spot centroid loop gain through VC and the buffer, probe at the B gates
 .include benches/supplies.inc
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset_open.inc
 
 * PHOTODIODES
 * 1 nA spot on inputs 3 and 4 over 200 pA, all scaled by LIGHT.
@@ -26,24 +27,51 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 Vprobe GATEB VOUT dc 0 ac 1
 
 .control
-save v(VOUT) v(GATEB)
+save v(VOUT) v(GATEB) v(VREF) v(xchan.strhi) v(xchan.strlo)
+let state_vout_mv = 0
+let state_span_low_mv = 1e3
+let state_span_high_mv = 0
 let worst = 1000
 foreach scale 0.5 1 2
   alterparam light = $scale
   reset
+
+  * worst state so far
+  op
+  let away = abs(v(VOUT) - v(VREF))*1e3
+  let span = (v(xchan.strhi) - v(xchan.strlo))*1e3
+  if away > state_vout_mv
+    let state_vout_mv = away
+  end
+  if span < state_span_low_mv
+    let state_span_low_mv = span
+  end
+  if span > state_span_high_mv
+    let state_span_high_mv = span
+  end
+
   ac dec 20 1 10meg
   let loop = -v(VOUT)/v(GATEB)
   let loop_db = db(loop)
   let loop_phase = 180*cph(loop)/pi
+
+  * A failed meas keeps the old value, so each is cleared first and a missing
+  * crossover sets the figure to fail.
+  let crossover_hz = 0
+  let phase_deg = 0
   meas ac crossover_hz when loop_db=0 fall=1
   meas ac phase_deg find loop_phase at=crossover_hz
   let margin = 180 + phase_deg
+  if crossover_hz <= 0
+    let margin = -999
+  end
   echo "light $scale margin_deg = $&margin crossover_hz = $&crossover_hz"
   if margin < worst
     let worst = margin
   end
 end
 let pm_deg = worst
+print state_vout_mv state_span_low_mv state_span_high_mv
 print pm_deg
 .endc
 .end

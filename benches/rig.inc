@@ -1,7 +1,3 @@
-* REFERENCE
-Vref REFSRC 0 1.2
-Rref REFSRC VREF 1k
-
 * TRIM CODE
 * Each bit at VDDD levels through 100 Ohm, as the tester drives it, set by the
 * voltage of CODE so that a dc sweep can step the code.

@@ -5,6 +5,7 @@ shrike-spot centroid shift with all currents scaled by 0.5 and 2
 .include benches/supplies.inc
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset.inc
 
 * PHOTODIODES
 * A 1 nA spot split between the two inputs next to position POS, over 200 pA on every row,
@@ -26,21 +27,34 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
 
 .control
-save v(POS) v(VOUT)
-dc Vpos 0 7 0.25
-let v1 = v(VOUT)
-alterparam light = 0.5
-reset
-dc Vpos 0 7 0.25
-let vhalf = v(VOUT)
-alterparam light = 2
-reset
-dc Vpos 0 7 0.25
-let vdouble = v(VOUT)
+save v(POS) v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
+let state_vout_mv = 0
+let state_span_low_mv = 1e3
+let state_span_high_mv = 0
+foreach scale 1 0.5 2
+  alterparam light = $scale
+  reset
+  dc Vpos 0 7 0.25
+  let vout = v(VOUT)
+
+  * worst state of every point so far
+  let away = vecmax(abs(v(VOUT) - v(VREF)))*1e3
+  let span = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+  if away > state_vout_mv
+    let state_vout_mv = away
+  end
+  if vecmin(span) < state_span_low_mv
+    let state_span_low_mv = vecmin(span)
+  end
+  if vecmax(span) > state_span_high_mv
+    let state_span_high_mv = vecmax(span)
+  end
+end
+print state_vout_mv state_span_low_mv state_span_high_mv
 
 * largest move at any position against the unscaled transfer
-let shift_half_mv = vecmax(abs(dc2.vhalf - dc1.v1))*1e3
-let shift_double_mv = vecmax(abs(vdouble - dc1.v1))*1e3
+let shift_half_mv = vecmax(abs(dc2.vout - dc1.vout))*1e3
+let shift_double_mv = vecmax(abs(dc3.vout - dc1.vout))*1e3
 let shift_mv = shift_half_mv
 if shift_double_mv > shift_half_mv
   let shift_mv = shift_double_mv

@@ -4,6 +4,7 @@ shrike-spot settling after an end-to-end spot jump, 200 pA background
 .include benches/supplies.inc
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset.inc
 
 * PHOTODIODES
 * The 1 nA spot jumps from input 0 to input 7 at 20 us and back at 620 us, 1 us edges.
@@ -21,8 +22,15 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
 
 .control
-save v(VOUT)
+save v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
 tran 0.2u 1220u 0 0.5u
+
+* state from the operating point on
+let state_vout_mv = vecmax(abs(v(VOUT) - v(VREF)))*1e3
+let span = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+let state_span_low_mv = vecmin(span)
+let state_span_high_mv = vecmax(span)
+print state_vout_mv state_span_low_mv state_span_high_mv
 
 * each jump: final value from the last 40 us of its window, then the last
 * time the output lay outside 5% of the step from it

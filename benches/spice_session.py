@@ -29,6 +29,14 @@ FAILURES = [
     re.compile(r"can not be reused", re.I),
 ]
 
+# An operating point that ngspice only warns about may be a false one, reached from
+# wherever the iteration stopped.
+OP_FLAGS = [
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"pivot for step .* not found", re.I),
+    re.compile(r"greater than specified by vmax", re.I),
+]
+
 LIBRARY_PLACES = ["/usr/local/lib/libngspice.so", "/usr/lib/libngspice.so",
                   "/usr/lib/x86_64-linux-gnu/libngspice.so"]
 
@@ -233,7 +241,11 @@ class SpiceSession:
         return self._run(lambda: self._lib.dll.ngSpice_Command(line.encode()), line, check)
 
     def op(self):
-        return self.command("op")
+        lines = self.command("op")
+        flagged = op_flags(lines)
+        if flagged:
+            raise SpiceError("ngspice flagged the operating point:\n" + "\n".join(flagged[:20]))
+        return lines
 
     def tran(self, step, stop, start=None, max_step=None, uic=False):
         words = ["tran", str(step), str(stop)]
@@ -311,6 +323,11 @@ class SpiceSession:
     def __exit__(self, *exc):
         self.close()
         return False
+
+
+def op_flags(lines):
+    """The lines of an operating point's output that cast doubt on it."""
+    return [line for line in lines if any(pattern.search(line) for pattern in OP_FLAGS)]
 
 
 def _catching_output(action, lines):

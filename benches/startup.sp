@@ -3,13 +3,17 @@ shrike-spot start-up from a supply ramp, off-centre spot over background
 .include top/shrike_channel.spice
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset.inc
 
 * SUPPLY RAMP
 * The dc values give the live operating point; the transient ramps both supplies
-* from 0 V at 10 us over TRAMP.
+* from 0 V at 10 us over TRAMP. VREF leads VDD by the 0.3 V that its rating allows
+* until it reaches 1.2 V.
 .param tramp=10u
 Vdd VDD 0 dc {vdd} PWL(0 0 10u 0 {10u+tramp} {vdd})
 Vddd VDDD 0 dc {vddd} PWL(0 0 10u 0 {10u+tramp} {vddd})
+Vref REFSRC 0 dc 1.2 PWL(0 0 10u 0.3 {10u+tramp*0.9/vdd} 1.2)
+Rref REFSRC VREF 1k
 Vtramp TRAMP 0 {tramp}
 
 * PHOTODIODES
@@ -28,10 +32,14 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
 
 .control
-save v(TRAMP) v(VOUT) v(VREF) v(ROW0) v(ROW1) v(ROW2) v(ROW3) v(ROW4) v(ROW5) v(ROW6) v(ROW7)
+save v(TRAMP) v(VDD) v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo) v(ROW0) v(ROW1) v(ROW2) v(ROW3) v(ROW4) v(ROW5) v(ROW6) v(ROW7)
 
 * live operating point, checked against the ideal moment at position 2.25
 op
+let state_vout_mv = abs(v(VOUT) - v(VREF))*1e3
+let state_span_low_mv = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+let state_span_high_mv = state_span_low_mv
+print state_vout_mv state_span_low_mv state_span_high_mv
 let live = v(VOUT)
 let ramp_end = 10e-6 + v(TRAMP)
 let tstop = ramp_end + 1.2e-3
@@ -54,7 +62,12 @@ let tstop = op1.tstop
 let late = time gt ramp_end
 let outside = (abs(v(VOUT) - op1.live) gt 2e-3) and late
 let last_outside = vecmax(time*outside)
-let start_us = (last_outside - ramp_end)*1e6
+
+* zero where the output already holds at the ramp's end
+let start_us = 0
+if last_outside > ramp_end
+  let start_us = (last_outside - ramp_end)*1e6
+end
 if last_outside > tstop - 20e-6
   let start_us = 1e6
 end
@@ -72,7 +85,8 @@ foreach row v(ROW0) v(ROW1) v(ROW2) v(ROW3) v(ROW4) v(ROW5) v(ROW6) v(ROW7)
   end
   let n = n + 1
 end
+let vref_over_vdd_mv = vecmax(v(VREF) - v(VDD))*1e3
 let live_error_mv = op1.live_error_mv
-print live_error_mv start_us row_peak_mv
+print vref_over_vdd_mv live_error_mv start_us row_peak_mv
 .endc
 .end

@@ -5,6 +5,7 @@ shrike-spot centroid transfer, 29 spot positions at code 16
 .include benches/supplies.inc
 .include benches/rig.inc
 .include benches/idle_inject.inc
+.include benches/nodeset.inc
 
 * PHOTODIODES
 * A 1 nA spot split between the two inputs next to position POS, over 200 pA on every row.
@@ -26,6 +27,13 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 .control
 save v(POS) v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
 dc Vpos 0 7 0.25
+
+* state at every point
+let state_vout_mv = vecmax(abs(v(VOUT) - v(VREF)))*1e3
+let span = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+let state_span_low_mv = vecmin(span)
+let state_span_high_mv = vecmax(span)
+print state_vout_mv state_span_low_mv state_span_high_mv
 
 * ideal moment over the specified positions VREF + (-45 + 90 n/7) mV
 let x = v(POS)

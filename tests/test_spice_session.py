@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from spice_session import SpiceError, SpiceSession, find_spiceinit  # noqa: E402
+from spice_session import SpiceError, SpiceSession, find_spiceinit, op_flags  # noqa: E402
 
 DIVIDER = """resistor divider
 V1 IN 0 3
@@ -78,6 +78,23 @@ D1 A 0 steep
 """)
     with pytest.raises(SpiceError):
         session.op()
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check node xchan.xopen.xbias.rx16",
+    "Warning: spfactor.c, 230, Pivot for step = 4903 not found",
+    "OSDI(debug) n.xchan.xopen.xcore.xrs9.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax",
+])
+def test_operating_point_flags(line):
+    clean = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+             "No. of Data Rows : 1"]
+    assert op_flags(clean) == []
+    assert op_flags(clean[:1] + [line] + clean[1:]) == [line]
+
+
+def test_clean_operating_point_passes(session):
+    session.load(DIVIDER)
+    assert not op_flags(session.op())
 
 
 def test_missing_vector_raises(session):

@@ -1,0 +1,7 @@
+* STARTING POINT
+* From 0 V the string-current loop can settle in its zero-current state (VOUT near VDD
+* at ss, 70 C), and a plain first Newton step drives the string's inner nodes past the
+* resistor's vmax. The search starts from the sane state and goes by gentle gmin steps.
+.option noopiter gminfactor=2
+.nodeset v(VOUT)=1.2 v(xchan.rxt)=1.2 v(xchan.xopen.strhi)=1.245 v(xchan.xopen.strlo)=1.155
+.nodeset v(ROW0)=1.2 v(ROW1)=1.2 v(ROW2)=1.2 v(ROW3)=1.2 v(ROW4)=1.2 v(ROW5)=1.2 v(ROW6)=1.2 v(ROW7)=1.2
