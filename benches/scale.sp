@@ -35,7 +35,6 @@ foreach scale 1 0.5 2
   alterparam light = $scale
   reset
   dc Vpos 0 7 0.25
-  let vout = v(VOUT)
 
   * worst state of every point so far
   let away = vecmax(abs(v(VOUT) - v(VREF)))*1e3

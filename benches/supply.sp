@@ -30,6 +30,7 @@ let span = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
 let state_span_low_mv = vecmin(span)
 let state_span_high_mv = vecmax(span)
 print state_vout_mv state_span_low_mv state_span_high_mv
+
 meas tran idd avg i(Vdd) from=200u to=300u
 meas tran iddd avg i(Vddd) from=200u to=300u
 let idd_ua = -idd*1e6
