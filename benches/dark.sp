@@ -5,8 +5,11 @@ shrike-spot all-dark power-up, every row against its set point
 .include benches/idle_inject.inc
 
 * SUPPLY RAMP
+* VREF leads VDD by the 0.3 V that its rating allows until it reaches 1.2 V.
 Vdd VDD 0 PWL(0 0 10u 0 20u {vdd})
 Vddd VDDD 0 PWL(0 0 10u 0 20u {vddd})
+Vref REFSRC 0 PWL(0 0 10u 0.3 {10u+10u*0.9/vdd} 1.2)
+Rref REFSRC VREF 1k
 
 * PHOTODIODES
 * Dark: no current on any row, only the 2 pF of each photodiode.
