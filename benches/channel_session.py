@@ -97,7 +97,6 @@ class Channel:
             f".include {ROOT}/top/shrike_channel.spice",
             f".include {ROOT}/benches/supplies.inc",
             f".include {ROOT}/benches/rig.inc",
-            f".include {ROOT}/benches/nodeset.inc",
             stimulus,
             CHANNEL,
             ".end",

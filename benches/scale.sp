@@ -27,33 +27,39 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
 
 .control
-save v(POS) v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
-let state_vout_mv = 0
-let state_span_low_mv = 1e3
-let state_span_high_mv = 0
+save v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
+let x = vector(29)/4
+let output = vector(87)
+let away = vector(87)
+let spans = vector(87)
+
+* Each position gets an operating point of its own, searched from the nodesets, as in
+* transfer.sp.
+let k = 0
 foreach scale 1 0.5 2
   alterparam light = $scale
   reset
-  dc Vpos 0 7 0.25
-
-  * worst state of every point so far
-  let away = vecmax(abs(v(VOUT) - v(VREF)))*1e3
-  let span = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
-  if away > state_vout_mv
-    let state_vout_mv = away
-  end
-  if vecmin(span) < state_span_low_mv
-    let state_span_low_mv = vecmin(span)
-  end
-  if vecmax(span) > state_span_high_mv
-    let state_span_high_mv = vecmax(span)
+  let n = 0
+  while n < 29
+    let position = x[n]
+    alter Vpos dc = $&position
+    op
+    let output[k] = v(VOUT)
+    let away[k] = abs(v(VOUT) - v(VREF))*1e3
+    let spans[k] = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+    let k = k + 1
+    let n = n + 1
   end
 end
+let state_vout_mv = vecmax(away)
+let state_span_low_mv = vecmin(spans)
+let state_span_high_mv = vecmax(spans)
 print state_vout_mv state_span_low_mv state_span_high_mv
 
 * largest move at any position against the unscaled transfer
-let shift_half_mv = vecmax(abs(dc2.vout - dc1.vout))*1e3
-let shift_double_mv = vecmax(abs(dc3.vout - dc1.vout))*1e3
+let unscaled = output[0,28]
+let shift_half_mv = vecmax(abs(output[29,57] - unscaled))*1e3
+let shift_double_mv = vecmax(abs(output[58,86] - unscaled))*1e3
 let shift_mv = shift_half_mv
 if shift_double_mv > shift_half_mv
   let shift_mv = shift_double_mv

@@ -56,6 +56,9 @@ let setpoint[6] = v(ROW6)
 let setpoint[7] = v(ROW7)
 
 * ramp from 0 V
+* The first time point of a transient from 0 V needs the plain Newton iteration that
+* nodeset.inc turns off for operating points.
+option noopiter=0
 tran 0.5u $&tstop 0 2u uic
 let ramp_end = op1.ramp_end
 let tstop = op1.tstop

@@ -25,18 +25,31 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
 
 .control
-save v(POS) v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
-dc Vpos 0 7 0.25
+save v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo)
+let x = vector(29)/4
+let output = vector(29)
+let reference = vector(29)
+let spans = vector(29)
 
-* state at every point
-let state_vout_mv = vecmax(abs(v(VOUT) - v(VREF)))*1e3
-let span = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
-let state_span_low_mv = vecmin(span)
-let state_span_high_mv = vecmax(span)
+* Each position gets an operating point of its own, searched from the nodesets. The
+* first point of a dc sweep takes a plain Newton step, which runs into a singular
+* matrix on some dies.
+let k = 0
+while k < 29
+  let position = x[k]
+  alter Vpos dc = $&position
+  op
+  let output[k] = v(VOUT)
+  let reference[k] = v(VREF)
+  let spans[k] = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+  let k = k + 1
+end
+let state_vout_mv = vecmax(abs(output - reference))*1e3
+let state_span_low_mv = vecmin(spans)
+let state_span_high_mv = vecmax(spans)
 print state_vout_mv state_span_low_mv state_span_high_mv
 
 * ideal moment over the specified positions VREF + (-45 + 90 n/7) mV
-let x = v(POS)
 let num = 0*x
 let den = 0*x
 let n = 0
@@ -47,11 +60,11 @@ repeat 8
   let den = den + in
   let n = n + 1
 end
-let ideal = v(VREF) + num/den
-let err = (v(VOUT) - ideal)*1e3
+let ideal = reference + num/den
+let err = (output - ideal)*1e3
 let offset_mv = mean(err)
 let error_mv = vecmax(abs(err - offset_mv))
-let span_mv = mean(v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
+let span_mv = mean(spans)
 print offset_mv error_mv span_mv
 print x err
 .endc
