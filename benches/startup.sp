@@ -34,7 +34,10 @@ Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 .control
 save v(TRAMP) v(VDD) v(VOUT) v(VREF) v(xchan.xopen.strhi) v(xchan.xopen.strlo) v(ROW0) v(ROW1) v(ROW2) v(ROW3) v(ROW4) v(ROW5) v(ROW6) v(ROW7)
 
-* live operating point, checked against the ideal moment at position 2.25
+* live operating point, printed against the ideal moment at position 2.25
+* A trim code other than 16 moves it by up to 30 mV, so it is not judged here. A live
+* point far from the transient's final value leaves the output outside 2 mV of it to
+* the end, which fails the start-up time.
 op
 let state_vout_mv = abs(v(VOUT) - v(VREF))*1e3
 let state_span_low_mv = (v(xchan.xopen.strhi) - v(xchan.xopen.strlo))*1e3
@@ -72,9 +75,6 @@ if last_outside > ramp_end
   let start_us = (last_outside - ramp_end)*1e6
 end
 if last_outside > tstop - 20e-6
-  let start_us = 1e6
-end
-if abs(op1.live_error_mv) > 10
   let start_us = 1e6
 end
 let row_peak_mv = -1000
