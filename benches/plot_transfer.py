@@ -5,12 +5,7 @@ import pathlib
 import re
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-ROW = re.compile(r"^\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+ROW = re.compile(r"^\d+\s+(\S+)\s+(\S+)\s*$")
 
 
 def read_error(log):
@@ -19,13 +14,17 @@ def read_error(log):
     if "Index" not in text or " err" not in text:
         raise ValueError(f"{log}: no position and error table")
     table = text[text.index(" err"):]
-    points = [(float(m[2]), float(m[3])) for m in map(ROW.match, table.split("\n")) if m]
+    points = [(float(m[1]), float(m[2])) for m in map(ROW.match, table.split("\n")) if m]
     if len(points) != 29:
         raise ValueError(f"{log}: {len(points)} positions where 29 were expected")
     return points
 
 
 def main(folder, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     logs = sorted(pathlib.Path(folder).glob("**/transfer/tt/run.log"), key=lambda path: path.stat().st_mtime)
     if not logs:
         raise SystemExit(f"no transfer run log under {folder}")

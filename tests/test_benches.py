@@ -8,6 +8,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parent.parent / "benches")]
 
 import error  # noqa: E402
 import inject  # noqa: E402
+import plot_transfer  # noqa: E402
 from channel_session import position_mv  # noqa: E402
 
 VREF = 1.2
@@ -85,3 +86,28 @@ def test_worst_error_in_both_orders():
 def test_worst_error_refuses_missing_readings():
     with pytest.raises(ValueError):
         inject.worst_error_mv([VREF] * 7, VREF)
+
+
+# TRANSFER PLOT
+def transfer_log(tmp_path, rows=29, garble=None):
+    lines = ["offset_mv = -3.81e-01", "Index   x               err", "-" * 80]
+    lines += [f"{k}\t{k / 4:.10e}\t{0.1 * k - 1:.10e}\t" for k in range(rows)]
+    text = "\n".join(lines) + "\n"
+    if garble:
+        text = text.replace(*garble)
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+def test_transfer_table_read(tmp_path):
+    points = plot_transfer.read_error(transfer_log(tmp_path))
+    assert len(points) == 29
+    assert points[4] == pytest.approx((1.0, -0.6))
+    assert points[28] == pytest.approx((7.0, 1.8))
+
+
+@pytest.mark.parametrize("rows, garble", [(28, None), (29, ("5\t1.25", "5\t1.2.5")), (29, ("err", "e"))])
+def test_transfer_table_missing_or_garbled(tmp_path, rows, garble):
+    with pytest.raises(ValueError):
+        plot_transfer.read_error(transfer_log(tmp_path, rows, garble))
