@@ -18,7 +18,7 @@ FLAGS = [
 
 # SANE STATE
 # Every deck prints the worst of its operating points under these names. VOUT stays
-# within the positions (45 mV) and the trim range (25 mV) of VREF, and the string span
+# within the positions (45 mV) and the trim range (30 mV) of VREF, and the string span
 # is 90 mV at every corner.
 VOUT_MAX_MV = 100
 SPAN_MV = (80, 100)
