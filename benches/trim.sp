@@ -28,9 +28,9 @@ let state_vout_mv = 0
 let state_span_low_mv = 1e3
 let state_span_high_mv = 0
 
-* Each code gets an operating point of its own, searched from the nodesets. A dc
-* sweep steps the trim switches at once, and its Newton steps run into a singular
-* matrix on some dies.
+* Each code gets an operating point of its own, searched from the nodesets. In a dc
+* sweep the first point takes a plain Newton step and each code step flips trim
+* switches at once, and both run into a singular matrix on some dies.
 let k = 0
 while k < 32
   alter Vcode dc = $&k
