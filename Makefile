@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic synth sim test check clean
+.PHONY: all rtl logic synth sim test check crossings montecarlo clean
 
 all: rtl
 
@@ -47,6 +47,52 @@ check: rtl logic synth test
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 	cat signoff/pending
+
+# RECORDS OUTSIDE CI
+# Runs too long for CI, kept in doc/ by their generators. A missed row or a failed run
+# is recorded, so each run's exit status is kept beside its output in place of stopping.
+JOBS ?= 2
+REVISION = git rev-parse --short HEAD; git status --porcelain -- cells top benches trim signoff
+
+CROSSINGS ?= ss_3v0_0c ff_3v0_70c ss_3v0_70c ff_3v6_0c ss_bcs_3v0_0c ff_wcs_3v6_70c sf_3v0_70c fs_3v0_0c
+CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle supply scale
+CROSSING_RECORD ?= doc/crossings.md
+
+crossings:
+	mkdir -p $(BUILD)/crossings
+	($(REVISION)) > $(BUILD)/crossings/revision.txt
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			run=$(BUILD)/crossings/$${corner}_$$bench; \
+			rm -f $$run.status; \
+			echo "== $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0"; \
+			$(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
+				--out $$run > $$run.txt 2>&1; \
+			echo $$? > $$run.status; \
+		done; \
+	done
+	$(PYTHON) records/crossings.py --build $(BUILD)/crossings --corners "$(CROSSINGS)" \
+		--benches "$(CROSSING_BENCHES)" --output $(CROSSING_RECORD)
+
+# signoff sim takes 2 samples or more.
+MC_SAMPLES ?= 100
+MC_CORNER_SAMPLES ?= 30
+MC_RUNS = error:tt:$(MC_SAMPLES) error:ss_cold:$(MC_CORNER_SAMPLES) error:ff_hot:$(MC_CORNER_SAMPLES) trim:tt:$(MC_SAMPLES)
+MC_RECORD ?= doc/montecarlo.md
+
+montecarlo:
+	mkdir -p $(BUILD)/montecarlo
+	($(REVISION)) > $(BUILD)/montecarlo/revision.txt
+	@for spec in $(MC_RUNS); do \
+		bench=$${spec%%:*}; rest=$${spec#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
+		run=$(BUILD)/montecarlo/$${bench}_$$corner; \
+		rm -f $$run.status; \
+		echo "== $(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples $$samples"; \
+		$(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples $$samples -j $(JOBS) \
+			--out $$run > $$run.txt 2>&1; \
+		echo $$? > $$run.status; \
+	done
+	$(PYTHON) records/montecarlo.py --build $(BUILD)/montecarlo --runs "$(MC_RUNS)" --output $(MC_RECORD)
 
 clean:
 	rm -rf $(BUILD)

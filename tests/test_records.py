@@ -1,0 +1,188 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "records"))
+
+import crossings  # noqa: E402
+import montecarlo  # noqa: E402
+from montecarlo import Sample, bounds, summary, within  # noqa: E402
+from signoff_runs import RecordError, figure, row_lines, seed  # noqa: E402
+
+
+def samples(*values):
+    return [Sample(number, number, value) for number, value in enumerate(values, start=1)]
+
+
+# STATISTICS
+def test_known_worst_mean_sigma():
+    stats = summary(samples(1.0, 2.0, 3.0, 4.0))
+    assert stats.count == 4
+    assert stats.worst.value == 4.0 and stats.worst.number == 4
+    assert stats.mean == pytest.approx(2.5)
+    assert stats.sigma == pytest.approx(1.2909944, rel=1e-6)
+
+
+@pytest.mark.parametrize("values, number", [((0.5, -2.0, 1.5), 2), ((1.5, -2.0, 0.5), 2), ((2.0, -0.5), 1),
+                                            ((-0.5, 2.0), 2)])
+def test_worst_is_largest_magnitude_in_either_order(values, number):
+    stats = summary(samples(*values))
+    assert stats.worst.number == number
+    assert abs(stats.worst.value) == 2.0
+
+
+def test_no_value_is_not_a_zero():
+    stats = summary(samples(1.0, None, 3.0))
+    assert stats.count == 2
+    assert stats.mean == pytest.approx(2.0)
+    assert [sample.number for sample in stats.no_value] == [2]
+
+
+def test_yield_against_a_bound():
+    inside, outside = within(samples(1.0, 3.5, 4.0, 4.5, None), 4.0, "max")
+    assert [sample.number for sample in inside] == [1, 2, 3]
+    assert [sample.number for sample in outside] == [4, 5]
+    inside, outside = within(samples(1.0, 3.5, 4.0, 4.5, None), 3.0, "max")
+    assert len(inside) == 1
+
+
+def test_yield_against_a_lower_bound():
+    inside, outside = within(samples(14.0, 16.0), 15.0, "min")
+    assert [sample.number for sample in inside] == [2]
+    assert [sample.number for sample in outside] == [1]
+
+
+def test_yield_needs_samples_and_a_kind():
+    with pytest.raises(SystemExit):
+        within([], 4.0, "max")
+    with pytest.raises(ValueError):
+        within(samples(1.0), 4.0, "below")
+
+
+def test_bounds_are_the_sampled_rows_of_a_figure():
+    rows = [{"name": "error", "figure": "error.error_mv", "max": 4, "samples": 10},
+            {"name": "error_stretch", "figure": "error.error_mv", "max": 3, "samples": 10},
+            {"name": "function", "figure": "transfer.error_mv", "max": 4},
+            {"name": "trim_step", "figure": "trim.step_mv", "max": 2.5}]
+    assert bounds(rows, "error", "error_mv") == [("error", "max", 4.0), ("error_stretch", "max", 3.0)]
+    assert bounds(rows, "trim", "step_mv") == []
+
+
+def test_runs_refuse_a_bad_list():
+    assert montecarlo.parse_runs("error:tt:100 trim:tt:2") == [("error", "tt", 100), ("trim", "tt", 2)]
+    for text in ("error:tt", "error:tt:x", "nobench:tt:2", ""):
+        with pytest.raises(SystemExit):
+            montecarlo.parse_runs(text)
+
+
+# LOGS
+def test_figure_from_a_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("untrimmed_offset_mv = -0.15435\nposition 0.00 error +0.7 mV\nerror_mv = 0.822434\n")
+    assert figure(log, "error_mv") == pytest.approx(0.822434)
+    assert figure(log, "untrimmed_offset_mv") == pytest.approx(-0.15435)
+    assert figure(log, "step_mv") is None
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(SystemExit, match="missing"):
+        figure(tmp_path / "run.log", "error_mv")
+
+
+@pytest.mark.parametrize("text", ["error_mv = 1.2.3\n", "error_mv = nan\n", "error_mv = 1\nerror_mv = 2\n", ""])
+def test_a_garbled_log_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(SystemExit):
+        figure(log, "error_mv")
+
+
+def test_seed_from_the_header(tmp_path):
+    (tmp_path / "header.spice").write_text(".lib x\n.option seed=17 gear reltol=1e-4\n")
+    assert seed(tmp_path) == 17
+    with pytest.raises(SystemExit):
+        seed(tmp_path / "nothing")
+
+
+def sample_folder(build, bench, corner, number, text):
+    folder = build / f"{bench}_{corner}" / "spec" / bench / f"{corner}_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    (folder / "header.spice").write_text(f".option seed={number}\n")
+    return folder
+
+
+def finished_run(build, bench, corner, status=1):
+    (build / f"{bench}_{corner}" / "netlists").mkdir(parents=True, exist_ok=True)
+    (build / f"{bench}_{corner}" / "netlists" / "shrike_core.schematic.spice").write_text("")
+    (build / f"{bench}_{corner}.txt").write_text(
+        "row error, missed on the schematic: 4.5 mV (at most 4) at tt sample 2; 2 values from 1 to 4.5, 1 outside\n")
+    (build / f"{bench}_{corner}.status").write_text(f"{status}\n")
+
+
+def test_a_run_reads_every_sample(tmp_path):
+    finished_run(tmp_path, "error", "tt")
+    sample_folder(tmp_path, "error", "tt", 1, "untrimmed_offset_mv = 0.5\nerror_mv = 1\n")
+    sample_folder(tmp_path, "error", "tt", 2, "untrimmed_offset_mv = -1.5\n")
+    run = montecarlo.read_run(tmp_path, "error", "tt", 2)
+    assert [sample.value for sample in run.samples["error_mv"]] == [1.0, None]
+    assert run.rows["error"].status == "missed on the schematic"
+
+
+def test_a_finished_run_missing_a_sample_fails(tmp_path):
+    finished_run(tmp_path, "error", "tt")
+    sample_folder(tmp_path, "error", "tt", 1, "untrimmed_offset_mv = 0.5\nerror_mv = 1\n")
+    with pytest.raises(SystemExit, match="missing"):
+        montecarlo.read_run(tmp_path, "error", "tt", 2)
+
+
+def test_a_stopped_run_keeps_its_finished_samples(tmp_path):
+    finished_run(tmp_path, "error", "tt")
+    (tmp_path / "error_tt.status").unlink()
+    sample_folder(tmp_path, "error", "tt", 1, "untrimmed_offset_mv = 0.5\nerror_mv = 1\n")
+    sample_folder(tmp_path, "error", "tt", 2, "untrimmed_offset_mv = 0.5\n")
+    run = montecarlo.read_run(tmp_path, "error", "tt", 3)
+    assert run.stopped == [2, 3]
+    assert [sample.number for sample in run.samples["error_mv"]] == [1]
+
+
+# ROW LINES
+def test_row_lines_take_signoff_status():
+    rows = row_lines(
+        "trim tt: step_mv=1.66\n"
+        "row trim_step, met on the schematic: 1.660506 mV (at most 2.5) at tt\n"
+        "row stability_string, missed on the schematic: -3.5 deg (at least 45) at ff_3v0_70c\n"
+        "row probe, not measured: 1 of 1 runs gave no value: at tt, ngspice: vector y is not available\n")
+    assert rows["trim_step"].status == "met on the schematic"
+    assert rows["trim_step"].value == pytest.approx(1.660506) and rows["trim_step"].unit == "mV"
+    assert rows["stability_string"].status.startswith("missed")
+    assert rows["stability_string"].value == pytest.approx(-3.5)
+    assert rows["probe"].status == "not measured" and rows["probe"].value is None
+
+
+@pytest.mark.parametrize("text", ["row trim_step met 1.6\n", "row trim_step, met on the schematic: none\n",
+                                  "row a, met: 1 (at most 2) at tt\nrow a, met: 1 (at most 2) at tt\n"])
+def test_garbled_row_lines_fail(text):
+    with pytest.raises(SystemExit):
+        row_lines(text)
+
+
+def test_crossing_cells(tmp_path):
+    (tmp_path / "hot_supply.txt").write_text(
+        "row supply, missed on the schematic: 6.2 uA (at most 6) at hot\n")
+    (tmp_path / "hot_supply.status").write_text("1\n")
+    (tmp_path / "cold_supply.txt").write_text("SIGNOFF ERROR: bad corner\n")
+    (tmp_path / "cold_supply.status").write_text("2\n")
+    hot = crossings.read_run(tmp_path, "hot", "supply")
+    assert crossings.cell(hot, "supply", " on the schematic") == "6.2 missed"
+    cold = crossings.read_run(tmp_path, "cold", "supply")
+    assert crossings.cell(cold, "supply", "") == "no row line (exit 2)"
+    assert crossings.cell(crossings.read_run(tmp_path, "warm", "supply"), "supply", "") == "not run"
+
+
+def test_crossing_run_with_no_rows_and_exit_0_fails(tmp_path):
+    (tmp_path / "hot_supply.txt").write_text("supply hot: idd_ua=3.6\n")
+    (tmp_path / "hot_supply.status").write_text("0\n")
+    with pytest.raises(SystemExit):
+        crossings.read_run(tmp_path, "hot", "supply")
