@@ -52,7 +52,7 @@ check: rtl logic synth test
 # Runs too long for CI, kept in doc/ by their generators. A missed row or a failed run
 # is recorded, so each run's exit status is kept beside its output in place of stopping.
 JOBS ?= 2
-REVISION = git rev-parse --short HEAD; git status --porcelain -- cells top benches trim signoff
+REVISION = git rev-parse --short HEAD; git status --porcelain -- cells top benches trim signoff records
 
 CROSSINGS ?= ss_3v0_0c ff_3v0_70c ss_3v0_70c ff_3v6_0c ss_bcs_3v0_0c ff_wcs_3v6_70c sf_3v0_70c fs_3v0_0c
 CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle supply scale
