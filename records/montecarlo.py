@@ -162,8 +162,8 @@ def record(runs, rows, commit, changes):
         f"We ran the error after trim and the trim sweep over fixed mismatch samples on "
         f"{describe_netlists(kinds)}, at commit {commit}"
         + (f" with local changes to {', '.join(changes)}." if changes else ".")
-        + " Sample k of a run uses the seed in its header (k, as listed). The trim code is chosen "
-        "at 27 C and 3.3 V and held at the corner.",
+        + " Each sample is one fixed mismatch seed, read from the sample's header or deck. The trim code is "
+        "chosen at 27 C and 3.3 V and held at the corner.",
         "",
     ]
     if stopped:
@@ -191,7 +191,7 @@ def record(runs, rows, commit, changes):
     for run in runs:
         for name, samples in run.samples.items():
             stats = summary(samples)
-            at = "" if stats.worst is None else str(stats.worst.number)
+            at = "" if stats.worst is None else f"{stats.worst.number} (seed {stats.worst.seed})"
             lines.append(f"| {run.bench}.{name} ({ABOUT[name]}, mV) | {run.corner} | {stats.count} of {len(samples)} "
                          f"| {number(stats.worst.value if stats.worst else None)} | {at} | {number(stats.mean)} "
                          f"| {number(stats.sigma)} |")
