@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
-review of the plan found four more cases (C1 to C4). Each finding is kept here with the
+review of the plan found four more cases (C1 to C4), and a review of the first whole channel
+found L1 to L4 in runs of its benches. D1 is the drawn core. Each finding is kept here with the
 bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
@@ -99,3 +100,50 @@ bench or run that covers it. Figures for these benches are in the README's resul
      - The host stores the code and reloads it after every power-up through a driven
        trim-reset port; a power cycle followed by a reload is to be tested.
      - Not built yet: listed with the trim register in ``signoff/pending``.
+   * - L1
+     - False operating points become figures. At ss, 3.0 V, 70 C the dc sweep of ``trim``
+       started at code 0 on a state with VOUT at 2.63 V and the string current off, which
+       ngspice flagged (singular matrix, pivot not found, rppd past vmax), and the bench
+       printed a trim step of 1399 mV. With code 0 the same corner gave ``startup`` a live
+       point 700 mV off.
+     - serious
+     - Operating points start from nodesets at the sane state and go by gmin stepping
+       only. ``transfer``, ``trim`` and ``scale`` take one operating point a position or
+       code instead of a dc sweep, and every deck prints its worst VOUT against VREF and
+       its string span. ``benches/check_state.py`` runs after each deck and voids the run
+       on any of the flags or on a state far from sane. The command benches take no
+       operating point, and their session refuses a flagged one.
+     - ``check_state.py`` after every operating-point deck, with its tests; ``trim`` at
+       ss, 3.0 V, 70 C and ``startup`` there with code 0 (``make crossings``, and a run of
+       the repaired benches: step 1.92 mV, start-up 400 us).
+   * - L2
+     - ``startup`` printed -1010 us where the output already held at the ramp's end
+       (1 ms ramp at ss with bcs passives, and at fs, 3.0 V, 0 C).
+     - serious
+     - The time is zero when the output holds from the ramp's end.
+     - Own row ``startup_slow_ramp``: a 3 ms ramp, which gives zero at every corner.
+   * - L3
+     - VREF before VDD. With VDD and VDDD at 0 V, 311 uA (tt) to 370 uA (ff_hot) flow
+       from VREF through 1 kOhm into VDD through the source-to-well junctions of the
+       pull-down diodes (XMQ in each input stage), and 1.6 to 2.2 mA from a stiff source.
+       ``startup`` applied VREF from t = 0.
+     - serious
+     - Not tolerated by the circuit. VREF at most VDD + 0.3 V is an absolute maximum
+       rating, and ``startup`` and ``dark`` ramp VREF within it.
+     - ``vref_first``, printed at every corner by the own rows ``vref_first`` and
+       ``vref_first_stiff``.
+   * - L4
+     - ``loop_network`` kept the last light level's crossover when a later level had none.
+     - minor
+     - The crossover and phase are cleared before each measurement, and a level with no
+       crossover gives a margin of -999 deg.
+     - ``loop_network``
+   * - D1
+     - The core's matching rests on the layout, which the schematic does not show.
+     - serious
+     - The core is drawn common-centroid by ``layout/shrike_core.py``: each pair A B B A in
+       halves with end dummies in its own well tied to its tail, the string in order with
+       end dummies, the mirror and its legs in one point-symmetric array inside a ring of
+       dummies. Every channel bench simulates the extracted core.
+     - ``signoff/core.toml`` (DRC, LVS, extraction, own row ``core_centroid``), and every
+       row of ``signoff/shrike.toml`` on the extracted core.

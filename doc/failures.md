@@ -1,9 +1,9 @@
 # Design failures
 
-Each failure met while designing the first whole channel, with its cause and fix. All
-figures are from schematic simulations in ngspice. Those marked (block run) come from short
-runs of one block with its neighbours, made outside CI and not kept; the others name the
-bench of `signoff run signoff/shrike.toml` that shows them.
+Each failure met while designing the channel and drawing its core, with its cause and fix.
+Figures are from schematic simulations in ngspice unless a note says otherwise. Those marked
+(block run) come from short runs of one block with its neighbours, made outside CI and not
+kept; the others name the bench of `signoff run signoff/shrike.toml` that shows them.
 
 ## Dark-row pull-down as a comparator
 
@@ -89,3 +89,78 @@ bench of `signoff run signoff/shrike.toml` that shows them.
 - Cause: not found; the step was at no edge of a source.
 - Fix: a transient that stops this way is repeated once with a quarter of the largest time
   step, and the bench prints that it did. The same sample then gives 2.02 mV.
+
+## False operating point at ss, 3.0 V, 70 C
+
+- Failure: the dc sweep of `trim` at code 0 landed on a state with the string current off
+  (RXT 0.39 V, VOUT 2.63 V) and printed a trim step of 1399 mV. ngspice only warned (singular
+  matrix, pivot not found, rppd past vmax), and the sign-off took the figures.
+- Cause: gmin and source stepping both failed, and the transient operating point settled the
+  string-current amplifier in its zero-current state.
+- Fix: nodesets at the sane state, gmin stepping only (`noopiter gminfactor=2`), and
+  `benches/check_state.py` after every deck, which voids a run that ngspice flagged or whose
+  VOUT or string span is far from sane. The same run now gives a step of 1.92 mV.
+
+## Flags on operating points that do converge
+
+- Failure: the first Newton step of an operating point, the first point of a dc sweep and each
+  code step of the trim sweep drove the rppd nodes of the string and of the buffer's zero
+  resistor into singular-matrix and vmax warnings, although the end state was sound. Eight of
+  ten transfer samples at tt were flagged.
+- Cause: the plain first iteration from the nodesets, and dc sweeps stepping the trim switches
+  at once.
+- Fix: `noopiter gminfactor=2`, and one operating point a position or code in `transfer`,
+  `trim` and `scale`. The transfer bench costs about 24 s a run instead of 3 s.
+
+## A transient from 0 V with `noopiter`
+
+- Failure: `startup` stopped with "timestep too small; initial timepoint".
+- Cause: `noopiter` also removes the plain iteration that a transient from 0 V (uic) needs.
+- Fix: `option noopiter=0` before the start-up transient; the command benches load no nodesets.
+
+## Negative start-up time
+
+- Failure: `startup` printed -1010 us where the output already held at the ramp's end.
+- Cause: with no sample outside 2 mV after the ramp, the last time outside was 0.
+- Fix: the time is 0 then. The own row `startup_slow_ramp` (3 ms ramp) keeps the case.
+
+## Current from VREF before VDD
+
+- Failure: with VDD at 0 V, 311 uA (tt) to 370 uA (ff_hot) flow from VREF through 1 kOhm, and
+  1.6 to 2.2 mA from a stiff source (bench `vref_first`). The README had put it at about 2 uA.
+- Cause: the source-to-well junctions of the pull-down diodes (XMQ, source at VREF, well at VDD)
+  are forward-biased.
+- Fix: none in the circuit. VREF at most VDD + 0.3 V is an absolute maximum rating, and the
+  start-up benches ramp VREF within it.
+
+## Vector written over in the trim loop
+
+- Failure: ngspice crashed with a double free in the stepped trim bench.
+- Cause: `let vout[k]` wrote into the operating point's own one-element `vout` vector.
+- Fix: the codes' outputs go into a vector of another name.
+
+## Circuit fault too weak to catch
+
+- Failure: the string amplifier's Miller capacitor typed 100 times too small only brought its
+  margin to 43 to 48 deg, and ff_hot still passed 45 deg.
+- Cause: the amplifier's second pole lies well above its crossover even without most of the
+  capacitor.
+- Fix: the planted circuit fault is the buffer's Miller capacitor 100 times too small, which
+  gives 1.4 to 1.7 deg against 60 deg.
+
+## Layout rule faults of the first core
+
+Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
+
+- NW.e1: the ntap1 PCell's well encloses its tap by 0.24 um, but a thick-oxide well needs
+  0.62 um. The script draws NWell 0.62 um around each tap.
+- TGO.e: the thick-oxide regions of the mirror array and pair row 0 lay 0.78 um apart (0.86 um
+  minimum). The array's ThickGateOx stops 0.3 um past its rails.
+- pSD.b: the pSD of neighbouring pmosHV halves left 0.26 um gaps (0.31 um minimum). One pSD
+  covers each pair row.
+- pSD.j1: the NMOS gates lay 0.2 um from the rail tap's pSD (0.4 um minimum in thick oxide).
+  The active area starts 1.0 um from the rail centre.
+- M1.d: the Metal1 of each switch's gate pad and via was under 0.09 um2. A 0.4 x 0.3 um pad
+  is drawn.
+- M1.a: dummy strips reaching past the end of the tap's Metal1 left a sliver. The rail's Metal1
+  runs over the whole array width.
