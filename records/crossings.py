@@ -98,7 +98,8 @@ def record(build, corners, benches, config, commit, changes):
 
     lines += ["", "## Figures", ""]
     if suffix:
-        lines += [f"Every status is signoff's own, and every figure was taken{suffix}.", ""]
+        lines += [f"Every status is signoff's own, which it printed as met or missed{suffix}. It says so while "
+                  "any block is simulated from its schematic, and the netlists of each run are named above.", ""]
     else:
         lines += ["Every status is signoff's own.", ""]
     lines += ["| row | limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]

@@ -78,11 +78,19 @@ def netlists(folder):
     for path in sorted(Path(folder, "netlists").glob("*.spice")):
         cell, _, kind = path.name[:-len(".spice")].partition(".")
         if not kind:
-            raise RecordError(f"{path}: no netlist kind in its name")
+            kind = extracted_kind(path)
         found[cell] = kind
     if not found:
         raise RecordError(f"{folder}/netlists holds no netlist")
     return found
+
+
+def extracted_kind(path):
+    """A netlist named by its cell alone is an extraction, which says so on its first line."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    if not lines or "extracted" not in lines[0]:
+        raise RecordError(f"{path}: no netlist kind in its name, and no extraction named on its first line")
+    return "extracted"
 
 
 def describe_netlists(kinds):

@@ -186,3 +186,24 @@ def test_crossing_run_with_no_rows_and_exit_0_fails(tmp_path):
     (tmp_path / "hot_supply.status").write_text("0\n")
     with pytest.raises(SystemExit):
         crossings.read_run(tmp_path, "hot", "supply")
+
+
+# NETLIST KINDS
+def test_netlist_kinds_name_an_extraction(tmp_path):
+    from signoff_runs import describe_netlists, netlists
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "shrike_input.schematic.spice").write_text("")
+    (folder / "shrike_core.spice").write_text("* shrike_core, extracted by Magic\n.subckt shrike_core\n")
+    kinds = netlists(tmp_path)
+    assert kinds == {"shrike_core": "extracted", "shrike_input": "schematic"}
+    assert describe_netlists(kinds) == "extracted shrike_core and the schematic of the other blocks"
+
+
+@pytest.mark.parametrize("text", ["", ".subckt shrike_core\n"])
+def test_unnamed_netlist_that_is_no_extraction_fails(tmp_path, text):
+    from signoff_runs import netlists
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "shrike_core.spice").write_text(text)
+    with pytest.raises(RecordError):
+        netlists(tmp_path)
