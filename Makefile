@@ -66,10 +66,10 @@ JOBS ?= 2
 REVISION = git rev-parse --short HEAD; git status --porcelain -- cells top benches trim signoff records
 
 CROSSINGS ?= ss_3v0_0c ff_3v0_70c ss_3v0_70c ff_3v6_0c ss_bcs_3v0_0c ff_wcs_3v6_70c sf_3v0_70c fs_3v0_0c
-CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle supply scale
+CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle supply scale ac vref_first error inject
 CROSSING_RECORD ?= doc/crossings.md
 
-crossings: layout
+crossings: layout rtl
 	mkdir -p $(BUILD)/crossings
 	($(REVISION)) > $(BUILD)/crossings/revision.txt
 	@for corner in $(CROSSINGS); do \
@@ -91,7 +91,7 @@ MC_CORNER_SAMPLES ?= 30
 MC_RUNS = error:tt:$(MC_SAMPLES) error:ss_cold:$(MC_CORNER_SAMPLES) error:ff_hot:$(MC_CORNER_SAMPLES) trim:tt:$(MC_SAMPLES)
 MC_RECORD ?= doc/montecarlo.md
 
-montecarlo: layout
+montecarlo: layout rtl
 	mkdir -p $(BUILD)/montecarlo
 	($(REVISION)) > $(BUILD)/montecarlo/revision.txt
 	@for spec in $(MC_RUNS); do \

@@ -12,6 +12,9 @@ from signoff_runs import (RecordError, configuration, describe_netlists, exit_st
 
 CONFIG = "records/crossings.toml"
 
+# signoff's words for a row that holds, and for one with no limit that it only prints
+PASSED = ("met", "measured")
+
 
 def bench_rows(rows, bench):
     """The rows that a bench feeds without mismatch samples, in the configuration's order."""
@@ -28,9 +31,40 @@ def read_run(build, corner, bench):
     rows = row_lines(output.read_text())
     folder = Path(build, name)
     kinds = netlists(folder) if (folder / "netlists").is_dir() else {}
-    if status == 0 and not rows:
+    if status == 0 and not rows and bench_rows(configuration(CONFIG)["spec"], bench):
         raise RecordError(f"{output} holds no row line, yet signoff exited 0")
     return status, rows, kinds, output.read_text()
+
+
+def sampled_rows(rows, bench):
+    """The rows of a bench that are judged over mismatch samples only, which --samples 0 leaves out."""
+    return [row for row in rows if row["figure"].split(".")[0] == bench and "samples" in row]
+
+
+def printed(text, bench, corner, name):
+    """The figure that signoff printed for a bench's nominal run ('BENCH CORNER: name=value, ...')."""
+    head = f"{bench} {corner}: "
+    lines = [line[len(head):] for line in text.splitlines() if line.startswith(head)]
+    if len(lines) != 1:
+        raise RecordError(f"{bench} at {corner}: {len(lines)} lines of printed figures, not one")
+    for item in lines[0].split(", "):
+        key, equals, value = item.partition("=")
+        if key == name:
+            try:
+                return float(value)
+            except ValueError:
+                raise RecordError(f"{bench} at {corner}: unreadable figure {item!r}") from None
+    raise RecordError(f"{bench} at {corner}: no figure {name}")
+
+
+def printed_cell(run, bench, corner, name):
+    """A table cell for a figure that no row judges at a crossing: its value, marked as printed."""
+    if run is None:
+        return "not run"
+    status, _, _, text = run
+    if status is None:
+        return "stopped"
+    return f"{printed(text, bench, corner, name):.4g} printed"
 
 
 def cell(run, row_name, suffix):
@@ -106,7 +140,16 @@ def record(build, corners, benches, config, commit, changes):
     for bench in benches:
         rows = bench_rows(config["spec"], bench)
         if not rows:
-            raise RecordError(f"no row of {CONFIG} takes a figure from bench {bench}")
+            sampled = sampled_rows(config["spec"], bench)
+            if not sampled:
+                raise RecordError(f"no row of {CONFIG} takes a figure from bench {bench}")
+            for row in sampled:
+                unit = f" ({row['unit']})" if row.get("unit") else ""
+                name = row["figure"].split(".", 1)[1]
+                cells = [printed_cell(runs[corner, bench], bench, corner, name) for corner in corners]
+                lines.append(f"| {row['name']}{unit}, nominal die, not judged | {limit(row)} | "
+                             + " | ".join(cells) + " |")
+            continue
         for row in rows:
             unit = f" ({row['unit']})" if row.get("unit") else ""
             cells = [cell(runs[corner, bench], row["name"], suffix) for corner in corners]
@@ -114,16 +157,18 @@ def record(build, corners, benches, config, commit, changes):
 
     lines += ["", "## Failures", ""]
     failures = []
+    stretch = {row["name"] for row in config["spec"] if row.get("stretch")}
     for (corner, bench), run in runs.items():
         if run is None:
             continue
         status, rows, _, text = run
-        for line in rows.values():
-            if not line.status.startswith("met"):
-                failures.append(f"- {corner}, {bench}: `{line.text}`")
+        missed = [line for line in rows.values() if not line.status.startswith(PASSED)]
+        for line in missed:
+            note = " (a stretch row, which gates nothing)" if line.name in stretch else ""
+            failures.append(f"- {corner}, {bench}: `{line.text}`{note}")
         if status is None:
             failures.append(f"- {corner}, {bench}: the run was stopped before signoff finished")
-        elif status != 0 and not any(not line.status.startswith("met") for line in rows.values()):
+        elif status != 0 and not missed:
             first = text.strip().splitlines()[:1] or ["no output"]
             failures.append(f"- {corner}, {bench}: signoff exited {status}: `{first[0]}`")
     lines += failures or ["Every row was met at every crossing that ran."]

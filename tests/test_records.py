@@ -207,3 +207,37 @@ def test_unnamed_netlist_that_is_no_extraction_fails(tmp_path, text):
     (tmp_path / "netlists" / "shrike_core.spice").write_text(text)
     with pytest.raises(RecordError):
         netlists(tmp_path)
+
+
+# FIGURES PRINTED WITHOUT A ROW
+def test_printed_figure_of_a_nominal_run():
+    text = "error hot: untrimmed_offset_mv=-0.43, code=16, error_mv=1.479\nNot a sign-off.\n"
+    assert crossings.printed(text, "error", "hot", "error_mv") == pytest.approx(1.479)
+    assert crossings.printed(text, "error", "hot", "untrimmed_offset_mv") == pytest.approx(-0.43)
+
+
+@pytest.mark.parametrize("text", ["", "error cold: error_mv=1.4\n", "error hot: error_mv=abc\n",
+                                  "error hot: code=16\n", "error hot: error_mv=1\nerror hot: error_mv=2\n"])
+def test_printed_figure_missing_or_garbled_fails(text):
+    with pytest.raises(RecordError):
+        crossings.printed(text, "error", "hot", "error_mv")
+
+
+def test_crossing_record_lists_misses_but_not_printed_rows(tmp_path):
+    (tmp_path / "hot_supply.txt").write_text("row supply, met on the schematic: 3.6 uA (at most 6) at hot\n")
+    (tmp_path / "hot_vref_first.txt").write_text(
+        "row vref_first, measured on the schematic: 370 uA (no limit) at hot\n")
+    (tmp_path / "hot_ac.txt").write_text("row bandwidth, missed on the schematic: 3.7 kHz (at least 10) at hot\n")
+    for name, status in (("supply", 0), ("vref_first", 0), ("ac", 1)):
+        (tmp_path / f"hot_{name}.status").write_text(f"{status}\n")
+    config = {
+        "corner": [{"name": "hot", "process": "ff", "vdd": 3.6, "temp": 70}],
+        "bench": [{"name": "supply"}, {"name": "vref_first"}, {"name": "ac"}],
+        "spec": [{"name": "supply", "figure": "supply.idd_ua", "max": 6},
+                 {"name": "vref_first", "figure": "vref_first.vref_ua", "stretch": True},
+                 {"name": "bandwidth", "figure": "ac.bandwidth_khz", "min": 10, "stretch": True}],
+    }
+    text = crossings.record(tmp_path, ["hot"], ["supply", "vref_first", "ac"], config, "abc1234", [])
+    failures = text.split("## Failures")[1].split("## Not run")[0]
+    assert "bandwidth" in failures and "stretch row" in failures
+    assert "vref_first" not in failures and "supply" not in failures
