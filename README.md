@@ -36,6 +36,19 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
    shrike_ctrl (SystemVerilog) steps INJ one-hot on the tester clock
 ```
 
+## Layout
+
+Only shrike_core is drawn, by layout/shrike_core.py from the PDK's PCells, in 146 x 149 um.
+Each pair is placed as dummy, A, B, B, A, dummy in 5u/8.5u halves, in its own n-well tied to
+its tail, and the pairs stand in position order beside their taps. The 14 string units lie
+side by side with a shorted dummy at each end. The 41 diode units, 40 output units and the
+31 leg units of the subtracting mirror form one point-symmetric 8 x 14 array inside a ring
+of shorted dummies, and the 5 pF cap_cmim lies over it with its VSS plate shielding the
+array. Every channel bench simulates the extracted core, and the other blocks stay schematic
+with estimated wire loads.
+
+![drawn core](doc/core_layout.png)
+
 ## Results
 
 Every figure is from the schematic, taken from the CI run (`make check`, which runs
@@ -98,12 +111,38 @@ one corner while designing:
 
     make sim
 
-runs the channel's transfer at typical and writes build/transfer_tt.png.
+runs the channel's transfer at typical and writes build/transfer_tt.png. `make layout` draws
+the core into build/gds/shrike_core.gds, and `make plot` redraws doc/core_layout.png from it.
+
+## Records outside CI
+
+Two make targets run what is too long for CI and write their records, failures too, with the
+commit and netlist they come from.
+
+- `make crossings` runs the shortest benches of every block once at the crossings of the
+  supply and temperature ranges (records/crossings.toml) and writes doc/crossings.md.
+- `make montecarlo` runs `error` over 100 fixed-seed samples at tt and 30 at ss_cold and
+  ff_hot, and `trim` over 100 at tt, and writes doc/montecarlo.md. It takes about 80 minutes
+  on 4 cores (`JOBS=4`). doc/montecarlo_schematic.md is the same record of the channel before
+  the core was drawn.
+
+The crossing record holds every binding row at all eight crossings, with the extracted core.
+The worst figures there are an input-loop margin of 66.7 deg and a string-amplifier margin of
+59.6 deg (ss, bcs passives, 3.0 V, 0 C), settling in 164 us and an injection error of
+1.74 mV (ff, wcs passives, 3.6 V, 70 C), and a supply current of 4.14 uA (ss, bcs passives).
+The stretch bandwidth is missed at every crossing (3.47 to 5.05 kHz).
+
+Outside both records, `trim` over 10 mismatch samples at ss, 3.0 V, 70 C gave a largest step
+of 2.46 mV with the extracted core, with wcs passives and with typical ones
+(`signoff sim signoff/shrike.toml trim --corner ss_cold --at temp=70 --samples 10`). On the
+schematic core the same run gave 2.51 mV at sample 4, above 2.5 mV. The row
+trim_step_samples is held at tt, where the code is chosen.
 
 ## Sign-off
 
 The project needs `signoff`, installed on the machine image, which judges the benches
-against the locked limits in signoff/shrike.limits.toml. Only its last line SIGNOFF PASS is
+against the locked limits in signoff/shrike.limits.toml and, for the drawn core, in
+signoff/core.limits.toml (DRC, LVS, extraction and the core's own row). Only its last line SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its
 reason. What is not built yet and every figure not yet met is listed there, and CI prints
 that list.
@@ -143,16 +182,27 @@ The trim code is chosen per die at 27 C and 3.3 V from the eight readings of an 
 sequence (trim/), then held at every corner. The code is not stored on the die, so the host
 must load it after every power-up. Until VDDD is up the shifters give code 0, not 16.
 
-VREF should not be applied before VDD. With VDD at 0 V about 2 uA flow from VREF through the
-string into the drain junction of the STRHI source (seen in a run of the bias block outside
-CI).
+## Absolute maximum ratings
+
+| quantity | rating |
+|---|---|
+| VREF | at most VDD + 0.3 V |
+
+VREF must not be applied ahead of VDD. With VDD and VDDD at 0 V the source-to-well junctions
+of the pull-down diodes (XMQ, source at VREF) conduct, and the bench `vref_first` measures
+311 uA at tt and 370 uA at ff_hot from 1.2 V through 1 kOhm (the VREF pin then sits at
+0.83 to 0.92 V), and 1.6 to 2.2 mA from a stiff 1.2 V source (schematic, CI run named under
+Results). The start-up benches ramp VREF as min(1.2 V, VDD + 0.3 V).
 
 ## Layout of the repository
 
 - cells/ holds one leaf block a file, hand-written SPICE with the reasons for sizes beside the devices
+- layout/ holds the KLayout script that draws shrike_core and the script of its plot
 - top/shrike_channel.spice joins the blocks
 - benches/ holds the ngspice decks, their shared includes and the command benches (error.py, inject.py)
 - rtl/ holds the controller, its self-checking bench and its d_cosim wrapper
 - trim/ holds the trim procedure, tested from tests/
-- signoff/ holds shrike.toml, the copy of the locked limits and the pending list
+- signoff/ holds shrike.toml and core.toml, the copies of the locked limits and the pending list
+- records/ holds the crossing configuration and the generators of the records outside CI
+- tests/faults/ holds the planted faults, each a patch applied to a copy by the sign-off
 - doc/ holds design_review.rst, failures.md and plots
