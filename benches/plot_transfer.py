@@ -20,6 +20,17 @@ def read_error(log):
     return points
 
 
+def netlist_label(log):
+    """'extracted core' where the run simulated an extracted netlist, else 'schematic'. The
+    netlists sit beside the spec folder of the run: OUT/netlists and OUT/spec/transfer/tt/run.log."""
+    folder = pathlib.Path(log).resolve().parents[3] / "netlists"
+    netlists = sorted(folder.glob("*.spice"))
+    if not netlists:
+        raise ValueError(f"{folder}: no netlists of the run")
+    extracted = [path for path in netlists if "extracted" in path.read_text(errors="replace").split("\n", 1)[0]]
+    return "extracted core" if extracted else "schematic"
+
+
 def main(folder, png):
     import matplotlib
     matplotlib.use("Agg")
@@ -29,6 +40,7 @@ def main(folder, png):
     if not logs:
         raise SystemExit(f"no transfer run log under {folder}")
     points = read_error(logs[-1])
+    label = netlist_label(logs[-1])
     mean = sum(error for _, error in points) / len(points)
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     axes.plot([x for x, _ in points], [error - mean for _, error in points], "o-", markersize=3)
@@ -36,7 +48,7 @@ def main(folder, png):
     axes.axhline(-4, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("spot position (input)")
     axes.set_ylabel("error after offset (mV)")
-    axes.set_title(f"transfer at tt, schematic, offset {mean:.2f} mV", fontsize=9)
+    axes.set_title(f"transfer at tt, {label}, offset {mean:.2f} mV", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(png)

@@ -111,3 +111,23 @@ def test_transfer_table_read(tmp_path):
 def test_transfer_table_missing_or_garbled(tmp_path, rows, garble):
     with pytest.raises(ValueError):
         plot_transfer.read_error(transfer_log(tmp_path, rows, garble))
+
+
+# NETLIST OF THE PLOTTED RUN
+def test_plot_names_the_extracted_core(tmp_path):
+    log = tmp_path / "spec" / "transfer" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "shrike_input.schematic.spice").write_text(".subckt shrike_input\n")
+    assert plot_transfer.netlist_label(log) == "schematic"
+    (tmp_path / "netlists" / "shrike_core.spice").write_text("* shrike_core, extracted by Magic\n")
+    assert plot_transfer.netlist_label(log) == "extracted core"
+
+
+def test_plot_without_netlists_fails(tmp_path):
+    log = tmp_path / "spec" / "transfer" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("")
+    with pytest.raises(ValueError):
+        plot_transfer.netlist_label(log)

@@ -51,51 +51,71 @@ with estimated wire loads.
 
 ## Results
 
-Every figure is from the schematic, taken from the CI run (`make check`, which runs
-`signoff run signoff/shrike.toml`) on a clean clone of commit 17e3a41, whose circuits and benches are the ones here. Each
-is the worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed mismatch samples
-where a row has them. The last four rows are the project's own, from the design reviews.
-The sign-off's verdict for that run was SIGNOFF OPEN: every failing item is a part not built
-yet, listed in signoff/pending.
+Every figure below comes from the CI run (`make check`, which runs `signoff run` on
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit b168919, whose circuits
+and benches are the ones here. The channel rows simulate the extracted shrike_core with the
+other blocks schematic, which the sign-off prints as "on the schematic". Each figure is the
+worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed mismatch samples where a
+row has them. The rows after the locked ones are the project's own, from the design reviews.
+The verdicts of that run were SIGNOFF PASS for the core and SIGNOFF OPEN for the channel,
+where every failing item is a part not built yet, listed in signoff/pending.
+
+The drawn core alone (signoff/core.toml, extracted layout):
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| centroid transfer error, offset removed, typical | at most 4 mV | 0.996 mV | tt | met on the schematic |
-| centroid transfer error, offset removed, every corner | at most 4 mV | 1.15 mV | ss_cold | met on the schematic |
-| centroid error against the ideal first moment, every spot position, after trim, across mismatch seeds | at most 4 mV | 2.19 mV | ss_cold sample 4 | met on the schematic |
-| stretch: error after trim at most 3 mV | at most 3 mV | 2.19 mV | ss_cold sample 4 | met on the schematic (stretch) |
-| trim range above the untrimmed code | at least 15 mV | 23.4 mV | ss_cold | met on the schematic |
-| trim range below the untrimmed code | at least 15 mV | 21.8 mV | ss_cold | met on the schematic |
-| largest output step between neighbouring trim codes | at most 2.5 mV | 1.89 mV | ff_hot | met on the schematic |
-| 1 where the output moves one way at every code step | at least 1 | 1 | tt | met on the schematic |
-| untrimmed offset, printed | no limit | -1.36 to +0.33 mV | tt, 10 samples | measured on the schematic (stretch) |
-| centroid shift when all currents are scaled by 0.5 and by 2 | at most 2 mV | 0.277 mV | ss_cold | met on the schematic |
-| settling to 5% of the step after an end-to-end spot jump, 200 pA background | at most 200 us | 128 us | ff_hot | met on the schematic |
-| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting, against its position | at most 5 mV | 1.34 mV | ff_hot | met on the schematic |
-| supply current, typical, 3.3 V, 27 C | at most 6 uA | 3.69 uA | tt | met on the schematic |
-| stretch: small-signal bandwidth, 1 nA spot over 200 pA background | at least 10 kHz | 4.65 kHz | ff_hot | missed on the schematic (stretch) |
-| phase margin of the regulated input mirror's loop, 0.1 to 2.4 nA per input | at least 45 deg | 68.3 deg | ss_cold | met on the schematic |
-| phase margin of the centroid loop through the error node and the buffer, at every light level | at least 45 deg | 74.1 deg | ff_hot | met on the schematic |
-| phase margin of the Miller buffer as a follower into 10 pF | at least 60 deg | 73.9 deg | ff_hot | met on the schematic |
-| phase margin of the amplifier that sets the string current from VREF | at least 45 deg | 62 deg | tt | met on the schematic |
-| from the end of a supply ramp until the output holds within 2 mV of its final value, 1 nA spot over 200 pA | at most 1000 us | 466 us | ss_cold tramp=1e-05 | met on the schematic |
+| DRC errors, KLayout deck of the PDK | 0 | 0 | | met |
+| LVS against cells/shrike_core.spice | match | match | | met |
+| core alone at code 16, largest centroid error over spot positions 0, 2.25, 3.5 and 7 (tanh compression 1.70 mV plus half a trim step 0.90 mV) | at most 2.6 mV | 1.44 mV | ss_cold | met on the extracted core |
+| area of the bounding box | none | 21,620 um2 | | 146 x 149 um |
+
+The channel (signoff/shrike.toml, extracted core, other blocks schematic):
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| centroid transfer error, offset removed, typical | at most 4 mV | 0.990 mV | tt | met |
+| centroid transfer error, offset removed, every corner | at most 4 mV | 1.14 mV | ss_cold | met |
+| centroid error against the ideal first moment, every spot position, after trim, across mismatch seeds | at most 4 mV | 2.74 mV | ss_cold sample 10 | met |
+| stretch: error after trim at most 3 mV | at most 3 mV | 2.74 mV | ss_cold sample 10 | met (stretch) |
+| trim range above the untrimmed code | at least 15 mV | 23.4 mV | ss_cold | met |
+| trim range below the untrimmed code | at least 15 mV | 21.8 mV | ss_cold | met |
+| largest output step between neighbouring trim codes | at most 2.5 mV | 1.89 mV | ff_hot | met |
+| 1 where the output moves one way at every code step | at least 1 | 1 | tt | met |
+| untrimmed offset, printed | no limit | -1.14 to -0.05 mV | tt, 10 samples | measured (stretch) |
+| centroid shift when all currents are scaled by 0.5 and by 2 | at most 2 mV | 0.272 mV | ss_cold | met |
+| settling to 5% of the step after an end-to-end spot jump, 200 pA background | at most 200 us | 144 us | ff_hot | met |
+| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting, against its position | at most 5 mV | 1.38 mV | ff_hot | met |
+| supply current, typical, 3.3 V, 27 C | at most 6 uA | 3.69 uA | tt | met |
+| stretch: small-signal bandwidth, 1 nA spot over 200 pA background | at least 10 kHz | 4.03 kHz | ff_hot | missed (stretch) |
+| phase margin of the regulated input mirror's loop, 0.1 to 2.4 nA per input | at least 45 deg | 68.3 deg | ss_cold | met |
+| phase margin of the centroid loop through the error node and the buffer, at every light level | at least 45 deg | 75.0 deg | ff_hot | met |
+| phase margin of the Miller buffer as a follower into 10 pF | at least 60 deg | 73.7 deg | ff_hot | met |
+| phase margin of the amplifier that sets the string current from VREF | at least 45 deg | 62.0 deg | tt | met |
+| from the end of a supply ramp until the output holds within 2 mV of its final value, 1 nA spot over 200 pA | at most 1000 us | 365 us | ff_hot tramp=1e-05 | met |
 | Verilog-A model against transistors on the centroid transfer | at most 1.5 mV |  |  | not built yet (pending) |
 | self-checking bench failures | at most 0 |  |  | not built yet (pending) |
 | outputs unknown after reset | at most 0 |  |  | not built yet (pending) |
 | worst setup slack, slow and fast corners | at least 0 ns |  |  | not built yet (pending) |
 | worst hold slack, slow and fast corners | at least 0 ns |  |  | not built yet (pending) |
 | routing, DRC and antenna violations | at most 0 |  |  | not built yet (pending) |
-| every row against VREF 2 ms after an all-dark power-up (dark-row pull-down) | at most 50 mV | 20.6 mV | ff_hot | met on the schematic |
-| each row's peak above its set point after a supply ramp (input clamp and pull-down) | at most 20 mV | 0.899 mV | ff_hot tramp=0.001 | met on the schematic |
-| largest trim step over fixed mismatch seeds | at most 2.5 mV | 2.28 mV | tt sample 4 | met on the schematic |
-| trim monotonic over fixed mismatch seeds | at least 1 | 1 | tt sample 1 | met on the schematic |
+| every row against VREF 2 ms after an all-dark power-up (dark-row pull-down) | at most 50 mV | 20.6 mV | ff_hot | met |
+| each row's peak above its set point after a supply ramp (input clamp and pull-down) | at most 20 mV | 0.900 mV | ff_hot tramp=0.001 | met |
+| start-up after a 3 ms supply ramp, which the output already follows at the ramp's end | at most 1000 us | 0 us | every corner | met |
+| current from VREF through 1 kOhm, VDD and VDDD at 0 V, beyond the rating | no limit | 281 to 370 uA | ff_hot highest | measured (stretch) |
+| current from a stiff 1.2 V VREF, VDD and VDDD at 0 V, beyond the rating | no limit | 1636 to 2169 uA | ff_hot highest | measured (stretch) |
+| largest trim step over fixed mismatch seeds | at most 2.5 mV | 2.23 mV | tt sample 10 | met |
+| trim monotonic over fixed mismatch seeds | at least 1 | 1 | every sample | met |
 
-The stretch bandwidth is missed: the centroid loop crosses over near 4 kHz at this light,
-set by the 5 pF at VC against the pairs' transconductance. The error after trim meets the
-stretch goal of 3 mV.
+Both planted faults were caught in that run: the buffer's Miller capacitor 100 times too
+small fails the buffer's phase margin, and a trim leg drawn onto the wrong drain track fails
+LVS of the core.
+
+The stretch bandwidth is missed. The centroid loop crosses over near 4 kHz at this light,
+set by the 5 pF at VC against the pairs' transconductance, and the extraction adds 0.55 pF
+on VC. The error after trim meets the stretch goal of 3 mV.
 
 The plot below is the transfer error at tt after the mean offset is taken out, from
-`make sim` on the same circuits (schematic).
+`make sim` on the same circuits (extracted core).
 
 ![transfer at tt](doc/transfer_tt.png)
 
