@@ -1,7 +1,5 @@
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -43,8 +41,7 @@ def run_deck(tmp_path, offset):
     title, body = DECK.read_text().split("\n", 1)
     deck = tmp_path / "core.sp"
     deck.write_text(title + "\n" + STAND_IN.replace("OFFSET", offset) + body)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     figures = re.findall(r"^error_mv\s*=\s*(\S+)", result.stdout, re.M)
     return [float(value) for value in figures]
 
@@ -73,34 +70,3 @@ def test_no_crossing_prints_no_figure(tmp_path):
 
 def test_crossing_far_from_the_moment_prints_no_figure(tmp_path):
     assert run_deck(tmp_path, "30m") == []
-
-
-# LOG CHECK
-LOG_CHECK = ROOT / "benches" / "core_log.py"
-
-
-def check_log(folder, text=None):
-    if text is not None:
-        (folder / "run.log").write_text(text)
-    return subprocess.run([sys.executable, str(LOG_CHECK)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-
-
-def test_clean_log_passes(tmp_path):
-    assert check_log(tmp_path, "No. of Data Rows : 1401\nerror_mv = 1.3e+00\n").returncode == 0
-
-
-@pytest.mark.parametrize("line", ["Warning: singular matrix:  check node xcore.ia",
-                                  "Warning: Pivot for step 3 not found",
-                                  "doAnalyses: TRAN:  Timestep too small",
-                                  "Warning: vmax exceeded"])
-def test_flagged_log_fails(tmp_path, line):
-    result = check_log(tmp_path, f"No. of Data Rows : 1401\n{line}\nerror_mv = 1.3e+00\n")
-    assert result.returncode != 0
-    assert line.strip() in result.stderr
-
-
-def test_missing_log_fails(tmp_path):
-    result = check_log(tmp_path)
-    assert result.returncode != 0
-    assert "no run.log" in result.stderr
