@@ -146,6 +146,13 @@ commit and netlist they come from.
   on 4 cores (`JOBS=4`). doc/montecarlo_schematic.md is the same record of the channel before
   the core was drawn.
 
+The Monte Carlo record, with the extracted core, holds every sample within 4 mV and within the
+3 mV stretch goal after trim: the worst error is 2.59 mV at tt (sample 10 of 100), 2.74 mV at
+ss_cold and 2.52 mV at ff_hot (sample 10 of 30 at each), with a mean of 1.53 to 1.79 mV and a
+sigma of 0.40 to 0.46 mV. The untrimmed offset is -0.44 mV on average with a sigma of
+0.40 mV, and the largest trim step over 100 samples at tt is 2.38 mV (sample 68), monotonic
+in every sample.
+
 The crossing record holds every binding row at all eight crossings, with the extracted core.
 The worst figures there are an input-loop margin of 66.7 deg and a string-amplifier margin of
 59.6 deg (ss, bcs passives, 3.0 V, 0 C), settling in 164 us and an injection error of
