@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from check_state import FLAGS
+
 _libc = ctypes.CDLL(None)
 
 
@@ -27,14 +29,6 @@ FAILURES = [
     re.compile(r"circuit not parsed", re.I),
     re.compile(r"no such vector|is not available or has zero length", re.I),
     re.compile(r"can not be reused", re.I),
-]
-
-# An operating point that ngspice only warns about may be a false one, reached from
-# wherever the iteration stopped.
-OP_FLAGS = [
-    re.compile(r"singular matrix", re.I),
-    re.compile(r"pivot for step .* not found", re.I),
-    re.compile(r"greater than specified by vmax", re.I),
 ]
 
 LIBRARY_PLACES = ["/usr/local/lib/libngspice.so", "/usr/lib/libngspice.so",
@@ -327,7 +321,7 @@ class SpiceSession:
 
 def op_flags(lines):
     """The lines of an operating point's output that cast doubt on it."""
-    return [line for line in lines if any(pattern.search(line) for pattern in OP_FLAGS)]
+    return [line for line in lines if any(pattern.search(line) for _, pattern in FLAGS)]
 
 
 def _catching_output(action, lines):
