@@ -21,8 +21,9 @@ def bench_rows(rows, bench):
     return [row for row in rows if row["figure"].split(".")[0] == bench and "samples" not in row]
 
 
-def read_run(build, corner, bench):
-    """(exit status or None, row lines, netlists) of one crossing run; None where it was not run."""
+def read_run(build, corner, bench, judged=True):
+    """(exit status or None, row lines, netlists) of one crossing run; None where it was not run.
+    A judged bench has rows without mismatch samples, so a finished run must print row lines."""
     name = f"{corner}_{bench}"
     output = Path(build, name + ".txt")
     if not output.exists():
@@ -31,7 +32,7 @@ def read_run(build, corner, bench):
     rows = row_lines(output.read_text())
     folder = Path(build, name)
     kinds = netlists(folder) if (folder / "netlists").is_dir() else {}
-    if status == 0 and not rows and bench_rows(configuration(CONFIG)["spec"], bench):
+    if status == 0 and not rows and judged:
         raise RecordError(f"{output} holds no row line, yet signoff exited 0")
     return status, rows, kinds, output.read_text()
 
@@ -89,7 +90,8 @@ def limit(row):
 
 
 def record(build, corners, benches, config, commit, changes):
-    runs = {(corner, bench): read_run(build, corner, bench) for corner in corners for bench in benches}
+    runs = {(corner, bench): read_run(build, corner, bench, bool(bench_rows(config["spec"], bench)))
+            for corner in corners for bench in benches}
     found = [run for run in runs.values() if run is not None]
     if not found:
         raise RecordError(f"{build} holds no crossing run")
