@@ -52,7 +52,7 @@ with estimated wire loads.
 ## Results
 
 Every figure below comes from the CI run (`make check`, which runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 39ab961, whose circuits
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 2a3c2db, whose circuits
 and benches are the ones here. The channel rows simulate the extracted shrike_core with the
 other blocks schematic, which the sign-off prints as "on the schematic". Each figure is the
 worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed mismatch samples where a
