@@ -10,14 +10,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl
 
-# CONTROLLER
-# The d_cosim wrapper is compiled for ngspice's Icarus bridge; the self-checking
-# bench runs on its own.
-rtl: $(BUILD)/rtl/shrike_ctrl_cosim.vvp
+# LOGIC
+# The d_cosim wrappers are compiled for ngspice's Icarus bridge; the controller's
+# self-checking bench runs on its own.
+LOGIC_SOURCES := rtl/shrike_ctrl.sv rtl/shrike_trim.sv rtl/shrike_logic.sv
+
+rtl: $(BUILD)/rtl/shrike_ctrl_cosim.vvp $(BUILD)/rtl/shrike_logic_cosim.vvp
 
 $(BUILD)/rtl/shrike_ctrl_cosim.vvp: rtl/shrike_ctrl.sv rtl/shrike_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s shrike_ctrl_cosim -o $@ rtl/shrike_ctrl.sv rtl/shrike_ctrl_cosim.sv
+
+$(BUILD)/rtl/shrike_logic_cosim.vvp: $(LOGIC_SOURCES) rtl/shrike_logic_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s shrike_logic_cosim -o $@ $(LOGIC_SOURCES) rtl/shrike_logic_cosim.sv
 
 $(BUILD)/rtl/shrike_ctrl_tb.vvp: rtl/shrike_ctrl.sv rtl/shrike_ctrl_tb.sv
 	mkdir -p $(@D)
@@ -28,9 +34,9 @@ logic: $(BUILD)/rtl/shrike_ctrl_tb.vvp
 	grep -q '^failures = 0$$' $(BUILD)/rtl/shrike_ctrl_tb.log
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/shrike_ctrl_tb.log
 
-synth: rtl/shrike_ctrl.sv
+synth: $(LOGIC_SOURCES)
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $<; synth -top shrike_ctrl; check -assert; stat"
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $(LOGIC_SOURCES); synth -top shrike_logic; check -assert; stat"
 
 # LAYOUT
 # The drawn core from the kit's PCells, and its plot for the documentation.
