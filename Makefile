@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic synth layout plot sim test check crossings montecarlo clean
+.PHONY: all rtl logic synth layout plot plots sim test check crossings montecarlo clean
 
 all: rtl
 
@@ -110,6 +110,23 @@ montecarlo: layout rtl
 		echo $$? > $$run.status; \
 	done
 	$(PYTHON) records/montecarlo.py --build $(BUILD)/montecarlo --runs "$(MC_RUNS)" --output $(MC_RECORD)
+
+# Datasheet curves: nominal runs at the three corners, with the records' runs above.
+PLOT_RUNS = error:tt error:ss_cold error:ff_hot trim:tt trim:ss_cold trim:ff_hot settle:tt ac:tt ac:ss_cold ac:ff_hot
+
+plots: layout rtl plot
+	mkdir -p $(BUILD)/plots
+	($(REVISION)) > $(BUILD)/plots/revision.txt
+	@for spec in $(PLOT_RUNS); do \
+		bench=$${spec%%:*}; corner=$${spec#*:}; run=$(BUILD)/plots/$${bench}_$$corner; \
+		rm -f $$run.status; \
+		echo "== $(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples 0"; \
+		$(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
+			--out $$run > $$run.txt 2>&1; \
+		echo $$? > $$run.status; \
+	done
+	$(PYTHON) records/plots.py --build $(BUILD)/plots --montecarlo $(BUILD)/montecarlo \
+		--crossings $(BUILD)/crossings --crossing-names "$(CROSSINGS)" --output doc
 
 clean:
 	rm -rf $(BUILD)

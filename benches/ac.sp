@@ -38,5 +38,9 @@ meas ac peak_db max gain_db
 let peaking_db = peak_db - low_db
 let bandwidth_khz = bandwidth_hz*1e-3
 print bandwidth_khz peaking_db
+
+* response for the datasheet's plot
+let phase_deg = 180/pi*cph(v(VOUT))
+wrdata ac_response.txt gain_db phase_deg
 .endc
 .end

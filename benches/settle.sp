@@ -51,5 +51,8 @@ end
 let step_up_mv = step_up*1e3
 let step_down_mv = step_down*1e3
 print step_up_mv step_down_mv settle_up_us settle_down_us settle_us
+
+* waveform for the datasheet's step plot
+wrdata settle_vout.txt v(VOUT) v(VREF)
 .endc
 .end
