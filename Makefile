@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic synth layout plot sim test check crossings montecarlo clean
+.PHONY: all rtl logic synth flow layout plot sim test check crossings montecarlo clean
 
 all: rtl
 
@@ -37,6 +37,11 @@ logic: $(BUILD)/rtl/shrike_ctrl_tb.vvp
 synth: $(LOGIC_SOURCES)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $(LOGIC_SOURCES); synth -top shrike_logic; check -assert; stat"
+
+# OPENROAD FLOW
+# The logic through the kit's stock flow, from synthesis to the routed GDS, into build/flow.
+flow: $(LOGIC_SOURCES)
+	$(PYTHON) benches/flow.py --out $(BUILD)/flow
 
 # LAYOUT
 # The drawn core from the kit's PCells, and its plot for the documentation.

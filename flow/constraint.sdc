@@ -1,0 +1,33 @@
+source /opt/signoff/sdc.tcl
+
+current_design shrike_logic
+
+# CLOCK
+# Tester clock of 100 kHz, in ns.
+set clk_period 10000.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 1.0 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORTS
+# Every input comes from the tester through 100 Ohm with 5 ns ramps, which are 3.0 ns between
+# the library's 20 % and 80 % thresholds. The outputs drive the shifters of the channel (inj,
+# trim) and the tester's pads (busy, done).
+set inputs [all_inputs -no_clocks]
+set tester_outputs [get_ports {busy done}]
+set channel_outputs [get_ports {inj[*] trim[*]}]
+
+set_input_transition 3.0 [all_inputs]
+set_load 0.03 $channel_outputs
+set_load 0.05 $tester_outputs
+
+# The tester changes its inputs and samples the outputs within 40 % of a period of the edge.
+set outside [at_mean_arrival clk]
+set_input_delay {*}$outside -max [expr {0.4 * $clk_period}] $inputs
+set_input_delay {*}$outside -min 0.0 $inputs
+set_output_delay {*}$outside -max [expr {0.4 * $clk_period}] [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
