@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic synth flow layout plot sim test check crossings montecarlo clean
+.PHONY: all rtl logic synth flow plot_logic layout plot sim test check crossings montecarlo clean
 
 all: rtl
 
@@ -42,6 +42,9 @@ synth: $(LOGIC_SOURCES)
 # The logic through the kit's stock flow, from synthesis to the routed GDS, into build/flow.
 flow: $(LOGIC_SOURCES)
 	$(PYTHON) benches/flow.py --out $(BUILD)/flow
+
+plot_logic: flow
+	$(PYTHON_EXE) flow/plot_layout.py $(BUILD)/flow/results/ihp-sg13g2/shrike_logic/base/6_final.gds doc/logic_layout.png
 
 # LAYOUT
 # The drawn core from the kit's PCells, and its plot for the documentation.

@@ -15,8 +15,9 @@ set_timing_derate -late 1.05
 
 # PORTS
 # Every input comes from the tester through 100 Ohm with 5 ns ramps, which are 3.0 ns between
-# the library's 20 % and 80 % thresholds. The outputs drive the shifters of the channel (inj,
-# trim) and the tester's pads (busy, done).
+# the library's 20 % and 80 % thresholds. That is beyond the 2.51 ns range of every cell input,
+# so the first cell on each input has a slew violation that no repair removes. The outputs
+# drive the shifters of the channel (inj, trim) and the tester's pads (busy, done).
 set inputs [all_inputs -no_clocks]
 set tester_outputs [get_ports {busy done}]
 set channel_outputs [get_ports {inj[*] trim[*]}]
