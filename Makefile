@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic synth layout plot sim test check crossings montecarlo clean
+.PHONY: all rtl model logic synth layout plot sim test check sweeps crossings montecarlo clean
 
 all: rtl
 
@@ -38,6 +38,14 @@ synth: $(LOGIC_SOURCES)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $(LOGIC_SOURCES); synth -top shrike_logic; check -assert; stat"
 
+# MODEL
+# The channel in Verilog-A, compiled for ngspice's OSDI loader.
+model: $(BUILD)/model/shrike_channel.osdi
+
+$(BUILD)/model/shrike_channel.osdi: model/shrike_channel.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # LAYOUT
 # The drawn core from the kit's PCells, and its plot for the documentation.
 layout: $(BUILD)/gds/shrike_core.gds
@@ -58,7 +66,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # EVERYTHING CI RUNS
-check: layout rtl logic synth test
+check: layout rtl model logic synth test
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
