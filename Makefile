@@ -58,7 +58,7 @@ plot: layout
 
 # ONE BENCH
 # The channel's transfer at typical, with its plot.
-sim: rtl
+sim: rtl model
 	$(SIGNOFF) sim signoff/shrike.toml transfer --corner tt | tee $(BUILD)/transfer_tt.txt
 	$(PYTHON) benches/plot_transfer.py $(BUILD)/signoff $(BUILD)/transfer_tt.png
 
@@ -83,7 +83,7 @@ CROSSINGS ?= ss_3v0_0c ff_3v0_70c ss_3v0_70c ff_3v6_0c ss_bcs_3v0_0c ff_wcs_3v6_
 CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle supply scale ac vref_first error inject
 CROSSING_RECORD ?= doc/crossings.md
 
-crossings: layout rtl
+crossings: layout rtl model
 	mkdir -p $(BUILD)/crossings
 	($(REVISION)) > $(BUILD)/crossings/revision.txt
 	@for corner in $(CROSSINGS); do \
@@ -105,7 +105,7 @@ MC_CORNER_SAMPLES ?= 30
 MC_RUNS = error:tt:$(MC_SAMPLES) error:ss_cold:$(MC_CORNER_SAMPLES) error:ff_hot:$(MC_CORNER_SAMPLES) trim:tt:$(MC_SAMPLES)
 MC_RECORD ?= doc/montecarlo.md
 
-montecarlo: layout rtl
+montecarlo: layout rtl model
 	mkdir -p $(BUILD)/montecarlo
 	($(REVISION)) > $(BUILD)/montecarlo/revision.txt
 	@for spec in $(MC_RUNS); do \
