@@ -99,6 +99,21 @@ crossings: layout rtl model
 	$(PYTHON) records/crossings.py --build $(BUILD)/crossings --corners "$(CROSSINGS)" \
 		--benches "$(CROSSING_BENCHES)" --output $(CROSSING_RECORD)
 
+# The model over fine sweeps of spot position, width and background, with the parameters
+# that the model bench takes at tt.
+SWEEPS_RECORD ?= doc/sweeps.md
+
+sweeps: layout rtl model
+	mkdir -p $(BUILD)/sweeps
+	($(REVISION) model) > $(BUILD)/sweeps/revision.txt
+	rm -f $(BUILD)/sweeps/model_tt.status $(BUILD)/sweeps/sweeps.status $(BUILD)/sweeps/sweeps.json
+	$(SIGNOFF) sim signoff/shrike.toml model --corner tt --samples 0 -j $(JOBS) \
+		--out $(BUILD)/sweeps/model_tt > $(BUILD)/sweeps/model_tt.txt 2>&1; \
+		echo $$? > $(BUILD)/sweeps/model_tt.status
+	$(PYTHON) records/sweeps.py run --build $(BUILD)/sweeps > $(BUILD)/sweeps/sweeps.txt 2>&1; \
+		echo $$? > $(BUILD)/sweeps/sweeps.status
+	$(PYTHON) records/sweeps.py record --build $(BUILD)/sweeps --output $(SWEEPS_RECORD) --plots doc
+
 # signoff sim takes 2 samples or more.
 MC_SAMPLES ?= 100
 MC_CORNER_SAMPLES ?= 30

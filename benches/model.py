@@ -7,7 +7,7 @@ import numpy as np
 
 from channel_session import ROOT, SPOT, Channel, condition, report
 from check_state import state_problems
-from model_parameters import parameters
+from model_parameters import model_line, parameters
 from spice_session import SpiceError, SpiceSession
 
 POSITIONS = np.arange(29) / 4
@@ -24,18 +24,6 @@ MODEL = """
 Nchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_model
 """
-
-
-def model_line(values):
-    """The .model line of the channel model with these parameters."""
-    if not values:
-        raise ValueError("the model needs its parameters")
-    words = []
-    for name, value in sorted(values.items()):
-        if not np.isfinite(value):
-            raise ValueError(f"model parameter {name} is {value}")
-        words.append(f"{name}={value:.9g}")
-    return ".model shrike_model shrike_channel_model " + " ".join(words)
 
 
 def differences_mv(model, transistors):

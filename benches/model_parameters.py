@@ -173,6 +173,18 @@ def row_figures(row_voltages, currents, vref, at=1e-9):
     return -slope, intercept + slope * math.log(at) - vref
 
 
+def model_line(values):
+    """The .model line of the channel model with these parameters."""
+    if not values:
+        raise ValueError("the model needs its parameters")
+    words = []
+    for name, value in sorted(values.items()):
+        if not math.isfinite(value):
+            raise ValueError(f"model parameter {name} is {value}")
+        words.append(f"{name}={value:.9g}")
+    return ".model shrike_model shrike_channel_model " + " ".join(words)
+
+
 class BlockSession:
     """One block deck at the corner, with operating points refused where ngspice flags them."""
 

@@ -5,12 +5,14 @@
 // The regulated mirror holds ROW at VREF + row_offset through 1/(a0 gm), so the row
 // current follows exp(-(V(ROW) - VREF)/row_slope) up to the clamp. A dark row is held by
 // the pull-down, which carries the shortfall of a 90x mirror copy against i_dark.
+// The Early conductance of the mirror input and of the pull-down keeps ROW defined
+// where either saturates, which Newton steps far from the row's set point reach.
 `define INPUT_STAGE(row, tail, mirror, pulldown) \
     mirror = supply_on * i_row_max * logistic(-(V(row, VREF) - row_offset) / row_slope - ln(i_row_max / 1e-9 - 1)); \
     pulldown = supply_on * i_pd_max * logistic(V(row, VREF) / (n_dark * $vt) \
         + ln(i_dark / (20 * dark_mirror * i_pd_max)) + ln_softplus(20 * (1 - dark_copy * mirror / i_dark))); \
-    I(VDD, row) <+ mirror; \
-    I(row, VSS) <+ pulldown; \
+    I(VDD, row) <+ mirror * (1 + V(VDD, row) / va_in); \
+    I(row, VSS) <+ pulldown * (1 + V(row, VSS) / va_in); \
     I(tail) <+ V(tail) - 1e9 * gain_in * mirror; \
     I(tail) <+ ddt(tau_tail * V(tail));
 
@@ -45,6 +47,7 @@ parameter real n_in = 1.3 from (0:inf);              // mirror input slope facto
 parameter real a0 = 7 from (0:inf);                  // gain of the row regulation loop
 parameter real row_offset = 0;                       // row against VREF at 1 nA, V
 parameter real i_row_max = 11e-9 from (1e-9:inf);    // mirror clamp
+parameter real va_in = 50 from (0:inf);              // Early voltage of mirror input and pull-down, V
 parameter real tau_tail = 2e-6 from (0:inf);
 parameter real i_dark = 116e-12 from (0:inf);        // pull-down sink
 parameter real dark_copy = 90 from (0:inf);
