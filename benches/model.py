@@ -18,8 +18,10 @@ TRANSFER = SPOT + f"""
 .include {ROOT}/benches/nodeset.inc
 """
 
+# The model is cheap, so its operating points are solved far tighter than the
+# transistors', to avoid adding a convergence error of 0.1 mV to the comparison.
 MODEL = """
-.option noopiter gminfactor=2
+.option noopiter gminfactor=2 reltol=1e-6 abstol=1e-15 vntol=1e-9
 .nodeset v(VOUT)=1.2 v(ROW0)=1.2 v(ROW1)=1.2 v(ROW2)=1.2 v(ROW3)=1.2 v(ROW4)=1.2 v(ROW5)=1.2 v(ROW6)=1.2 v(ROW7)=1.2
 Nchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_model

@@ -106,6 +106,7 @@ def bench_parameters(log, names):
 DECK = """shrike-spot model sweeps
 .temp 27
 .param vdd=3.3 vddd=1.2
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
 .include {root}/benches/supplies.inc
 .include {root}/benches/rig.inc
 .include {root}/benches/idle_inject.inc
