@@ -8,11 +8,13 @@
 // The Early conductance of the mirror input and of the pull-down keeps ROW defined
 // where either saturates, which Newton steps far from the row's set point reach.
 `define INPUT_STAGE(row, tail, mirror, pulldown) \
-    mirror = supply_on * i_row_max * logistic(-(V(row, VREF) - row_offset) / row_slope - ln(i_row_max / 1e-9 - 1)); \
+    mirror = supply_on * i_row_max * logistic(-(V(row, VREF) - row_offset) / row_slope - ln(i_row_max / 1e-9 - 1)) \
+        * (1 + V(VREF, row) / va_in); \
     pulldown = supply_on * i_pd_max * logistic(V(row, VREF) / (n_dark * $vt) \
-        + ln(i_dark / (20 * dark_mirror * i_pd_max)) + ln_softplus(20 * (1 - dark_copy * mirror / i_dark))); \
-    I(VDD, row) <+ mirror * (1 + V(VDD, row) / va_in); \
-    I(row, VSS) <+ pulldown * (1 + V(row, VSS) / va_in); \
+        + ln(i_dark / (20 * dark_mirror * i_pd_max)) + ln_softplus(20 * (1 - dark_copy * mirror / i_dark))) \
+        * (1 + V(row, VREF) / va_in); \
+    I(VDD, row) <+ mirror; \
+    I(row, VSS) <+ pulldown; \
     I(tail) <+ V(tail) - 1e9 * gain_in * mirror; \
     I(tail) <+ ddt(tau_tail * V(tail));
 
