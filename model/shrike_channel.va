@@ -44,10 +44,11 @@ electrical TAIL0, TAIL1, TAIL2, TAIL3, TAIL4, TAIL5, TAIL6, TAIL7;
 electrical VC, VB;
 
 // INPUT MIRRORS
-parameter real gain_in = 5 from (0:inf);             // TAIL over ROW current
+// Defaults are the values that the model bench extracts at tt.
+parameter real gain_in = 4.999 from (0:inf);         // TAIL over ROW current
 parameter real n_in = 1.3 from (0:inf);              // mirror input slope factor
-parameter real a0 = 7 from (0:inf);                  // gain of the row regulation loop
-parameter real row_offset = 0;                       // row against VREF at 1 nA, V
+parameter real a0 = 6.29 from (0:inf);               // gain of the row regulation loop
+parameter real row_offset = -7.6e-3;                 // row against VREF at 1 nA, V
 parameter real i_row_max = 11e-9 from (1e-9:inf);    // mirror clamp
 parameter real va_in = 50 from (0:inf);              // Early voltage of mirror input and pull-down, V
 parameter real tau_tail = 2e-6 from (0:inf);
@@ -58,20 +59,20 @@ parameter real n_dark = 1.3 from (0:inf);
 parameter real i_pd_max = 20e-9 from (0:inf);
 
 // STRING AND PAIRS
-parameter real span_ratio = 1 from (0:inf);          // end-tap span over 90 mV x VREF/1.2 V
-parameter real span_skew = 0 from (-1:1);            // upper half over lower half, as (hi - lo)/(hi + lo)
-parameter real n_pair = 1.35 from (0:inf);           // tanh width 2 n_pair U_T
-parameter real vos_core = 0;                         // pair crossing against its tap, V
+parameter real span_ratio = 1.0008 from (0:inf);     // end-tap span over 90 mV x VREF/1.2 V
+parameter real span_skew = -0.001 from (-1:1);       // upper half over lower half, as (hi - lo)/(hi + lo)
+parameter real n_pair = 1.543 from (0:inf);          // tanh width 2 n_pair U_T
+parameter real vos_core = -94e-6;                    // pair crossing against its tap, V
 
 // SUBTRACTING MIRROR
 parameter real m_units = 40 from (0:inf);            // fixed units each side
-parameter real m_error = 0 from (-1:inf);            // ratio error at the reset code
-parameter real va_vc = 100 from (0:inf);             // Early voltage at VC, V
+parameter real m_error = 0.006 from (-1:inf);        // ratio error at the reset code
+parameter real va_vc = 180 from (0:inf);             // Early voltage at VC, V
 parameter real c_vc = 5.55e-12 from (0:inf);         // 5 pF cap_cmim and wiring
 parameter real g_leak = 1e-14 from [0:inf);
 
 // BUFFER
-parameter real vos_buf = 0;                          // VOUT - VIN as a follower, V
+parameter real vos_buf = -13e-6;                     // VOUT - VIN as a follower, V
 parameter real tau_buf = 0.64e-6 from (0:inf);
 parameter real r_out = 1e3 from (0:inf);
 parameter real vout_min = 0.15;
@@ -79,7 +80,7 @@ parameter real vout_headroom = 0.35;                 // below VDD
 parameter real v_clamp = 0.02 from (0:inf);          // rounding of the clamp
 
 // INJECTION, SUPPLY, LOGIC
-parameter real i_inj = 1e-9 from [0:inf);
+parameter real i_inj = 0.972e-9 from [0:inf);
 parameter real i_bias = 3.67e-6 from [0:inf);        // supply current without light
 parameter real vdd_on = 2.0;
 parameter real v_supply = 0.1 from (0:inf);
@@ -196,8 +197,8 @@ analog begin
     ratio = (m_units + code) / (m_units + 32 - code) * (1 + m_error);
 
     // ERROR NODE
-    // B drains source into VC, the mirror output sinks from it; both lose current
-    // to their output conductance as VC moves from VREF.
+    // The B drains source into VC and the mirror output sinks from it. As VC rises
+    // above VREF the B current falls and the mirror current rises, by va_vc.
     dvc = V(VC, VREF) / va_vc;
     I(VDD, VC) <+ sum_b * (1 - dvc);
     I(VC, VSS) <+ ratio * sum_a * (1 + dvc);
