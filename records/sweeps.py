@@ -230,7 +230,8 @@ def record(build, output, plot_folder):
         "Every figure here comes from the Verilog-A model (model/shrike_channel.va), with the "
         f"parameters that the model bench took at tt from block simulations of {where}, at commit "
         f"{commit}{dirty}. The error is VOUT against the ideal first moment of the row currents over "
-        "the specified positions VREF + (-45 + 90 n/7) mV at the VREF pin, at code 16 with no trim.",
+        "the specified positions VREF + (-45 + 90 n/7) mV at the VREF pin, at code 16 with no trim. "
+        "`make sweeps` ran:",
         "",
         "```",
         f"signoff sim signoff/shrike.toml model --corner tt --samples 0 --out build/sweeps/{PARAMETER_RUN}",
