@@ -109,3 +109,37 @@ def test_bench_parameters_refuse_garbled_or_missing_logs(tmp_path):
     log.write_text("error_mv = 0.126\n")
     with pytest.raises(RecordError):
         sweeps.bench_parameters(log, ["n_pair"])
+
+
+# RECORD
+def test_a_failed_sweep_run_is_recorded(tmp_path):
+    (tmp_path / "revision.txt").write_text("2674244\n")
+    (tmp_path / "model_tt.status").write_text("0\n")
+    (tmp_path / "sweeps.status").write_text("1\n")
+    output = tmp_path / "sweeps.md"
+    assert sweeps.record(tmp_path, output, tmp_path) == 1
+    text = output.read_text()
+    assert "| model sweeps | 1 |" in text
+    assert "gave no results" in text
+
+
+def test_a_record_without_its_commit_fails(tmp_path):
+    with pytest.raises(RecordError):
+        sweeps.record(tmp_path, tmp_path / "sweeps.md", tmp_path)
+
+
+def test_failed_points_are_listed(tmp_path):
+    (tmp_path / "revision.txt").write_text("2674244\n")
+    (tmp_path / "model_tt.status").write_text("0\n")
+    (tmp_path / "sweeps.status").write_text("1\n")
+    points = [{"sweep": "position", "label": "spot", "setting": None, "position": 0.0, "error_mv": -1.2},
+              {"sweep": "position", "label": "spot", "setting": None, "position": 0.5, "failure": "flagged"},
+              {"sweep": "width", "label": "sigma 0.3", "setting": 0.3, "position": 0.0, "error_mv": 0.4},
+              {"sweep": "background", "label": "background 0 nA", "setting": 0.0, "position": 0.0,
+               "error_mv": -0.7}]
+    (tmp_path / "sweeps.json").write_text(sweeps.json.dumps({"parameters": {"n_pair": 1.54}, "points": points}))
+    output = tmp_path / "sweeps.md"
+    assert sweeps.record(tmp_path, output, tmp_path) == 1
+    text = output.read_text()
+    assert "position 0.5: flagged" in text
+    assert "| position | 0 to 7" in text and "| 2 | 1 | -1.200 |" in text
