@@ -103,4 +103,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SpiceError, ValueError) as error:
+        raise SystemExit(f"model: {error}") from None
