@@ -78,6 +78,10 @@ SATURATION = 0.4  # B gates this far from VREF steer every tail to one side
 SWEEP = np.linspace(-0.075, 0.075, 11)
 VC_STEP = 0.02
 
+# SANE STATE
+# A row or a follower farther than this from where it must settle voids the block run.
+SETTLED_MV = 50
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
@@ -185,6 +189,13 @@ def model_line(values):
     return ".model shrike_model shrike_channel_model " + " ".join(words)
 
 
+def settled(what, value, target):
+    """Refuse a block state far from where it must settle."""
+    if not abs(value - target) * 1e3 <= SETTLED_MV:
+        raise SpiceError(f"{what} lies {(value - target) * 1e3:.1f} mV from {target:.4f} V, "
+                         f"beyond {SETTLED_MV} mV")
+
+
 class BlockSession:
     """One block deck at the corner, with operating points refused where ngspice flags them."""
 
@@ -279,6 +290,8 @@ def input_figures(session, corner, tail_voltage):
         rows.append(float(np.interp(end - 5e-6, time, session.vector("v(row)"))))
         gains.append(float(np.interp(end - 5e-6, time, session.vector("i(vtail)"))) / current)
     vref = float(session.vector("v(vref)")[-1])
+    for current, row in zip(currents, rows):
+        settled(f"row at {current * 1e9:g} nA", row, vref)
     slope, offset = row_figures(rows, currents, vref)
     return {"gain_in": gains[1], "row_slope": slope, "row_offset": offset}
 
@@ -286,12 +299,15 @@ def input_figures(session, corner, tail_voltage):
 def buffer_figures(session, corner):
     buffer = BlockSession(session, corner, BUFFER.replace("{vdd}", str(corner["vdd"])), "buffer")
     vout, vin = buffer.op("v(vout)", "v(vin)")
+    settled("buffer output", vout, vin)
     return {"vos_buf": vout - vin}
 
 
 def inject_figures(session, corner):
     inject = BlockSession(session, corner, INJECT.replace("{vdd}", str(corner["vdd"])), "inject")
     (current,) = inject.op("i(vrows)")
+    if not -current > 0:
+        raise SpiceError(f"the inject block sources {current:g} A into the selected row")
     return {"i_inj": -current}
 
 

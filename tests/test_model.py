@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches")]
 
+import model_parameters as parameters  # noqa: E402
 from model import differences_mv  # noqa: E402
 from model_parameters import (code_ratio, core_current, fit_pairs, mirror_ratio, model_line, row_figures,  # noqa: E402
                               span_figures, taps, thermal_voltage)
@@ -188,3 +189,14 @@ def test_parameters_are_the_model_s():
                  "row_offset", "va_vc", "i_inj"):
         assert f"parameter real {name} " in source
 
+
+
+def test_settled_refuses_a_far_state():
+    parameters.settled("row", 1.23, 1.2)
+    parameters.settled("row", 1.17, 1.2)
+    with pytest.raises(parameters.SpiceError):
+        parameters.settled("row", 1.26, 1.2)
+    with pytest.raises(parameters.SpiceError):
+        parameters.settled("row", 1.14, 1.2)
+    with pytest.raises(parameters.SpiceError):
+        parameters.settled("row", math.nan, 1.2)
