@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic synth flow plot_logic layout plot plots sim test check crossings montecarlo clean
+.PHONY: all rtl model logic synth flow plot_logic layout plot plots sim test check sweeps crossings montecarlo clean
 
 all: rtl
 
@@ -46,6 +46,14 @@ flow: $(LOGIC_SOURCES)
 plot_logic: flow
 	$(PYTHON_EXE) flow/plot_layout.py $(BUILD)/flow/results/ihp-sg13g2/shrike_logic/base/6_final.gds doc/logic_layout.png
 
+# MODEL
+# The channel in Verilog-A, compiled for ngspice's OSDI loader.
+model: $(BUILD)/model/shrike_channel.osdi
+
+$(BUILD)/model/shrike_channel.osdi: model/shrike_channel.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # LAYOUT
 # The drawn core from the kit's PCells, and its plot for the documentation.
 layout: $(BUILD)/gds/shrike_core.gds
@@ -58,7 +66,7 @@ plot: layout
 
 # ONE BENCH
 # The channel's transfer at typical, with its plot.
-sim: rtl
+sim: rtl model
 	$(SIGNOFF) sim signoff/shrike.toml transfer --corner tt | tee $(BUILD)/transfer_tt.txt
 	$(PYTHON) benches/plot_transfer.py $(BUILD)/signoff $(BUILD)/transfer_tt.png
 
@@ -66,7 +74,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # EVERYTHING CI RUNS
-check: layout rtl logic synth test
+check: layout rtl model logic synth test
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -83,7 +91,7 @@ CROSSINGS ?= ss_3v0_0c ff_3v0_70c ss_3v0_70c ff_3v6_0c ss_bcs_3v0_0c ff_wcs_3v6_
 CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle supply scale ac vref_first error inject
 CROSSING_RECORD ?= doc/crossings.md
 
-crossings: layout rtl
+crossings: layout rtl model
 	mkdir -p $(BUILD)/crossings
 	($(REVISION)) > $(BUILD)/crossings/revision.txt
 	@for corner in $(CROSSINGS); do \
@@ -99,13 +107,28 @@ crossings: layout rtl
 	$(PYTHON) records/crossings.py --build $(BUILD)/crossings --corners "$(CROSSINGS)" \
 		--benches "$(CROSSING_BENCHES)" --output $(CROSSING_RECORD)
 
+# The model over fine sweeps of spot position, width and background, with the parameters
+# that the model bench takes at tt.
+SWEEPS_RECORD ?= doc/sweeps.md
+
+sweeps: layout rtl model
+	mkdir -p $(BUILD)/sweeps
+	($(REVISION) model) > $(BUILD)/sweeps/revision.txt
+	rm -f $(BUILD)/sweeps/model_tt.status $(BUILD)/sweeps/sweeps.status $(BUILD)/sweeps/sweeps.json
+	$(SIGNOFF) sim signoff/shrike.toml model --corner tt --samples 0 -j $(JOBS) \
+		--out $(BUILD)/sweeps/model_tt > $(BUILD)/sweeps/model_tt.txt 2>&1; \
+		echo $$? > $(BUILD)/sweeps/model_tt.status
+	$(PYTHON) records/sweeps.py run --build $(BUILD)/sweeps > $(BUILD)/sweeps/sweeps.txt 2>&1; \
+		echo $$? > $(BUILD)/sweeps/sweeps.status
+	$(PYTHON) records/sweeps.py record --build $(BUILD)/sweeps --output $(SWEEPS_RECORD) --plots doc
+
 # signoff sim takes 2 samples or more.
 MC_SAMPLES ?= 100
 MC_CORNER_SAMPLES ?= 30
 MC_RUNS = error:tt:$(MC_SAMPLES) error:ss_cold:$(MC_CORNER_SAMPLES) error:ff_hot:$(MC_CORNER_SAMPLES) trim:tt:$(MC_SAMPLES)
 MC_RECORD ?= doc/montecarlo.md
 
-montecarlo: layout rtl
+montecarlo: layout rtl model
 	mkdir -p $(BUILD)/montecarlo
 	($(REVISION)) > $(BUILD)/montecarlo/revision.txt
 	@for spec in $(MC_RUNS); do \
