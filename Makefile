@@ -145,7 +145,7 @@ montecarlo: layout rtl model
 # Datasheet curves: nominal runs at the three corners, with the records' runs above.
 PLOT_RUNS = error:tt error:ss_cold error:ff_hot trim:tt trim:ss_cold trim:ff_hot settle:tt ac:tt ac:ss_cold ac:ff_hot
 
-plots: layout rtl plot
+plots: layout rtl model plot
 	mkdir -p $(BUILD)/plots
 	($(REVISION)) > $(BUILD)/plots/revision.txt
 	@for spec in $(PLOT_RUNS); do \
