@@ -11,8 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 # LOGIC
-# The d_cosim wrappers are compiled for ngspice's Icarus bridge; the controller's
-# self-checking bench runs on its own.
+# The d_cosim wrappers are compiled for ngspice's Icarus bridge; the self-checking
+# benches and the reset test run on their own.
 LOGIC_SOURCES := rtl/shrike_ctrl.sv rtl/shrike_trim.sv rtl/shrike_logic.sv
 
 rtl: $(BUILD)/rtl/shrike_ctrl_cosim.vvp $(BUILD)/rtl/shrike_logic_cosim.vvp
@@ -29,10 +29,23 @@ $(BUILD)/rtl/shrike_ctrl_tb.vvp: rtl/shrike_ctrl.sv rtl/shrike_ctrl_tb.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ rtl/shrike_ctrl.sv rtl/shrike_ctrl_tb.sv
 
-logic: $(BUILD)/rtl/shrike_ctrl_tb.vvp
-	vvp -n $< | tee $(BUILD)/rtl/shrike_ctrl_tb.log
+$(BUILD)/rtl/shrike_logic_tb.vvp: $(LOGIC_SOURCES) rtl/shrike_logic_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(LOGIC_SOURCES) rtl/shrike_logic_tb.sv
+
+$(BUILD)/rtl/shrike_logic_reset_tb.vvp: $(LOGIC_SOURCES) rtl/shrike_logic_reset_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(LOGIC_SOURCES) rtl/shrike_logic_reset_tb.sv
+
+logic: $(BUILD)/rtl/shrike_ctrl_tb.vvp $(BUILD)/rtl/shrike_logic_tb.vvp $(BUILD)/rtl/shrike_logic_reset_tb.vvp
+	vvp -n $(BUILD)/rtl/shrike_ctrl_tb.vvp | tee $(BUILD)/rtl/shrike_ctrl_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/shrike_ctrl_tb.log
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/shrike_ctrl_tb.log
+	vvp -n $(BUILD)/rtl/shrike_logic_tb.vvp | tee $(BUILD)/rtl/shrike_logic_tb.log
+	grep -q '^failures = 0$$' $(BUILD)/rtl/shrike_logic_tb.log
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/shrike_logic_tb.log
+	vvp -n $(BUILD)/rtl/shrike_logic_reset_tb.vvp | tee $(BUILD)/rtl/shrike_logic_reset_tb.log
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/shrike_logic_reset_tb.log
 
 synth: $(LOGIC_SOURCES)
 	mkdir -p $(BUILD)/rtl

@@ -26,7 +26,7 @@ RESET_CODE = 16
 
 CHANNEL = """
 Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
-+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 {trim}0 {trim}1 {trim}2 {trim}3 {trim}4 shrike_channel
 """
 
 # PHOTODIODES
@@ -86,19 +86,25 @@ class Channel:
         self.session = SpiceSession(directory=corner["dir"])
         self.load(stimulus)
 
-    def load(self, stimulus, name="session"):
+    def load(self, stimulus, name="session", supplies=True, trim_pins="TRIM", logic=""):
         """Load the channel with this stimulus; the header's seed draws the same mismatch
-        sample at every load."""
+        sample at every load.
+
+        Without supplies the stimulus drives VDD, VDDD and VREF itself. trim_pins names
+        the nets on the channel's TRIM pins, so that another driver than the rig's code
+        can take them. logic is placed after the channel, so that its devices draw their
+        mismatch after the channel's."""
         corner = self.corner
         deck = "\n".join([
             "shrike-spot channel session",
             f".include {corner['header']}",
             f".include {corner['netlist']}",
             f".include {ROOT}/top/shrike_channel.spice",
-            f".include {ROOT}/benches/supplies.inc",
+            f".include {ROOT}/benches/supplies.inc" if supplies else "",
             f".include {ROOT}/benches/rig.inc",
             stimulus,
-            CHANNEL,
+            CHANNEL.format(trim=trim_pins),
+            logic,
             ".end",
         ])
         pathlib.Path(f"{name}.sp").write_text(deck)

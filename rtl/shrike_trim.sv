@@ -17,10 +17,11 @@ module shrike_trim #(
   // SHIFT AND UPDATE
   // The code changes only on update, so shifting a new word in never disturbs the
   // channel. With shift and update in the same cycle, update takes the word as it
-  // stood before that edge.
+  // stood before that edge. The word resets to the reset code as well, so a stray
+  // update before the first load keeps the ratio at 1 instead of the end of the range.
   always_ff @(posedge clk or negedge trim_rst_n) begin
     if (!trim_rst_n) begin
-      word <= '0;
+      word <= RESET_CODE;
       code <= RESET_CODE;
     end else begin
       if (shift) word <= {word[3:0], data};
