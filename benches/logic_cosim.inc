@@ -1,4 +1,4 @@
-.subckt shrike_logic_cosim VDDD CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
+.subckt shrike_logic_cosim CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * INPUTS
@@ -19,28 +19,12 @@ Alogic [dupdate ddata dshift dtrimrstn dstart drstn dclk]
 + sim_args=["$ROOT/build/rtl/shrike_logic_cosim.vvp"]
 
 * OUTPUTS
-* Each output leaves through two inverters on VDDD, so a pin stays near 0 V while VDDD
-* is down, as on the chip, whatever the register holds. 100 Ohm each to the pin.
+* Logic levels from the logic supply parameter, 100 Ohm each.
 Aout [dinj0 dinj1 dinj2 dinj3 dinj4 dinj5 dinj6 dinj7 dbusy ddone
 + dtrim0 dtrim1 dtrim2 dtrim3 dtrim4]
-+ [binj0 binj1 binj2 binj3 binj4 binj5 binj6 binj7 bbusy bdone
-+ btrim0 btrim1 btrim2 btrim3 btrim4] logic_out
++ [oinj0 oinj1 oinj2 oinj3 oinj4 oinj5 oinj6 oinj7 obusy odone
++ otrim0 otrim1 otrim2 otrim3 otrim4] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
-Xdinj0 VDDD binj0 oinj0 shrike_logic_driver
-Xdinj1 VDDD binj1 oinj1 shrike_logic_driver
-Xdinj2 VDDD binj2 oinj2 shrike_logic_driver
-Xdinj3 VDDD binj3 oinj3 shrike_logic_driver
-Xdinj4 VDDD binj4 oinj4 shrike_logic_driver
-Xdinj5 VDDD binj5 oinj5 shrike_logic_driver
-Xdinj6 VDDD binj6 oinj6 shrike_logic_driver
-Xdinj7 VDDD binj7 oinj7 shrike_logic_driver
-Xdbusy VDDD bbusy obusy shrike_logic_driver
-Xddone VDDD bdone odone shrike_logic_driver
-Xdtrim0 VDDD btrim0 otrim0 shrike_logic_driver
-Xdtrim1 VDDD btrim1 otrim1 shrike_logic_driver
-Xdtrim2 VDDD btrim2 otrim2 shrike_logic_driver
-Xdtrim3 VDDD btrim3 otrim3 shrike_logic_driver
-Xdtrim4 VDDD btrim4 otrim4 shrike_logic_driver
 Rinj0 oinj0 INJ0 100
 Rinj1 oinj1 INJ1 100
 Rinj2 oinj2 INJ2 100
@@ -57,6 +41,45 @@ Rtrim2 otrim2 TRIM2 100
 Rtrim3 otrim3 TRIM3 100
 Rtrim4 otrim4 TRIM4 100
 .ends shrike_logic_cosim
+
+* LOGIC ON ITS SUPPLY
+* Each output of the logic leaves through two inverters on VDDD, so a pin stays near
+* 0 V while VDDD is down, as on the chip, whatever the register holds.
+.subckt shrike_logic_supplied VDDD CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+Xlogic CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
++ cinj0 cinj1 cinj2 cinj3 cinj4 cinj5 cinj6 cinj7 cbusy cdone ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 shrike_logic_cosim
+Xdinj0 VDDD cinj0 binj0 shrike_logic_driver
+Xdinj1 VDDD cinj1 binj1 shrike_logic_driver
+Xdinj2 VDDD cinj2 binj2 shrike_logic_driver
+Xdinj3 VDDD cinj3 binj3 shrike_logic_driver
+Xdinj4 VDDD cinj4 binj4 shrike_logic_driver
+Xdinj5 VDDD cinj5 binj5 shrike_logic_driver
+Xdinj6 VDDD cinj6 binj6 shrike_logic_driver
+Xdinj7 VDDD cinj7 binj7 shrike_logic_driver
+Xdbusy VDDD cbusy bbusy shrike_logic_driver
+Xddone VDDD cdone bdone shrike_logic_driver
+Xdtrim0 VDDD ctrim0 btrim0 shrike_logic_driver
+Xdtrim1 VDDD ctrim1 btrim1 shrike_logic_driver
+Xdtrim2 VDDD ctrim2 btrim2 shrike_logic_driver
+Xdtrim3 VDDD ctrim3 btrim3 shrike_logic_driver
+Xdtrim4 VDDD ctrim4 btrim4 shrike_logic_driver
+Rinj0 binj0 INJ0 100
+Rinj1 binj1 INJ1 100
+Rinj2 binj2 INJ2 100
+Rinj3 binj3 INJ3 100
+Rinj4 binj4 INJ4 100
+Rinj5 binj5 INJ5 100
+Rinj6 binj6 INJ6 100
+Rinj7 binj7 INJ7 100
+Rbusy bbusy BUSY 100
+Rdone bdone DONE 100
+Rtrim0 btrim0 TRIM0 100
+Rtrim1 btrim1 TRIM1 100
+Rtrim2 btrim2 TRIM2 100
+Rtrim3 btrim3 TRIM3 100
+Rtrim4 btrim4 TRIM4 100
+.ends shrike_logic_supplied
 
 * OUTPUT DRIVER
 * Thin-oxide devices for the 1.2 V logic supply, PMOS twice as wide.

@@ -19,17 +19,23 @@ DIRECT_STOP = 1.5e-3
 
 # POWER-UP AND RELOAD
 # VDD and VREF ramp over 100 us from 10 us, VDDD only at 1 ms. Both resets are held low
-# from power-up until two clocks after VDDD is up, and the host shifts the code in from
-# the clock edge at 1.5 ms. The outputs are read at the end of each phase.
+# from power-up until two clocks after VDDD is up. The host shifts the chosen code in
+# for an update at 2.05 ms. A die trimmed at the reset code would show nothing of the
+# serial path, so a check code with mixed bits is loaded after it, for an update at
+# 3.05 ms. Each phase is read at its end.
 VDDD_UP = 1.0e-3
 FIRST_RISE = 1.02e-3
 RESET_RELEASE = 1.035e-3
-LOAD_CYCLE = 48
-STOP = 2.6e-3
+RELOAD_CYCLE = 98
+CHECK_CYCLE = 198
+CHECK_CODES = (9, 22)
+STOP = 4.0e-3
 READ_VDDD_DOWN = 0.99e-3
-READ_RESET = 1.49e-3
-READ_RELOAD = STOP - 2e-6
+READ_RESET = 1.99e-3
+READ_RELOAD = 2.99e-3
+READ_CHECK = STOP - 2e-6
 SETTLED_MV = 0.1
+SETTLE_WINDOW = 200e-6
 
 SUPPLIES = f"""
 Vdd VDD 0 PWL(0 0 10u 0 110u {{vdd}})
@@ -40,35 +46,52 @@ Rref REFSRC VREF 1k
 
 LOGIC_PINS = ("Xlogic VDDD CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE\n"
               "+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE HTRIM0 HTRIM1 HTRIM2 HTRIM3 HTRIM4\n"
-              "+ shrike_logic_cosim\n"
+              "+ shrike_logic_supplied\n"
               "Cbusy BUSY 0 20f\nCdone DONE 0 20f\n")
 
 SAVED = (["vout", "vref"] + [f"htrim{n}" for n in range(5)] + [f"xchan.xopen.trimh{n}" for n in range(5)]
          + [f"inj{n}" for n in range(8)])
 
 
-def host(code):
-    """Tester sources at VDDD levels through 100 Ohm: clock, resets, start and the serial
-    load of code."""
-    shift, data, update, taken = serial_load(code, FIRST_RISE, LOAD_CYCLE)
+def check_code(code):
+    """A code with mixed bits that differs from the chosen one."""
+    return CHECK_CODES[0] if code != CHECK_CODES[0] else CHECK_CODES[1]
+
+
+def host(code, second):
+    """Tester sources at VDDD levels through 100 Ohm: clock, resets, start, and the serial
+    loads of code and then of second. Returns the text and the two update edges."""
+    first = serial_load(code, FIRST_RISE, RELOAD_CYCLE)
+    then = serial_load(second, FIRST_RISE, CHECK_CYCLE)
     sources = {
         "clk": clock(FIRST_RISE),
         "rstn": pwl([(RESET_RELEASE, 1)]),
         "start": "0",
         "trimrstn": pwl([(RESET_RELEASE, 1)]),
-        "trimshift": pwl(shift),
-        "trimdata": pwl(data),
-        "trimupdate": pwl(update),
+        "trimshift": pwl(first[0] + then[0]),
+        "trimdata": pwl(first[1] + then[1]),
+        "trimupdate": pwl(first[2] + then[2]),
     }
     lines = []
     for name, source in sources.items():
         lines.append(f"V{name} {name.upper()}SRC 0 {source}")
         lines.append(f"R{name} {name.upper()}SRC {name.upper()} 100")
-    return "\n".join(lines), taken
+    return "\n".join(lines), (first[3], then[3])
 
 
 def at(time, wave, moment):
     return float(np.interp(moment, time, wave))
+
+
+def settling(time, wave_mv, start, final_mv, band_mv=SETTLED_MV):
+    """Largest distance from final_mv after start, and the time from start until the wave
+    last leaves final_mv +- band_mv (0 where it never does)."""
+    after = time >= start
+    if not after.any():
+        raise ValueError(f"no time points after {start:g} s")
+    distance = np.abs(wave_mv[after] - final_mv)
+    outside = time[after][distance > band_mv]
+    return float(distance.max()), float(outside[-1] - start) if len(outside) else 0.0
 
 
 def phase(waves, moment, vdd, vddd):
@@ -81,6 +104,21 @@ def phase(waves, moment, vdd, vddd):
     return vout, code_of(pins, vddd), code_of(shifted, vdd)
 
 
+def direct(channel, code):
+    """Settled output against VREF (mV) with code applied by the rig's sources."""
+    channel.set(code=code, light=1, sequence=0)
+    channel.session.command("save vout vref")
+    channel.tran(DIRECT_STOP)
+    time = channel.session.vector("time")
+    output = (channel.session.vector("vout") - channel.session.vector("vref")) * 1e3
+    value = at(time, output, DIRECT_STOP - 2e-6)
+    drift = value - at(time, output, DIRECT_STOP - SETTLE_WINDOW)
+    if abs(drift) > SETTLED_MV:
+        raise SystemExit(f"the output at code {code} applied directly still moves {drift:+.3f} mV "
+                         f"in its last {SETTLE_WINDOW * 1e6:.0f} us")
+    return value
+
+
 def main():
     corner = condition()
 
@@ -91,24 +129,19 @@ def main():
     vout, vref = injection_readings(channel)
     report("untrimmed_offset_mv", 1e3 * trim.offset(vout, vref))
     code = trim.trim_code(vout, vref, RESET_CODE).code
+    second = check_code(code)
     report("code", code)
+    report("check_code", second)
 
-    # the chosen code applied directly at the corner
+    # both codes applied directly at the corner
     channel.at_corner()
-    channel.set(code=code, light=1, sequence=0)
-    channel.session.command("save vout vref")
-    channel.tran(DIRECT_STOP)
-    time = channel.session.vector("time")
-    direct = channel.session.vector("vout") - channel.session.vector("vref")
-    direct_mv = at(time, direct, DIRECT_STOP - 2e-6) * 1e3
-    drift_mv = direct_mv - at(time, direct, DIRECT_STOP - 200e-6) * 1e3
-    if abs(drift_mv) > SETTLED_MV:
-        raise SystemExit(f"the output at code {code} applied directly still moves {drift_mv:+.3f} mV "
-                         f"in its last 200 us")
+    direct_mv = direct(channel, code)
+    direct_check_mv = direct(channel, second)
     report("direct_mv", direct_mv)
+    report("direct_check_mv", direct_check_mv)
 
     # power-up and reload through the logic block on a second load of the same die
-    tester, taken = host(code)
+    tester, updates = host(code, second)
     channel.load(LIT_SPOT.replace(".param light=0", ".param light=1") + SUPPLIES + tester, "reload",
                  supplies=False, trim_pins="HTRIM", logic=logic_block() + LOGIC_PINS)
     if channel.draws() != draws:
@@ -117,29 +150,40 @@ def main():
     channel.tran(STOP, max_step=2e-6)
     waves = {name: channel.session.vector(name) for name in ["time"] + SAVED}
     vdd, vddd = corner["vdd"], corner["vddd"]
+    time = waves["time"]
+    output_mv = (waves["vout"] - waves["vref"]) * 1e3
 
-    expected = [("VDDD down", READ_VDDD_DOWN, 0), ("after trim_rst_n", READ_RESET, RESET_CODE),
-                ("after the reload", READ_RELOAD, code)]
+    # READINGS
+    expected = [("VDDD down", READ_VDDD_DOWN, 0, None), ("after trim_rst_n", READ_RESET, RESET_CODE, VDDD_UP),
+                ("after the reload", READ_RELOAD, code, updates[0]),
+                ("after the check code", READ_CHECK, second, updates[1])]
     readings = []
-    for what, moment, wanted in expected:
+    for what, moment, wanted, change in expected:
         vout_mv, pins, shifted = phase(waves, moment, vdd, vddd)
-        print(f"{what} at {moment * 1e3:.2f} ms: logic pins code {pins}, shifters code {shifted}, "
-              f"VOUT {vout_mv:+.3f} mV from VREF", flush=True)
+        text = (f"{what} at {moment * 1e3:.2f} ms: logic pins code {pins}, shifters code {shifted}, "
+                f"VOUT {vout_mv:+.3f} mV from VREF")
+        if change is not None:
+            excursion, settle = settling(time[time < moment], output_mv[time < moment], change, vout_mv)
+            text += (f"; after the change at {change * 1e3:.3f} ms it strays up to {excursion:.1f} mV "
+                     f"and holds within {SETTLED_MV} mV from {settle * 1e6:.0f} us on")
+        print(text, flush=True)
         if shifted != wanted:
             raise SystemExit(f"{what}: the shifters give code {shifted}, not {wanted}")
+        drift = vout_mv - at(time, output_mv, moment - SETTLE_WINDOW)
+        if change is not None and abs(drift) > SETTLED_MV:
+            raise SystemExit(f"{what}: the output still moves {drift:+.3f} mV in its last "
+                             f"{SETTLE_WINDOW * 1e6:.0f} us")
         readings.append(vout_mv)
     if max(waves[f"inj{n}"].max() for n in range(8)) > 0.2 * vddd:
         raise SystemExit("an INJ pin rose during the reload, with the controller held idle")
-    late_mv = phase(waves, READ_RELOAD - 200e-6, vdd, vddd)[0]
-    if abs(readings[-1] - late_mv) > SETTLED_MV:
-        raise SystemExit(f"the output after the reload still moves {readings[-1] - late_mv:+.3f} mV "
-                         f"in its last 200 us")
 
     report("vddd_down_mv", readings[0])
     report("reset_mv", readings[1])
     report("reload_mv", readings[2])
-    report("update_ms", taken * 1e3)
-    report("error_mv", abs(readings[2] - direct_mv))
+    report("check_mv", readings[3])
+    report("reload_error_mv", abs(readings[2] - direct_mv))
+    report("check_error_mv", abs(readings[3] - direct_check_mv))
+    report("error_mv", max(abs(readings[2] - direct_mv), abs(readings[3] - direct_check_mv)))
     channel.close()
 
 

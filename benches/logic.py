@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Logic bench: the Icarus testbench and reset test of shrike_logic, then the logic block
+in d_cosim driving the Verilog-A model of the channel through one host session."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parent)]
+
+from inject import readings, step_ends, step_errors_mv  # noqa: E402
+from spice_session import SpiceSession  # noqa: E402
+from tester import ROOT, clock, code_of, compile_logic, icarus_figure, logic_block, pwl, run_icarus, serial_load  # noqa: E402
+import trim  # noqa: E402
+
+# CONDITIONS
+# Typical supplies and temperature. The model runs with its own typical defaults.
+VDD = 3.3
+VDDD = 1.2
+TEMP = 27
+HOLD = 1e-3
+TOLERANCE_MV = 5
+
+# HOST SESSION
+# Clock edges rise every 10 us from 10 us. Both resets are released at 45 us, code 9 is
+# loaded, the controller is reset at 0.5 ms and started at 1 ms, so its eight 1 ms steps
+# run with the loaded code. The trim reset is pulsed after the sequence, then code 22
+# is loaded. Each line is (what, time in ms) for a check of the TRIM pins.
+FIRST_RISE = 10e-6
+RESET_RELEASE = 45e-6
+FIRST_CODE = 9
+SECOND_CODE = 22
+FIRST_LOAD_CYCLE = 10
+RST_PULSE = (0.495e-3, 0.515e-3)
+START_PULSE = (0.995e-3, 1.015e-3)
+SEQUENCE = (1.0e-3, 9.0e-3)
+TRIM_RST_PULSE = (9.295e-3, 9.315e-3)
+SECOND_LOAD_CYCLE = 940
+STOP = 9.6e-3
+
+ROWS = "\n".join(f"Crow{n} ROW{n} 0 2p" for n in range(8))
+MODEL = """
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Vref REFSRC 0 1.2
+Rref REFSRC VREF 1k
+Cload VOUT 0 10p
+Nchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
+.model shrike_channel shrike_channel_model
+Xlogic CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_logic_cosim
+Cbusy BUSY 0 20f
+Cdone DONE 0 20f
+"""
+SAVED = ["vout", "vref", "done"] + [f"inj{n}" for n in range(8)] + [f"trim{n}" for n in range(5)]
+
+
+def host():
+    """Tester sources at VDDD levels with 5 ns edges through 100 Ohm."""
+    first = serial_load(FIRST_CODE, FIRST_RISE, FIRST_LOAD_CYCLE)
+    second = serial_load(SECOND_CODE, FIRST_RISE, SECOND_LOAD_CYCLE)
+    sources = {
+        "clk": clock(FIRST_RISE),
+        "rstn": pwl([(RESET_RELEASE, 1), (RST_PULSE[0], 0), (RST_PULSE[1], 1)]),
+        "start": pwl([(START_PULSE[0], 1), (START_PULSE[1], 0)]),
+        "trimrstn": pwl([(RESET_RELEASE, 1), (TRIM_RST_PULSE[0], 0), (TRIM_RST_PULSE[1], 1)]),
+        "trimshift": pwl(first[0] + second[0]),
+        "trimdata": pwl(first[1] + second[1]),
+        "trimupdate": pwl(first[2] + second[2]),
+    }
+    lines = []
+    for name, source in sources.items():
+        lines.append(f"V{name} {name.upper()}SRC 0 {source}")
+        lines.append(f"R{name} {name.upper()}SRC {name.upper()} 100")
+    checks = [("after power-up reset", RESET_RELEASE + 30e-6, trim.RESET_CODE),
+              (f"after loading {FIRST_CODE}", first[3] + 20e-6, FIRST_CODE),
+              ("after the trim reset", TRIM_RST_PULSE[1] + 20e-6, trim.RESET_CODE),
+              (f"after loading {SECOND_CODE}", second[3] + 20e-6, SECOND_CODE)]
+    return "\n".join(lines), checks
+
+
+def held_code(waves, start, stop, vddd):
+    """The code on the TRIM pins if it holds one value at every point from start to
+    stop, else None."""
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    code = 0
+    for bit in range(5):
+        level = waves[f"trim{bit}"][inside]
+        if level.max() < 0.2 * vddd:
+            continue
+        if level.min() > 0.8 * vddd:
+            code |= 1 << bit
+            continue
+        return None
+    return code
+
+
+def one_hot_faults(waves, vddd):
+    """Time points where more than one INJ pin is high."""
+    high = sum((waves[f"inj{n}"] > vddd / 2).astype(int) for n in range(8))
+    return int((high > 1).sum())
+
+
+class Count:
+    def __init__(self):
+        self.failures = 0
+
+    def check(self, passed, text):
+        print(("pass: " if passed else "FAIL: ") + text, flush=True)
+        if not passed:
+            self.failures += 1
+
+
+def icarus(count):
+    """The self-checking testbench and the reset test; returns unknown outputs after reset."""
+    bench = compile_logic("shrike_logic_tb", ["rtl/shrike_logic_tb.sv"], "shrike_logic_tb.vvp")
+    log = run_icarus(bench)
+    pathlib.Path("shrike_logic_tb.log").write_text(log)
+    failures = icarus_figure(log, "failures")
+    count.check(failures == 0, f"Icarus testbench of shrike_logic: {failures} failures")
+    unknown_in_bench = icarus_figure(log, "unknown_outputs")
+    count.check(unknown_in_bench == 0, f"Icarus testbench of shrike_logic: {unknown_in_bench} unknown outputs")
+
+    reset = compile_logic("shrike_logic_reset_tb", ["rtl/shrike_logic_reset_tb.sv"], "shrike_logic_reset_tb.vvp")
+    log = run_icarus(reset)
+    pathlib.Path("shrike_logic_reset_tb.log").write_text(log)
+    unknown = icarus_figure(log, "unknown_outputs")
+    print(f"Icarus reset test: {unknown} outputs unknown after reset", flush=True)
+    return unknown
+
+
+def model_session(count):
+    """One transient of the model with the logic block and the host."""
+    model = compile_model()
+    tester, checks = host()
+    deck = "\n".join(["shrike-spot logic block on the channel model", f".param vdd={VDD} vddd={VDDD}",
+                      f".option temp={TEMP} tnom=27", logic_block(), ROWS, MODEL, tester, ".end"])
+    pathlib.Path("logic.sp").write_text(deck)
+    print(f"channel model with its typical default parameters at {VDD} V, VDDD {VDDD} V, {TEMP} C", flush=True)
+
+    session = SpiceSession(init_lines=["set num_threads=1"])
+    session.command(f"osdi {model}")
+    session.load(deck)
+    session.command("save " + " ".join(SAVED))
+    session.tran("0.5u", STOP, 0, "2u", uic=True)
+    waves = {name: session.vector(name) for name in ["time"] + SAVED}
+    session.close()
+
+    # TRIM PINS
+    for what, moment, wanted in checks:
+        levels = [float(np.interp(moment, waves["time"], waves[f"trim{bit}"])) for bit in range(5)]
+        try:
+            found = code_of(levels, VDDD)
+        except ValueError as error:
+            count.check(False, f"TRIM pins {what} at {moment * 1e3:.3f} ms: {error}")
+            continue
+        count.check(found == wanted,
+                    f"TRIM pins {what} at {moment * 1e3:.3f} ms give code {found}, expected {wanted}")
+
+    # R8: the loaded code through the controller's reset and the whole sequence
+    held = held_code(waves, checks[1][1], TRIM_RST_PULSE[0] - 2e-6, VDDD)
+    count.check(held == FIRST_CODE, f"TRIM pins from the load through the controller reset and the sequence "
+                f"hold code {held}, expected {FIRST_CODE}")
+
+    # INJECTION STEPS
+    faults = one_hot_faults(waves, VDDD)
+    count.check(faults == 0, f"{faults} time points with more than one INJ pin high")
+    try:
+        ends = step_ends(waves["time"], [waves[f"inj{n}"] for n in range(8)], VDDD)
+    except SystemExit as error:
+        count.check(False, f"injection steps: {error}")
+        return
+    late = max(abs(end - (SEQUENCE[0] + (n + 1) * HOLD)) for n, end in enumerate(ends))
+    count.check(late < 20e-6, f"each step ends within {late * 1e6:.1f} us of its 1 ms slot")
+    done = float(np.interp(ends[-1] + 50e-6, waves["time"], waves["done"]))
+    count.check(done > 0.8 * VDDD, f"DONE at {done:.3f} V after the last step")
+
+    vout, vref = readings(ends, waves)
+    expected_mv = 1e3 * trim.shift(FIRST_CODE)
+    print(f"model trim shift at code {FIRST_CODE}: {expected_mv:+.2f} mV", flush=True)
+    for n, error in enumerate(step_errors_mv(vout, vref)):
+        count.check(abs(error - expected_mv) <= TOLERANCE_MV,
+                    f"step {n}: VOUT {error - expected_mv:+.2f} mV from its position shifted by the trim")
+
+
+def compile_model():
+    """The Verilog-A model compiled into the working folder."""
+    source = ROOT / "model/shrike_channel.va"
+    if not source.is_file():
+        raise SystemExit(f"{source} is missing")
+    result = subprocess.run(["openvaf", str(source), "-o", "shrike_channel.osdi"], capture_output=True, text=True)
+    compiled = pathlib.Path("shrike_channel.osdi").resolve()
+    if result.returncode != 0 or not compiled.is_file():
+        raise SystemExit(f"openvaf failed:\n{result.stdout}{result.stderr}")
+    return compiled
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("run from the sign-off: SIGNOFF_DIR is not set")
+    os.chdir(folder)
+
+    count = Count()
+    unknown = icarus(count)
+    model_session(count)
+    print(f"failures = {count.failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

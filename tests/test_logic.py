@@ -1,0 +1,210 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches")]
+
+import logic  # noqa: E402
+import reload  # noqa: E402
+from tester import (EDGE, LOGIC_SOURCES, PERIOD, code_of, compile_logic, icarus_figure, pwl,  # noqa: E402
+                    run_icarus, serial_load)
+
+
+# SERIAL LOAD
+def bits_at_rising_edges(code, first_rise=10e-6, start_cycle=3):
+    """What the register samples at each rising edge while shift is high."""
+    shift, data, update, taken = serial_load(code, first_rise, start_cycle)
+
+    def level(changes, time):
+        value = 0
+        for moment, new in changes:
+            if moment <= time:
+                value = new
+        return value
+
+    sampled = []
+    for cycle in range(start_cycle, start_cycle + 8):
+        edge = first_rise + cycle * PERIOD
+        if level(shift, edge):
+            sampled.append(level(data, edge))
+    updates = [first_rise + cycle * PERIOD for cycle in range(start_cycle, start_cycle + 8)
+               if level(update, first_rise + cycle * PERIOD)]
+    return sampled, updates, taken
+
+
+def test_code_9_goes_most_significant_bit_first():
+    sampled, updates, taken = bits_at_rising_edges(9)
+    assert sampled == [0, 1, 0, 0, 1]
+    assert updates == [taken]
+    assert taken == pytest.approx(10e-6 + 8 * PERIOD)
+
+
+def test_code_22_is_not_its_mirror_image():
+    assert bits_at_rising_edges(22)[0] == [1, 0, 1, 1, 0]
+    assert bits_at_rising_edges(13)[0] == [0, 1, 1, 0, 1]
+
+
+def test_changes_fall_between_rising_edges():
+    shift, data, update, _ = serial_load(31, 10e-6, 5)
+    for moment, _ in shift + data + update:
+        phase = ((moment - 10e-6) / PERIOD) % 1
+        assert phase == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 9.0, True, "9"])
+def test_serial_load_refuses_bad_codes(code):
+    with pytest.raises(ValueError):
+        serial_load(code, 10e-6, 3)
+
+
+def test_pwl_text():
+    assert pwl([(1e-3, 1), (2e-3, 1), (3e-3, 0)]) == (
+        f"PWL(0 {{vddd*0}} 0.001 {{vddd*0}} {1e-3 + EDGE:.9g} {{vddd*1}} "
+        f"0.003 {{vddd*1}} {3e-3 + EDGE:.9g} {{vddd*0}})")
+
+
+@pytest.mark.parametrize("levels", [[(1e-3, 2)], [(2e-3, 1), (1e-3, 0)]])
+def test_pwl_refuses_bad_levels_or_order(levels):
+    with pytest.raises(ValueError):
+        pwl(levels)
+
+
+# TRIM CODE FROM LEVELS
+def test_code_of_reads_bit_0_first():
+    assert code_of([1.2, 0, 0, 1.2, 0], 1.2) == 9
+    assert code_of([0, 0, 0, 0, 3.3], 3.3) == 16
+    assert code_of([0.05, 0.1, 0.0, 0.02, 0.0], 3.3) == 0
+
+
+def test_code_of_refuses_middle_levels_and_wrong_counts():
+    with pytest.raises(ValueError, match="bit 2"):
+        code_of([0, 0, 1.65, 0, 0], 3.3)
+    with pytest.raises(ValueError):
+        code_of([0, 0, 0, 0], 3.3)
+
+
+# HELD CODE AND INJECTION
+def trim_waves(codes, times):
+    waves = {"time": np.array(times)}
+    for bit in range(5):
+        waves[f"trim{bit}"] = np.array([1.2 * ((code >> bit) & 1) for code in codes])
+    return waves
+
+
+def test_held_code():
+    waves = trim_waves([16, 9, 9, 9, 16], [0, 1, 2, 3, 4])
+    assert logic.held_code(waves, 1, 3, 1.2) == 9
+    assert logic.held_code(waves, 0, 3, 1.2) is None
+    assert logic.held_code(waves, 1, 4, 1.2) is None
+
+
+def test_one_hot_faults():
+    waves = {f"inj{n}": np.zeros(4) for n in range(8)}
+    waves["inj2"][:] = [0, 1.2, 1.2, 0]
+    assert logic.one_hot_faults(waves, 1.2) == 0
+    waves["inj5"][:] = [0, 0, 1.2, 1.2]
+    assert logic.one_hot_faults(waves, 1.2) == 1
+
+
+def test_host_checks_come_in_order():
+    text, checks = logic.host()
+    assert [code for _, _, code in checks] == [16, logic.FIRST_CODE, 16, logic.SECOND_CODE]
+    moments = [moment for _, moment, _ in checks]
+    assert moments == sorted(moments) and moments[-1] < logic.STOP
+    assert moments[1] < logic.RST_PULSE[0] and logic.START_PULSE[0] < logic.SEQUENCE[0] < logic.START_PULSE[1]
+    assert len(re.findall(r"^R\w+ \w+SRC \w+ 100$", text, re.M)) == 7
+
+
+def test_reload_host_loads_the_code_after_the_resets():
+    text, (taken, check) = reload.host(5, 9)
+    assert reload.READ_RESET < taken < reload.READ_RELOAD - 0.5e-3
+    assert reload.READ_RELOAD < check < reload.READ_CHECK - 0.5e-3
+    assert reload.READ_VDDD_DOWN < reload.VDDD_UP < reload.FIRST_RISE < reload.RESET_RELEASE
+
+
+def test_check_code_differs_from_the_chosen_one():
+    assert reload.check_code(16) == 9
+    assert reload.check_code(9) == 22
+
+
+def test_settling_known_answer():
+    time = np.linspace(0, 1e-3, 1001)
+    change = time[200]
+    wave = np.where(time < change, 0.0, 10.0 * np.exp(-(time - change) / 50e-6) - 5.0)
+    excursion, settle = reload.settling(time, wave, change, -5.0, 0.1)
+    assert excursion == pytest.approx(10.0, abs=1e-6)
+    # 10 exp(-t/50 us) falls to 0.1 at t = 50 us ln 100 = 230 us
+    assert settle == pytest.approx(230e-6, abs=2e-6)
+    assert reload.settling(time, np.full_like(time, -5.0), 0.2e-3, -5.0, 0.1) == (0.0, 0.0)
+    with pytest.raises(ValueError):
+        reload.settling(time, wave, 2e-3, -5.0)
+
+
+# ICARUS OUTPUT
+def test_icarus_figure():
+    log = "12 ns something\nfailures = 3\nunknown_outputs = 0\n$finish called\n"
+    assert icarus_figure(log, "failures") == 3
+    assert icarus_figure(log, "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("log", ["nothing here\n", "failures = x\n", "failures = -1\n",
+                                 "failures = 1\nfailures = 0\n", "failures=\n"])
+def test_icarus_figure_refuses_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        icarus_figure(log, "failures")
+
+
+def test_logic_sources_match_the_makefile():
+    text = (ROOT / "Makefile").read_text()
+    listed = re.search(r"^LOGIC_SOURCES := (.*)$", text, re.M)[1].split()
+    assert listed == LOGIC_SOURCES
+
+
+# RESET TEST
+@pytest.fixture(scope="module")
+def icarus():
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("iverilog and vvp are needed")
+
+
+def reset_test(folder, trim_source=None):
+    """Compile and run the reset test, with shrike_trim.sv replaced by trim_source."""
+    sources = [ROOT / name for name in LOGIC_SOURCES] + [ROOT / "rtl/shrike_logic_reset_tb.sv"]
+    if trim_source is not None:
+        planted = folder / "shrike_trim.sv"
+        planted.write_text(trim_source)
+        sources = [planted if source.name == "shrike_trim.sv" else source for source in sources]
+    compiled = folder / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(s) for s in sources], check=True)
+    return icarus_figure(run_icarus(compiled), "unknown_outputs")
+
+
+def test_reset_test_passes_on_the_design(tmp_path, icarus):
+    assert reset_test(tmp_path) == 0
+
+
+def test_reset_test_sees_a_register_left_out_of_reset(tmp_path, icarus):
+    source = (ROOT / "rtl/shrike_trim.sv").read_text()
+    assert "      code <= RESET_CODE;\n" in source
+    # five code bits unknown with the other inputs low and with them high
+    assert reset_test(tmp_path, source.replace("      code <= RESET_CODE;\n", "")) == 10
+
+
+def test_compile_failure_stops_the_bench(tmp_path, icarus, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit, match="iverilog failed"):
+        compile_logic("no_such_top", [], "broken.vvp")
+
+
+def test_run_icarus_refuses_a_bench_that_does_not_finish(tmp_path, icarus):
+    bench = tmp_path / "stop.sv"
+    bench.write_text("module stop_tb; initial begin $display(\"failures = 0\"); $stop; end endmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "stop.vvp"), str(bench)], check=True)
+    with pytest.raises(SystemExit):
+        run_icarus(tmp_path / "stop.vvp")
