@@ -163,8 +163,9 @@ def model_session(count):
 
     # R8: the loaded code through the controller's reset and the whole sequence
     held = held_code(waves, checks[1][1], TRIM_RST_PULSE[0] - 2e-6, VDDD)
+    found = "no single code" if held is None else f"code {held}"
     count.check(held == FIRST_CODE, f"TRIM pins from the load through the controller reset and the sequence "
-                f"hold code {held}, expected {FIRST_CODE}")
+                f"hold {found}, expected {FIRST_CODE}")
 
     # INJECTION STEPS
     faults = one_hot_faults(waves, VDDD)
