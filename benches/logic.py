@@ -7,20 +7,21 @@ import pathlib
 import subprocess
 import sys
 
+import math
+
 import numpy as np
 
 sys.path[:0] = [str(pathlib.Path(__file__).resolve().parent)]
 
+from channel_session import condition, report  # noqa: E402
 from inject import readings, step_ends, step_errors_mv  # noqa: E402
+from model import model_line  # noqa: E402
+from model_parameters import parameters, thermal_voltage  # noqa: E402
 from spice_session import SpiceSession  # noqa: E402
 from tester import ROOT, clock, code_of, compile_logic, icarus_figure, logic_block, pwl, run_icarus, serial_load  # noqa: E402
 import trim  # noqa: E402
+from trim.procedure import LEGS  # noqa: E402
 
-# CONDITIONS
-# Typical supplies and temperature. The model runs with its own typical defaults.
-VDD = 3.3
-VDDD = 1.2
-TEMP = 27
 HOLD = 1e-3
 TOLERANCE_MV = 5
 
@@ -49,8 +50,7 @@ Vref REFSRC 0 1.2
 Rref REFSRC VREF 1k
 Cload VOUT 0 10p
 Nchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
-+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_channel
-.model shrike_channel shrike_channel_model
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_model
 Xlogic CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_logic_cosim
 Cbusy BUSY 0 20f
@@ -133,16 +133,31 @@ def icarus(count):
     return unknown
 
 
-def model_session(count):
-    """One transient of the model with the logic block and the host."""
+def model_offset_mv(values, code, temp):
+    """Output against the lit input's position with one input lit, in the model at code:
+    its pair offset less n_pair U_T ln M, with M from the mirror's units and ratio error."""
+    units = values.get("m_units", LEGS)
+    ratio = (units + code) / (units + trim.CODES - code) * (1 + values.get("m_error", 0.0))
+    return 1e3 * (values.get("vos_core", 0.0) - values["n_pair"] * thermal_voltage(temp) * math.log(ratio))
+
+
+def model_session(count, corner):
+    """One transient of the model with the logic block and the host. The model's
+    parameters come from block simulations at the corner."""
+    values = parameters(corner, report=report)
+    for name, value in sorted(values.items()):
+        report(f"model_{name}", value)
+    vdd, vddd, temp = corner["vdd"], corner["vddd"], corner["temp"]
     model = compile_model()
     tester, checks = host()
-    deck = "\n".join(["shrike-spot logic block on the channel model", f".param vdd={VDD} vddd={VDDD}",
-                      f".option temp={TEMP} tnom=27", logic_block(), ROWS, MODEL, tester, ".end"])
+    deck = "\n".join(["shrike-spot logic block on the channel model", f".include {corner['header']}",
+                      logic_block(), ROWS, model_line(values), MODEL, tester, ".end"])
     pathlib.Path("logic.sp").write_text(deck)
-    print(f"channel model with its typical default parameters at {VDD} V, VDDD {VDDD} V, {TEMP} C", flush=True)
+    print(f"channel model with its parameters from block simulations at {corner['corner']}: "
+          f"{vdd} V, VDDD {vddd} V, {temp} C", flush=True)
 
-    session = SpiceSession(init_lines=["set num_threads=1"])
+    session = SpiceSession(directory=corner["dir"])
+    session.command("set num_threads=1")
     session.command(f"osdi {model}")
     session.load(deck)
     session.command("save " + " ".join(SAVED))
@@ -154,7 +169,7 @@ def model_session(count):
     for what, moment, wanted in checks:
         levels = [float(np.interp(moment, waves["time"], waves[f"trim{bit}"])) for bit in range(5)]
         try:
-            found = code_of(levels, VDDD)
+            found = code_of(levels, vddd)
         except ValueError as error:
             count.check(False, f"TRIM pins {what} at {moment * 1e3:.3f} ms: {error}")
             continue
@@ -162,27 +177,27 @@ def model_session(count):
                     f"TRIM pins {what} at {moment * 1e3:.3f} ms give code {found}, expected {wanted}")
 
     # R8: the loaded code through the controller's reset and the whole sequence
-    held = held_code(waves, checks[1][1], TRIM_RST_PULSE[0] - 2e-6, VDDD)
+    held = held_code(waves, checks[1][1], TRIM_RST_PULSE[0] - 2e-6, vddd)
     found = "no single code" if held is None else f"code {held}"
     count.check(held == FIRST_CODE, f"TRIM pins from the load through the controller reset and the sequence "
                 f"hold {found}, expected {FIRST_CODE}")
 
     # INJECTION STEPS
-    faults = one_hot_faults(waves, VDDD)
+    faults = one_hot_faults(waves, vddd)
     count.check(faults == 0, f"{faults} time points with more than one INJ pin high")
     try:
-        ends = step_ends(waves["time"], [waves[f"inj{n}"] for n in range(8)], VDDD)
+        ends = step_ends(waves["time"], [waves[f"inj{n}"] for n in range(8)], vddd)
     except SystemExit as error:
         count.check(False, f"injection steps: {error}")
         return
     late = max(abs(end - (SEQUENCE[0] + (n + 1) * HOLD)) for n, end in enumerate(ends))
     count.check(late < 20e-6, f"each step ends within {late * 1e6:.1f} us of its 1 ms slot")
     done = float(np.interp(ends[-1] + 50e-6, waves["time"], waves["done"]))
-    count.check(done > 0.8 * VDDD, f"DONE at {done:.3f} V after the last step")
+    count.check(done > 0.8 * vddd, f"DONE at {done:.3f} V after the last step")
 
     vout, vref = readings(ends, waves)
-    expected_mv = 1e3 * trim.shift(FIRST_CODE)
-    print(f"model trim shift at code {FIRST_CODE}: {expected_mv:+.2f} mV", flush=True)
+    expected_mv = model_offset_mv(values, FIRST_CODE, temp)
+    print(f"model output at code {FIRST_CODE} against the lit input's position: {expected_mv:+.2f} mV", flush=True)
     for n, error in enumerate(step_errors_mv(vout, vref)):
         count.check(abs(error - expected_mv) <= TOLERANCE_MV,
                     f"step {n}: VOUT {error - expected_mv:+.2f} mV from its position shifted by the trim")
@@ -201,14 +216,12 @@ def compile_model():
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("run from the sign-off: SIGNOFF_DIR is not set")
-    os.chdir(folder)
+    corner = condition()
+    os.chdir(corner["dir"])
 
     count = Count()
     unknown = icarus(count)
-    model_session(count)
+    model_session(count, corner)
     print(f"failures = {count.failures}")
     print(f"unknown_outputs = {unknown}")
 

@@ -208,3 +208,20 @@ def test_run_icarus_refuses_a_bench_that_does_not_finish(tmp_path, icarus):
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "stop.vvp"), str(bench)], check=True)
     with pytest.raises(SystemExit):
         run_icarus(tmp_path / "stop.vvp")
+
+
+# MODEL EXPECTATION
+def test_model_offset_at_defaults_is_the_trim_law():
+    values = {"n_pair": 1.35}
+    assert logic.model_offset_mv(values, 16, 27) == pytest.approx(0.0, abs=1e-9)
+    # code 9: M = 49/63, -1.35 kT/q ln M = +8.78 mV
+    assert logic.model_offset_mv(values, 9, 27) == pytest.approx(8.775, abs=0.01)
+    assert logic.model_offset_mv(values, 23, 27) == pytest.approx(-8.775, abs=0.01)
+
+
+def test_model_offset_takes_the_mirror_error_and_pair_offset():
+    values = {"n_pair": 1.5, "m_error": 0.01, "vos_core": -0.5e-3}
+    # -1.5 x 25.85 mV x ln 1.01 = -0.386 mV, and the pair offset -0.5 mV
+    assert logic.model_offset_mv(values, 16, 27) == pytest.approx(-0.886, abs=0.002)
+    with pytest.raises(KeyError):
+        logic.model_offset_mv({}, 16, 27)
