@@ -2,12 +2,11 @@
 """Logic bench: the Icarus testbench and reset test of shrike_logic, then the logic block
 in d_cosim driving the Verilog-A model of the channel through one host session."""
 
+import math
 import os
 import pathlib
 import subprocess
 import sys
-
-import math
 
 import numpy as np
 
@@ -18,7 +17,8 @@ from inject import readings, step_ends, step_errors_mv  # noqa: E402
 from model import model_line  # noqa: E402
 from model_parameters import parameters, thermal_voltage  # noqa: E402
 from spice_session import SpiceSession  # noqa: E402
-from tester import ROOT, clock, code_of, compile_logic, icarus_figure, logic_block, pwl, run_icarus, serial_load  # noqa: E402
+from tester import (ROOT, clock, code_of, compile_logic, icarus_figure, logic_block, pwl, run_icarus,  # noqa: E402
+                    serial_load, sources)
 import trim  # noqa: E402
 from trim.procedure import LEGS  # noqa: E402
 
@@ -29,7 +29,7 @@ TOLERANCE_MV = 5
 # Clock edges rise every 10 us from 10 us. Both resets are released at 45 us, code 9 is
 # loaded, the controller is reset at 0.5 ms and started at 1 ms, so its eight 1 ms steps
 # run with the loaded code. The trim reset is pulsed after the sequence, then code 22
-# is loaded. Each line is (what, time in ms) for a check of the TRIM pins.
+# is loaded.
 FIRST_RISE = 10e-6
 RESET_RELEASE = 45e-6
 FIRST_CODE = 9
@@ -63,7 +63,7 @@ def host():
     """Tester sources at VDDD levels with 5 ns edges through 100 Ohm."""
     first = serial_load(FIRST_CODE, FIRST_RISE, FIRST_LOAD_CYCLE)
     second = serial_load(SECOND_CODE, FIRST_RISE, SECOND_LOAD_CYCLE)
-    sources = {
+    text = sources({
         "clk": clock(FIRST_RISE),
         "rstn": pwl([(RESET_RELEASE, 1), (RST_PULSE[0], 0), (RST_PULSE[1], 1)]),
         "start": pwl([(START_PULSE[0], 1), (START_PULSE[1], 0)]),
@@ -71,16 +71,14 @@ def host():
         "trimshift": pwl(first[0] + second[0]),
         "trimdata": pwl(first[1] + second[1]),
         "trimupdate": pwl(first[2] + second[2]),
-    }
-    lines = []
-    for name, source in sources.items():
-        lines.append(f"V{name} {name.upper()}SRC 0 {source}")
-        lines.append(f"R{name} {name.upper()}SRC {name.upper()} 100")
+    })
+
+    # each check of the TRIM pins: what, when, and the code expected
     checks = [("after power-up reset", RESET_RELEASE + 30e-6, trim.RESET_CODE),
               (f"after loading {FIRST_CODE}", first[3] + 20e-6, FIRST_CODE),
               ("after the trim reset", TRIM_RST_PULSE[1] + 20e-6, trim.RESET_CODE),
               (f"after loading {SECOND_CODE}", second[3] + 20e-6, SECOND_CODE)]
-    return "\n".join(lines), checks
+    return text, checks
 
 
 def held_code(waves, start, stop, vddd):

@@ -6,7 +6,7 @@ the supplies ramp and the host reloads the code through shrike_logic."""
 import numpy as np
 
 from channel_session import INJECTION, RESET_CODE, SPOT, Channel, condition, injection_readings, report, trim
-from tester import clock, code_of, logic_block, pwl, serial_load
+from tester import clock, code_of, logic_block, pwl, serial_load, sources
 
 # LIGHT
 # A 1 nA spot at position 2.25 over 200 pA on every row, lit from the start.
@@ -63,7 +63,7 @@ def host(code, second):
     loads of code and then of second. Returns the text and the two update edges."""
     first = serial_load(code, FIRST_RISE, RELOAD_CYCLE)
     then = serial_load(second, FIRST_RISE, CHECK_CYCLE)
-    sources = {
+    text = sources({
         "clk": clock(FIRST_RISE),
         "rstn": pwl([(RESET_RELEASE, 1)]),
         "start": "0",
@@ -71,12 +71,8 @@ def host(code, second):
         "trimshift": pwl(first[0] + then[0]),
         "trimdata": pwl(first[1] + then[1]),
         "trimupdate": pwl(first[2] + then[2]),
-    }
-    lines = []
-    for name, source in sources.items():
-        lines.append(f"V{name} {name.upper()}SRC 0 {source}")
-        lines.append(f"R{name} {name.upper()}SRC {name.upper()} 100")
-    return "\n".join(lines), (first[3], then[3])
+    })
+    return text, (first[3], then[3])
 
 
 def at(time, wave, moment):

@@ -37,6 +37,16 @@ def pwl(levels, initial=0):
     return "PWL(" + " ".join(points) + ")"
 
 
+def sources(levels):
+    """Tester sources from a mapping of net name to source text, each through 100 Ohm to
+    the net of that name in capitals."""
+    lines = []
+    for name, source in levels.items():
+        lines.append(f"V{name} {name.upper()}SRC 0 {source}")
+        lines.append(f"R{name} {name.upper()}SRC {name.upper()} 100")
+    return "\n".join(lines)
+
+
 def serial_load(code, first_rise, start_cycle):
     """Changes of trim_shift, trim_data and trim_update that load code, most significant
     bit first, starting at the falling edge before rising edge start_cycle of a clock whose

@@ -13,7 +13,7 @@ sys.path[:0] = [str(ROOT / "benches")]
 import logic  # noqa: E402
 import reload  # noqa: E402
 from tester import (EDGE, LOGIC_SOURCES, PERIOD, code_of, compile_logic, icarus_figure, pwl,  # noqa: E402
-                    run_icarus, serial_load)
+                    run_icarus, serial_load, sources)
 
 
 # SERIAL LOAD
@@ -73,6 +73,11 @@ def test_pwl_text():
 def test_pwl_refuses_bad_levels_or_order(levels):
     with pytest.raises(ValueError):
         pwl(levels)
+
+
+def test_sources_go_through_100_ohm():
+    assert sources({"clk": "0", "trimrstn": "1"}) == (
+        "Vclk CLKSRC 0 0\nRclk CLKSRC CLK 100\nVtrimrstn TRIMRSTNSRC 0 1\nRtrimrstn TRIMRSTNSRC TRIMRSTN 100")
 
 
 # TRIM CODE FROM LEVELS
