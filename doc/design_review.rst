@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
 review of the plan found four more cases (C1 to C4), and a review of the first whole channel
-found L1 to L4 in runs of its benches. D1 is the drawn core. Each finding is kept here with the
+found L1 to L4 in runs of its benches. D1 is the drawn core, and T1 is a finding of the
+third step's runs. Each finding is kept here with the
 bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
@@ -69,8 +70,13 @@ bench or run that covers it. Figures for these benches are in the README's resul
    * - R8
      - A controller reset would return the trim code to 16.
      - minor
-     - The trim register gets its own power-on reset, and start re-arms the controller.
-     - Not built yet: the trim register is listed in ``signoff/pending``.
+     - The trim register (rtl/shrike_trim.sv) has its own reset, trim_rst_n, which sets
+       code 16, and the controller's rst_n does not reach it. Start re-arms the
+       controller from done.
+     - ``logic``: the Icarus testbench and the co-simulation on the model both load code 9,
+       pulse rst_n, start, and check that the code stays 9 while inj steps through inputs
+       0 to 7. The planted fault ``fault_logic`` wires the trim register's reset to rst_n,
+       and ``logic_bench`` fails with it.
    * - C1
      - Errors judged against the simulated taps let a wrong string span pass every row.
      - serious
@@ -97,9 +103,13 @@ bench or run that covers it. Figures for these benches are in the README's resul
      - The trim code is lost at every power-down, and nothing generates the register's
        power-on reset.
      - serious
-     - The host stores the code and reloads it after every power-up through a driven
-       trim-reset port; a power cycle followed by a reload is to be tested.
-     - Not built yet: listed with the trim register in ``signoff/pending``.
+     - The host stores the code and reloads it after every power-up. The host drives
+       trim_rst_n, which sets code 16, then shifts the code in serially and updates it.
+       The datasheet gives the sequence and asks for 1 ms before the first reading.
+     - ``reload`` at every corner: the supplies ramp, VDDD comes up last, the host resets
+       and loads the code through shrike_logic in co-simulation, and the output is held
+       to the output of the same die with the code applied directly (own row ``reload``).
+       The printout shows code 0 from the shifters while VDDD is down.
    * - L1
      - False operating points become figures. At ss, 3.0 V, 70 C the dc sweep of ``trim``
        started at code 0 on a state with VOUT at 2.63 V and the string current off, which
@@ -147,3 +157,14 @@ bench or run that covers it. Figures for these benches are in the README's resul
        dummies. Every channel bench simulates the extracted core.
      - ``signoff/core.toml`` (DRC, LVS, extraction, own row ``core_centroid``), and every
        row of ``signoff/shrike.toml`` on the extracted core.
+   * - T1
+     - A code update from 16 to 9 overshoots VOUT by 58 to 81 mV and takes 205 to 352 us
+       to settle within 0.1 mV, and the change from code 0 to 16 when VDDD comes up
+       reaches 598 mV and 696 us at ff_hot. Each trim leg's drain swings between the
+       mirror's two sides, and its extracted wiring capacitance shares charge with VC.
+     - minor
+     - Not fixed in the circuit, because the code is loaded once after power-up. The
+       datasheet asks the host to wait 1 ms after an update. Holding each leg's drain at
+       a fixed voltage would remove it.
+     - ``reload`` reads the output at the end of each 1 ms phase and prints how long each
+       change took to settle.

@@ -164,3 +164,82 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   is drawn.
 - M1.a: dummy strips reaching past the end of the tap's Metal1 left a sliver. The rail's Metal1
   runs over the whole array width.
+
+## Model block decks without their neighbours
+
+- Failure: the input stage alone found no operating point (source stepping failed, then a
+  transient operating point), and gmin stepping failed in the buffer and inject decks.
+- Cause: a dark or lightly lit row has no defined level in an operating point, and without
+  the core the bias block's string outputs had no load, so STRHI ran to VDD and STRLO to 0.
+- Fix: the input stage powers up from 0 V in a transient and is stepped through 0.2, 1 and
+  2 nA, and the other decks hold the string ends at 1.245 and 1.155 V.
+
+## Model operating point at high background
+
+- Failure: 102 of the 2102 sweep points, all with 0.7 nA or more of background, stopped on a
+  singular matrix at a row.
+- Cause: far from the set point the clamped mirror and the saturated pull-down both had zero
+  slope, so nothing set the row voltage.
+- Fix: an Early conductance (`va_in`) on the model's mirror input and pull-down.
+
+## Model sweep outliers
+
+- Failure: isolated sweep points lay about 1 mV off their neighbours.
+- Cause: ngspice's default reltol of 1e-3 allows 1.2 mV on a 1.2 V output.
+- Fix: the model runs use reltol=1e-6, abstol=1e-15 and vntol=1e-9.
+
+## Model tail gain low
+
+- Failure: the model's tails carried 4% less than the transistors' at the same row current.
+- Cause: the mirror's Early factor was counted in the row current but not in the tail.
+- Fix: the tail takes the same current, with the Early factor normalised at VREF.
+
+## Trim word reset to 0
+
+- Failure: an update with no shift after trim_rst_n gave code 0, the end of the trim range
+  (logic testbench, case "update straight after a trim reset").
+- Cause: the shift word reset to 0 while the code reset to 16.
+- Fix: the word resets to the reset code as well.
+
+## Output disturbed by a code change
+
+- Failure: a code update from 16 to 9 overshoots VOUT by 58 to 81 mV (ss_cold to ff_hot) and
+  settles within 0.1 mV after 205 to 352 us. The change from code 0 to 16 when VDDD comes up
+  reaches 598 mV and takes 696 us at ff_hot (bench `reload`).
+- Cause: each trim leg's drain swings between IA (0.22 V) and VC (1.19 V), and its wiring
+  capacitance in the extracted core shares charge with VC. VC drops 57 mV within 40 ns. With
+  the schematic core it moved only about 1 mV.
+- Not fixed: holding each leg's drain at a fixed voltage would remove it. The code is loaded
+  once after power-up, so the datasheet asks the host to wait 1 ms after an update.
+
+## Noise analysis on the channel
+
+- Failure: the noise bench stopped with "Too many iterations without convergence", then with
+  "no data saved", although an operating point and an ac analysis of the same deck ran.
+- Cause: ngspice refuses a noise input source without an AC value (VREF's source has none)
+  and reports it through the convergence message; a `save` of node voltages also leaves the
+  noise analysis nothing to keep.
+- Fix: row 3's photodiode source carries `ac 1` and names the analysis, and the deck saves
+  all before the noise analysis.
+
+## Hold repair in the flow
+
+- Failure: a hold margin of 0.2 ns inserted 39 hold buffers, 181 cells in all.
+- Cause: the repair adds the margin to the hold requirement of every endpoint.
+- Fix: a margin of 0.1 ns inserts 6 buffers (148 cells) and leaves 0.091 ns of hold slack
+  after routing.
+
+## Flow reports
+
+- Failure: OpenROAD stopped with STA-0562 on `report_worst_slack -corner`, and the flow's
+  metrics give only the worst slack over both corners.
+- Cause: this OpenROAD calls corners scenes.
+- Fix: a hook after the final report writes each corner's worst through `find_timing_paths
+  -scenes`, and the flow bench checks it against the flow's own worst. The router's DRC
+  report and the antenna log are empty when clean, so the bench requires both files and
+  checks the DRC count against the router's metric.
+
+## Fill cells of the stock platform
+
+- Failure: the platform's default fill list holds decap cells.
+- Fix: FILL_CELLS lists sg13g2_fill_1 and sg13g2_fill_2 only.
