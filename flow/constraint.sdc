@@ -14,15 +14,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# Every input comes from the tester through 100 Ohm with 5 ns ramps, which are 3.0 ns between
-# the library's 20 % and 80 % thresholds. That is beyond the 2.51 ns range of every cell input,
-# so the first cell on each input has a slew violation that no repair removes. The outputs
-# drive the shifters of the channel (inj, trim) and the tester's pads (busy, done).
+# Every input is driven by a shrike_receiver from the tester's pin. Its worst 20-80 % edge is
+# 0.47 ns (ss_cold), printed as slew_ns by the bench receiver under the row receiver_slew, and
+# is taken as 0.5 ns. The outputs drive the shifters of the channel (inj, trim) and the
+# tester's pads (busy, done).
 set inputs [all_inputs -no_clocks]
 set tester_outputs [get_ports {busy done}]
 set channel_outputs [get_ports {inj[*] trim[*]}]
 
-set_input_transition 3.0 [all_inputs]
+set_input_transition 0.5 [all_inputs]
 set_load 0.03 $channel_outputs
 set_load 0.05 $tester_outputs
 
