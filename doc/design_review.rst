@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
 review of the plan found four more cases (C1 to C4), and a review of the first whole channel
-found L1 to L4 in runs of its benches. D1 is the drawn core, and T1 is a finding of the
-third step's runs. Each finding is kept here with the
+found L1 to L4 in runs of its benches. D1 is the drawn core, and T1 and T2 are findings of the
+runs of the model, the logic and its flow. Each finding is kept here with the
 bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
@@ -168,3 +168,14 @@ bench or run that covers it. Figures for these benches are in the README's resul
        a fixed voltage would remove it.
      - ``reload`` reads the output at the end of each 1 ms phase and prints how long each
        change took to settle.
+   * - T2
+     - The tester's 5 ns edges reach the logic block's inputs as 3.0 ns between 20% and
+       80%, beyond the 2.5074 ns to which every standard-cell input is characterised. The
+       flow reported 7 max-slew violations, and a slow clock edge can clock twice on noise.
+     - serious
+     - A Schmitt receiver on VDDD (``shrike_receiver``) sits in each of the seven tester
+       inputs, and the flow takes its worst output edge of 0.47 ns, rounded up to 0.5 ns,
+       as the input transition.
+     - Own rows ``receiver_slew`` and ``receiver_edges`` at every corner (one clean output
+       edge per input edge, also with seeded noise on a slow ramp); ``flow_violations``.
+       The benches with the logic in co-simulation feed it from the tester directly.

@@ -33,7 +33,9 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
    start-up
    [shrike_inject] 1 nA sink into one row
    [shrike_shifter] x13  VDDD → VDD for INJ0..7 and TRIM0..4
-   shrike_ctrl (SystemVerilog) steps INJ one-hot on the tester clock
+   [shrike_receiver] x7  Schmitt receivers on VDDD for the tester's logic inputs
+   shrike_logic (SystemVerilog, 1.2 V cells): shrike_ctrl steps INJ one-hot on the
+   tester clock, shrike_trim holds the serially loaded trim code
 ```
 
 ## Layout
@@ -125,22 +127,30 @@ The test command, which CI runs:
 
     make check
 
-It builds the controller from source, runs its self-checking bench and synthesis, runs the
-pytest tests, and runs `signoff run` whole on each configuration in signoff/. One bench at
-one corner while designing:
+It draws the core, builds the logic and compiles the model from source, runs the logic's
+self-checking benches, its reset test and synthesis, runs the pytest tests, and runs
+`signoff run` whole on each configuration in signoff/. One bench at one corner while
+designing:
 
     make sim
 
 runs the channel's transfer at typical and writes build/transfer_tt.png. `make layout` draws
 the core into build/gds/shrike_core.gds, and `make plot` redraws doc/core_layout.png from it.
+`make flow` runs the logic block through the OpenROAD flow into build/flow, and
+`make plot_logic` redraws doc/logic_layout.png from it. `make plots` runs the benches behind
+the datasheet's curves at the three corners and redraws them from those runs and the records'
+runs.
 
 ## Records outside CI
 
-Two make targets run what is too long for CI and write their records, failures too, with the
+Three make targets run what is too long for CI and write their records, failures too, with the
 commit and netlist they come from.
 
 - `make crossings` runs the shortest benches of every block once at the crossings of the
   supply and temperature ranges (records/crossings.toml) and writes doc/crossings.md.
+- `make sweeps` runs the Verilog-A model, with the parameters that the model bench takes at
+  tt, over spot position in steps of 1/64 of a pitch, spot width and background, and writes
+  doc/sweeps.md.
 - `make montecarlo` runs `error` over 100 fixed-seed samples at tt and 30 at ss_cold and
   ff_hot, and `trim` over 100 at tt, and writes doc/montecarlo.md. It takes about 80 minutes
   on 4 cores (`JOBS=4`). doc/montecarlo_schematic.md is the same record of the channel before
@@ -185,7 +195,11 @@ that list.
 | shrike_bias | VDD VSS VREF RXT RXS STRHI STRLO IBIN0..7 IBBUF IBINJ |
 | shrike_inject | VDD VSS IB ROW0..7 SEL0..7 |
 | shrike_shifter | VDD VSS VDDD A Y YB |
+| shrike_receiver | VDDD VSS A Y |
+| shrike_logic | clk rst_n start trim_rst_n trim_shift trim_data trim_update inj[7:0] busy done trim[4:0], parameter HOLD_CYCLES = 100 |
 | shrike_ctrl | clk rst_n start inj[7:0] busy done, parameter HOLD_CYCLES = 100 |
+| shrike_trim | clk trim_rst_n shift data update code[4:0], parameter RESET_CODE = 16 |
+| shrike_channel_model | the ports of shrike_channel, in the same order (Verilog-A) |
 
 SENSE (the input amplifier's input), VFB (the buffer's inverting input) and RXS (the string
 amplifier's sense input) are separate ports so that each loop can be opened by a probe.
@@ -226,10 +240,15 @@ Results). The start-up benches ramp VREF as min(1.2 V, VDD + 0.3 V).
 - cells/ holds one leaf block a file, hand-written SPICE with the reasons for sizes beside the devices
 - layout/ holds the KLayout script that draws shrike_core and the script of its plot
 - top/shrike_channel.spice joins the blocks
-- benches/ holds the ngspice decks, their shared includes and the command benches (error.py, inject.py)
-- rtl/ holds the controller, its self-checking bench and its d_cosim wrapper
+- benches/ holds the ngspice decks, their shared includes and the command benches (error.py,
+  inject.py, model.py, logic.py, reload.py, flow.py)
+- rtl/ holds the controller and the trim register, their self-checking benches, the reset test
+  and the d_cosim wrappers
+- model/ holds the Verilog-A model of the channel, which `make model` compiles with OpenVAF
+- flow/ holds the configuration, constraints and script of the logic block's OpenROAD flow
 - trim/ holds the trim procedure, tested from tests/
 - signoff/ holds shrike.toml and core.toml, the copies of the locked limits and the pending list
 - records/ holds the crossing configuration and the generators of the records outside CI
 - tests/faults/ holds the planted faults, each a patch applied to a copy by the sign-off
-- doc/ holds design_review.rst, failures.md and plots
+- doc/ holds the datasheet, the model's note, design_review.rst, failures.md, the records and
+  the plots (made by records/plots.py, layout/plot_core.py and flow/plot_layout.py)

@@ -243,3 +243,39 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 
 - Failure: the platform's default fill list holds decap cells.
 - Fix: FILL_CELLS lists sg13g2_fill_1 and sg13g2_fill_2 only.
+
+## Tester edges into the standard cells
+
+- Failure: the flow reported 7 max-slew violations, on the first cell of each of the six data
+  inputs and on the clock root buffer (bench `flow`).
+- Cause: the tester's 5 ns edges are 3.0 ns between 20% and 80%, and every input of the kit's
+  standard cells is characterised to 2.5074 ns. No buffer from the library helps, because its
+  own input sees the same edge. A slow edge on the clock is also a double-clocking hazard.
+- Fix: a Schmitt receiver on VDDD (cells/shrike_receiver.spice, sg13_hv MOS) sits in each
+  tester input. It gives 0.21 to 0.47 ns edges into a buffer input and 20 fF with 334 to
+  551 mV of hysteresis (bench `receiver`), and the flow's input transition is 0.5 ns.
+
+## Noise in the receiver bench
+
+- Failure: the receiver bench stopped with "Timestep too small" at 20 and 25 ns.
+- Cause: the seeded noise source stepped at the same instants as the corners of the tester's
+  PULSE.
+- Fix: the noise starts 0.3 ns late, so no step meets a PULSE or PWL corner.
+
+## Vectors after a second transient
+
+- Failure: the receiver bench's measurements failed after its second `tran`, and a loop
+  variable named `end` broke ngspice's control loop.
+- Cause: a control-block vector does not carry over to the new plot, and `end` is a keyword
+  of ngspice's control loops.
+- Fix: VDDD is taken again from a saved node after each transient, and the loop variable is
+  named `stop`.
+
+## Receivers in the co-simulated power-up run
+
+- Failure: with the seven receivers in front of the logic, the `reload` run at tt had not
+  finished its co-simulated transient after 14 minutes, against 3.5 minutes without them.
+- Cause: every 5 ns clock edge through a transistor-level receiver forces sub-nanosecond time
+  steps, 400 times in a 4 ms run.
+- Fix: the receivers are judged in their own bench at every corner, against the load of a
+  standard-cell input, and the co-simulated benches feed the logic from the tester directly.
