@@ -25,13 +25,13 @@ $(BUILD)/rtl/shrike_logic_cosim.vvp: $(LOGIC_SOURCES) rtl/shrike_logic_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s shrike_logic_cosim -o $@ $(LOGIC_SOURCES) rtl/shrike_logic_cosim.sv
 
-$(BUILD)/rtl/shrike_ctrl_tb.vvp: rtl/shrike_ctrl.sv rtl/shrike_ctrl_tb.sv
+$(BUILD)/rtl/shrike_ctrl_tb.vvp: rtl/shrike_ctrl.sv rtl/shrike_ctrl_model.sv rtl/shrike_ctrl_tb.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ rtl/shrike_ctrl.sv rtl/shrike_ctrl_tb.sv
+	iverilog -g2012 -Wall -s shrike_ctrl_tb -o $@ rtl/shrike_ctrl.sv rtl/shrike_ctrl_model.sv rtl/shrike_ctrl_tb.sv
 
-$(BUILD)/rtl/shrike_logic_tb.vvp: $(LOGIC_SOURCES) rtl/shrike_logic_tb.sv
+$(BUILD)/rtl/shrike_logic_tb.vvp: $(LOGIC_SOURCES) rtl/shrike_ctrl_model.sv rtl/shrike_logic_tb.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $(LOGIC_SOURCES) rtl/shrike_logic_tb.sv
+	iverilog -g2012 -Wall -s shrike_logic_tb -o $@ $(LOGIC_SOURCES) rtl/shrike_ctrl_model.sv rtl/shrike_logic_tb.sv
 
 $(BUILD)/rtl/shrike_logic_reset_tb.vvp: $(LOGIC_SOURCES) rtl/shrike_logic_reset_tb.sv
 	mkdir -p $(@D)

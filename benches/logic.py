@@ -115,7 +115,7 @@ class Count:
 
 def icarus(count):
     """The self-checking testbench and the reset test; returns unknown outputs after reset."""
-    bench = compile_logic("shrike_logic_tb", ["rtl/shrike_logic_tb.sv"], "shrike_logic_tb.vvp")
+    bench = compile_logic("shrike_logic_tb", ["rtl/shrike_ctrl_model.sv", "rtl/shrike_logic_tb.sv"], "shrike_logic_tb.vvp")
     log = run_icarus(bench)
     pathlib.Path("shrike_logic_tb.log").write_text(log)
     failures = icarus_figure(log, "failures")

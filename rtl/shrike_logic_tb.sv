@@ -25,7 +25,7 @@ module shrike_logic_check #(
 
   int failures        = 0;
   int unknown_outputs = 0;
-  int runs            = 0;
+  int runs;
 
   shrike_logic #(.HOLD_CYCLES(HOLD_CYCLES)) dut (
     .clk,
@@ -45,35 +45,19 @@ module shrike_logic_check #(
   assign outputs = {trim, done, busy, inj};
 
   // CONTROLLER MODEL
-  bit model_busy = 0;
-  bit model_done = 0;
-  int elapsed    = 0;
+  logic [7:0] model_inj;
+  bit         model_busy;
+  bit         model_done;
 
-  function automatic logic [7:0] model_inj();
-    if (!model_busy) return 8'h00;
-    return 8'h01 << (elapsed / HOLD_CYCLES);
-  endfunction
-
-  always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      model_busy = 0;
-      model_done = 0;
-      elapsed    = 0;
-    end else if (!model_busy) begin
-      if (start) begin
-        model_busy = 1;
-        model_done = 0;
-        elapsed    = 0;
-        runs++;
-      end
-    end else begin
-      elapsed++;
-      if (elapsed == 8 * HOLD_CYCLES) begin
-        model_busy = 0;
-        model_done = 1;
-      end
-    end
-  end
+  shrike_ctrl_model #(.HOLD_CYCLES(HOLD_CYCLES)) model (
+    .clk,
+    .rst_n,
+    .start,
+    .inj (model_inj),
+    .busy(model_busy),
+    .done(model_done),
+    .runs
+  );
 
   // TRIM MODEL
   // The received bits in order, most significant first; update takes the last five.
@@ -94,11 +78,11 @@ module shrike_logic_check #(
   task automatic compare(input string when);
     if (!armed) return;
     if ($isunknown(outputs)) unknown_outputs++;
-    if (inj !== model_inj() || busy !== model_busy || done !== model_done || trim !== model_code) begin
+    if (inj !== model_inj || busy !== model_busy || done !== model_done || trim !== model_code) begin
       failures++;
       if (failures <= 10)
         $display("%0t ns HOLD_CYCLES=%0d %s: inj=%b busy=%b done=%b trim=%0d, expected inj=%b busy=%b done=%b trim=%0d",
-                 $time, HOLD_CYCLES, when, inj, busy, done, trim, model_inj(), model_busy, model_done,
+                 $time, HOLD_CYCLES, when, inj, busy, done, trim, model_inj, model_busy, model_done,
                  model_code);
     end
   endtask
