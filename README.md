@@ -54,20 +54,19 @@ with estimated wire loads.
 ## Results
 
 Every figure below comes from the CI run (`make check`, which runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 2a3c2db, whose circuits
-and benches are the ones here. The channel rows simulate the extracted shrike_core with the
-other blocks schematic, which the sign-off prints as "on the schematic". Each figure is the
-worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed mismatch samples where a
-row has them. The rows after the locked ones are the project's own, from the design reviews.
-The verdicts of that run were SIGNOFF PASS for the core and SIGNOFF OPEN for the channel,
-where every failing item is a part not built yet, listed in signoff/pending.
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit CICOMMIT. The channel rows
+simulate the extracted shrike_core with the other blocks schematic, which the sign-off prints
+as "on the schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot, and
+over the 10 fixed mismatch samples where a row has them. The rows after the locked ones are
+the project's own, from the design reviews. The verdicts of that run were SIGNOFF PASS for the
+core and VERDICT for the channel. doc/datasheet.md gives the same figures with their margins.
 
 The drawn core alone (signoff/core.toml, extracted layout):
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | DRC errors, KLayout deck of the PDK | 0 | 0 | | met |
-| LVS against cells/shrike_core.spice | match | match | | met |
+| LVS against cells/shrike_core.spice | match | match, 153 devices and 25 ports | | met |
 | core alone at code 16, largest centroid error over spot positions 0, 2.25, 3.5 and 7 (tanh compression 1.70 mV plus half a trim step 0.90 mV) | at most 2.6 mV | 1.44 mV | ss_cold | met on the extracted core |
 | area of the bounding box | none | 21,620 um2 | | 146 x 149 um |
 
@@ -82,7 +81,7 @@ The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 | trim range above the untrimmed code | at least 15 mV | 23.4 mV | ss_cold | met |
 | trim range below the untrimmed code | at least 15 mV | 21.8 mV | ss_cold | met |
 | largest output step between neighbouring trim codes | at most 2.5 mV | 1.89 mV | ff_hot | met |
-| 1 where the output moves one way at every code step | at least 1 | 1 | tt | met |
+| 1 where the output moves one way at every code step | at least 1 | 1 | every corner | met |
 | untrimmed offset, printed | no limit | -1.14 to -0.05 mV | tt, 10 samples | measured (stretch) |
 | centroid shift when all currents are scaled by 0.5 and by 2 | at most 2 mV | 0.272 mV | ss_cold | met |
 | settling to 5% of the step after an end-to-end spot jump, 200 pA background | at most 200 us | 144 us | ff_hot | met |
@@ -94,30 +93,41 @@ The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 | phase margin of the Miller buffer as a follower into 10 pF | at least 60 deg | 73.7 deg | ff_hot | met |
 | phase margin of the amplifier that sets the string current from VREF | at least 45 deg | 62.0 deg | tt | met |
 | from the end of a supply ramp until the output holds within 2 mV of its final value, 1 nA spot over 200 pA | at most 1000 us | 365 us | ff_hot tramp=1e-05 | met |
-| Verilog-A model against transistors on the centroid transfer | at most 1.5 mV |  |  | not built yet (pending) |
-| self-checking bench failures | at most 0 |  |  | not built yet (pending) |
-| outputs unknown after reset | at most 0 |  |  | not built yet (pending) |
-| worst setup slack, slow and fast corners | at least 0 ns |  |  | not built yet (pending) |
-| worst hold slack, slow and fast corners | at least 0 ns |  |  | not built yet (pending) |
-| routing, DRC and antenna violations | at most 0 |  |  | not built yet (pending) |
+| Verilog-A model against transistors on the centroid transfer | at most 1.5 mV | 0.185 mV | ss_cold | met |
+| self-checking bench failures | at most 0 | 0 | tt | met |
+| outputs unknown after reset | at most 0 | 0 | tt | met |
+| worst setup slack, slow and fast corners | at least 0 ns | 5997 ns | tt (slow library) | met |
+| worst hold slack, slow and fast corners | at least 0 ns | 0.0912 ns | tt (fast library) | met |
+| routing, DRC and antenna violations | at most 0 | 0 | tt | met |
 | every row against VREF 2 ms after an all-dark power-up (dark-row pull-down) | at most 50 mV | 20.6 mV | ff_hot | met |
 | each row's peak above its set point after a supply ramp (input clamp and pull-down) | at most 20 mV | 0.900 mV | ff_hot tramp=0.001 | met |
 | start-up after a 3 ms supply ramp, which the output already follows at the ramp's end | at most 1000 us | 0 us | every corner | met |
 | current from VREF through 1 kOhm, VDD and VDDD at 0 V, beyond the rating | no limit | 281 to 370 uA | ff_hot highest | measured (stretch) |
 | current from a stiff 1.2 V VREF, VDD and VDDD at 0 V, beyond the rating | no limit | 1636 to 2169 uA | ff_hot highest | measured (stretch) |
+| 20-80 % output transition of a tester input receiver into a buffer input and 20 fF | at most 2.5 ns | 0.473 ns | ss_cold | met |
+| output edges of a tester input receiver per input edge | exactly 1 | 1 | every corner | met |
+| integrated output noise from 1 Hz to 1 MHz, estimate from .noise | no limit | 111 uV | tt | measured (stretch) |
 | largest trim step over fixed mismatch seeds | at most 2.5 mV | 2.23 mV | tt sample 10 | met |
 | trim monotonic over fixed mismatch seeds | at least 1 | 1 | every sample | met |
+| output after a power-up and a reload of the code through the logic block, against the same code applied directly | at most 0.3 mV | 0.000467 mV | tt | met |
 
-Both planted faults were caught in that run: the buffer's Miller capacitor 100 times too
-small fails the buffer's phase margin, and a trim leg drawn onto the wrong drain track fails
-LVS of the core.
+The flow's violations count routing DRC, antenna, and max slew, capacitance and fanout. The
+KLayout deck of the routed logic block also fails 15 density and coverage rules, which judge
+the filled chip, and the flow bench prints them apart as `density_rules`.
+
+All four planted faults were caught in that run: the buffer's Miller capacitor 100 times too
+small fails the buffer's phase margin (1.4 deg), a trim leg drawn onto the wrong drain track
+fails LVS of the core, an input amplifier tail ten times too wide fails the supply row at 11.9 uA (in a run of the
+model bench on a patched copy at tt it also moved the extracted loop gain a0 from 6.3 to 43), and the trim register
+reset by the controller's reset fails the logic bench with 10 failures.
 
 The stretch bandwidth is missed. The centroid loop crosses over near 4 kHz at this light,
 set by the 5 pF at VC against the pairs' transconductance, and the extraction adds 0.55 pF
 on VC. The error after trim meets the stretch goal of 3 mV.
 
 The plot below is the transfer error at tt after the mean offset is taken out, from
-`make sim` on the same circuits (extracted core).
+`make sim` on the same circuits (extracted core). The datasheet's curves come from
+`make plots`.
 
 ![transfer at tt](doc/transfer_tt.png)
 

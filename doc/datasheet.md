@@ -23,7 +23,8 @@ where
 
 With the mirror ratio M = 1 and a span small against 2nU_T, this is VOUT = sum(i_n P_n)/sum(i_n),
 which does not depend on the light level. The buffer sits inside the loop, so its offset and
-gain error drop out. The residual tanh compression is 1.1 to 1.7 mV over the temperature range.
+gain error drop out. The tanh compression that remains bends the transfer by about 1 mV at the
+ends of the range, which the trim centres.
 
 The 5-bit trim steers binary-weighted legs between the two sides of the subtracting mirror,
 M = (40 + c)/(72 - c), with M = 1 at the reset code 16. A code moves the output by
@@ -43,7 +44,7 @@ each. The trim register takes the code serially and holds it through controller 
 | VDDD | supply | 1.08 to 1.32 V | logic supply, also the level of INJ and TRIM |
 | VREF | input | 1.20 V through 1 kOhm | string centre and span reference |
 | VOUT | output | VREF +-45 mV in use | centroid, drives up to 10 pF |
-| ROW0..ROW7 | input | near VREF | photodiode rows, current into the photodiode, 2 pF each |
+| ROW0..ROW7 | input | near VREF | photodiode rows, each photocurrent flowing from the row to VSS, 2 pF each |
 | INJ0..INJ7 | input | VDDD logic | steers 1 nA out of one row; one-hot or none |
 | TRIM0..TRIM4 | input | VDDD logic | trim code, TRIM4 the most significant bit |
 
@@ -83,15 +84,87 @@ The logic block shrike_logic drives INJ and TRIM on the chip.
 | VREF | at most VDD + 0.3 V, also during power-up and power-down |
 
 VREF must not be applied ahead of VDD. With VDD and VDDD at 0 V the source-to-well junctions of
-the dark-row pull-down diodes conduct from VREF. Beyond the rating the bench `vref_first`
-measures VREF_FIRST from 1.2 V through 1 kOhm (the VREF pin then sits near 0.9 V) and
-VREF_STIFF from a stiff 1.2 V source.
+the dark-row pull-down diodes conduct from VREF. The currents measured beyond the rating are
+given under Electrical characteristics.
 
 ## Electrical characteristics
 
-RESULTS_INTRO
+Every figure in this section comes from the CI run (`make check`, which runs `signoff run`
+on signoff/core.toml and signoff/shrike.toml) on a clean clone of commit CICOMMIT. The channel's
+rows simulate the extracted shrike_core with the other analog blocks schematic, which the
+sign-off prints as "on the schematic". Each figure is the worst over the corners tt, ss_cold and
+ff_hot (3.0 V, 0 C, wcs passives and 3.6 V, 70 C, bcs passives), and over 10 fixed mismatch
+samples where the row has them. The margin is the distance to the limit.
 
-RESULTS_TABLE
+### Centroid
+
+| parameter | limit | result | margin | worst at | from |
+|---|---|---|---|---|---|
+| centroid error against the ideal first moment after trim, every spot position, 10 mismatch samples | at most 4 mV | 2.74 mV | 1.26 mV | ss_cold, sample 10 | extracted core |
+| the same, stretch goal | at most 3 mV | 2.74 mV | 0.26 mV | ss_cold, sample 10 | extracted core |
+| transfer error with the mean offset removed, code 16, typical | at most 4 mV | 0.99 mV | 3.01 mV | tt | extracted core |
+| transfer error with the mean offset removed, code 16, every corner | at most 4 mV | 1.14 mV | 2.86 mV | ss_cold | extracted core |
+| untrimmed offset, 10 mismatch samples | printed | -1.14 to -0.05 mV | | tt | extracted core |
+| centroid shift with every current scaled by 0.5 and by 2 | at most 2 mV | 0.27 mV | 1.73 mV | ss_cold | extracted core |
+| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting | within 5 mV | 1.38 mV | 3.62 mV | ff_hot | extracted core, RTL in co-simulation |
+| model against transistors on the transfer, 29 positions, code 16 | within 1.5 mV | 0.19 mV | 1.31 mV | ss_cold | model and extracted core |
+
+### Trim
+
+| parameter | limit | result | margin | worst at | from |
+|---|---|---|---|---|---|
+| trim range above the untrimmed code | at least 15 mV | 23.4 mV | 8.4 mV | ss_cold | extracted core |
+| trim range below the untrimmed code | at least 15 mV | 21.8 mV | 6.8 mV | ss_cold | extracted core |
+| largest step between neighbouring codes | at most 2.5 mV | 1.89 mV | 0.61 mV | ff_hot | extracted core |
+| largest step, 10 mismatch samples | at most 2.5 mV | 2.23 mV | 0.27 mV | tt, sample 10 | extracted core |
+| monotonic, nominal die and 10 mismatch samples | monotonic | monotonic | | every corner and sample | extracted core |
+| output after power-up and a reload through the logic, against the code applied directly | within 0.3 mV | 0.0005 mV | 0.30 mV | tt | extracted core, RTL in co-simulation |
+
+### Dynamics and supply
+
+| parameter | limit | result | margin | worst at | from |
+|---|---|---|---|---|---|
+| settling to 5% after an end-to-end spot jump, 200 pA background | at most 200 us | 144 us | 56 us | ff_hot | extracted core |
+| small-signal bandwidth, 1 nA spot over 200 pA (stretch goal) | at least 10 kHz | 4.03 kHz | missed by 5.97 kHz | ff_hot | extracted core |
+| supply current, tt, 3.3 V, 27 C | at most 6 uA | 3.69 uA | 2.31 uA | tt | extracted core |
+| output noise, 1 Hz to 1 MHz (estimate from .noise) | printed | 111 uV rms | | tt | extracted core |
+
+### Stability and start-up
+
+| parameter | limit | result | margin | worst at | from |
+|---|---|---|---|---|---|
+| phase margin of the input mirror's loop, 0.1 to 2.4 nA | at least 45 deg | 68.3 deg | 23.3 deg | ss_cold | extracted core |
+| phase margin of the centroid loop, every light level | at least 45 deg | 75.0 deg | 30.0 deg | ff_hot | extracted core |
+| phase margin of the buffer as a follower into 10 pF | at least 60 deg | 73.7 deg | 13.7 deg | ff_hot | extracted core |
+| phase margin of the string-current amplifier | at least 45 deg | 62.0 deg | 17.0 deg | tt | extracted core |
+| start-up after 10 us and 1 ms supply ramps, output within 2 mV of its final value | at most 1000 us | 365 us | 635 us | ff_hot, 10 us ramp | extracted core |
+| start-up after a 3 ms ramp | at most 1000 us | 0 us | 1000 us | every corner | extracted core |
+| each row's peak above its set point after a supply ramp | at most 20 mV | 0.90 mV | 19.1 mV | ff_hot, 1 ms ramp | extracted core |
+| every row against VREF 2 ms after an all-dark power-up | within 50 mV | 20.6 mV | 29.4 mV | ff_hot | extracted core |
+
+### Logic
+
+| parameter | limit | result | margin | worst at | from |
+|---|---|---|---|---|---|
+| self-checking bench failures (Icarus testbench, and the logic in co-simulation around the model) | 0 | 0 | | | RTL and model |
+| outputs unknown after reset (Icarus) | 0 | 0 | | | RTL |
+| worst setup slack, slow and fast corners, 5% derate, 100 kHz clock | at least 0 ns | 5997 ns | 5997 ns | slow | routed logic block |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.091 ns | 0.091 ns | fast | routed logic block |
+| routing, DRC and antenna violations, and max slew, capacitance and fanout | 0 | 0 | | | routed logic block |
+| receiver output edge, 20% to 80%, into a buffer input and 20 fF | at most 2.5 ns | 0.47 ns | 2.03 ns | ss_cold | schematic |
+| receiver output edges per input edge, 5 ns edges and noisy 2 us ramps | exactly 1 | 1 | | every corner | schematic |
+
+The drawn core alone (signoff/core.toml) has zero DRC errors in the PDK's KLayout deck, matches
+its schematic in LVS (153 devices, 25 ports), and keeps its own row, the centroid error of the
+core alone at code 16, at 1.44 mV against 2.6 mV at ss_cold. The KLayout deck of the routed
+logic block fails 15 density and coverage rules, which judge the filled chip and are printed
+apart from the violations. The four planted faults were caught in the same run. The buffer's
+Miller capacitor 100 times too small gives 1.4 deg of buffer margin, a trim leg drawn onto the
+wrong track fails LVS, an input amplifier tail ten times too wide draws 11.9 uA of supply, and
+the trim register reset by the controller's reset gives 10 logic bench failures.
+
+Beyond the rating, the bench `vref_first` measures 281 to 370 uA from VREF through 1 kOhm
+(311 uA at tt) and 1.6 to 2.2 mA from a stiff 1.2 V source into the unpowered chip.
 
 ## Trim procedure
 
@@ -126,10 +199,15 @@ give code 0 (M = 40/72) to the mirror. The host must load the code after every p
 
 A code change or the release of the shifters disturbs VOUT for a while, because each trim
 leg's drain swings between the mirror's two sides and its wiring capacitance shares charge
-with VC. RELOAD_DISTURB
+with VC. A change from code 16 to 9 moves VOUT by up to 81 mV for a moment and settles within
+0.1 mV after 205 to 352 us, and the change from code 0 to 16 when the shifters come up
+reaches 598 mV and takes 696 us at ff_hot.
 
 The bench `reload` runs this sequence on the transistor channel at every corner, with the
-logic block in co-simulation and a 1 nA spot over 200 pA on the rows. RELOAD_FIGURES
+logic block in co-simulation and a 1 nA spot over 200 pA on the rows. While VDDD is down the pins read code 0 and VOUT sits 16.7 to 22.0 mV above
+VREF. After trim_rst_n and after the reload it sits at -7.0 mV, within 0.0005 mV of the same
+die with the code applied directly, and a check code of 9 loaded through the same path gives
+the directly applied output within 0.0005 mV as well.
 
 A controller reset (rst_n) never changes the code. The logic bench loads code 9, pulses
 rst_n, starts the sequence, and checks that the code stays 9 while inj steps through all
@@ -160,7 +238,16 @@ The small-signal response with the spot modulated between inputs 3 and 4.
 
 ## Noise
 
-NOISE_TEXT
+The output noise is an estimate from an ngspice .noise analysis at the operating point, at tt
+with a 1 nA spot at position 3.5 over 200 pA (bench `noise`). ngspice has no periodic noise
+analysis, and the channel holds no clocked circuit in normal operation. The bench sources are
+noiseless, so the figure holds the channel's own noise and leaves out the photocurrents' shot
+noise. The rppd resistors do make thermal noise in this analysis: a test in tests/ gives one
+string unit the same output noise as an ideal resistor of its value.
+
+The integrated output noise from 1 Hz to 1 MHz is 111 uV rms. The spectral density is
+0.83 uV/sqrt(Hz) at 10 Hz and 0.69 uV/sqrt(Hz) at 1 kHz, and the centroid loop cuts it off
+above about 4 kHz. It is small against the 4 mV limit on the centroid error.
 
 ## Mismatch and crossing corners
 
@@ -168,27 +255,49 @@ These records run outside CI and name their own commit.
 
 ![montecarlo](montecarlo.png)
 
-MONTECARLO_TEXT
+The record doc/montecarlo.md (`make montecarlo`, commit cef59ba, extracted core) ran the
+`error` bench over 100 fixed-seed mismatch samples at tt and 30 at ss_cold and ff_hot. Every
+sample lies within 4 mV and within the 3 mV stretch goal after trim. The worst error is
+2.59 mV at tt, 2.74 mV at ss_cold and 2.52 mV at ff_hot, with a mean of 1.53 to 1.79 mV and a
+sigma of 0.40 to 0.46 mV. Over 100 samples of `trim` at tt the largest step is 2.38 mV, and
+every sample is monotonic.
 
 ![crossings](crossings.png)
 
-CROSSINGS_TEXT
+The record doc/crossings.md (`make crossings`, commit 0e084e1, extracted core) ran every
+block's shortest bench once at the eight crossings of process, passives, supply and
+temperature. Every binding row holds at every crossing. The plot gives the main figures
+against their limits. The tightest are settling in 164 us and an injection error of 1.74 mV
+at ff, wcs passives, 3.6 V, 70 C, and an input-loop margin of 66.7 deg at ss, bcs passives,
+3.0 V, 0 C. The receiver's crossings are in doc/crossings_receiver.md (commit 2fc8a37), with
+output edges of at most 0.47 ns and one clean edge at every crossing.
 
 ## Model
 
 The Verilog-A model model/shrike_channel.va takes its parameters from block simulations at each
 corner (doc/model.md) and covers the sweeps that are too long for transistors (doc/sweeps.md).
-MODEL_TEXT
+Against the transistors on the 29 positions of the transfer at code 16 it lies within
+0.13 mV at tt, 0.19 mV at ss_cold and 0.11 mV at ff_hot (row `model`, CI run above). With the
+tt parameters, the sweeps at code 16 give a worst error against the ideal moment of 1.49 mV
+over spot positions in steps of 1/64 of a pitch, 1.44 mV over Gaussian spots of sigma 0.3 to
+2 pitches, and 1.86 mV over backgrounds of 0 to 1 nA, each at the end of the range
+(`make sweeps`, commit 2674244, model). The trim centres this shape, as the error plot shows.
 
 ## Layout
 
 The aggregation core (the eight pairs, the string and the subtracting mirror with its legs) is
 drawn by layout/shrike_core.py from the PDK's PCells in 146 x 149 um. Each pair is
 common-centroid with dummies, the pairs stand in position order beside their taps, and the
-mirror with its legs is one point-symmetric array under the VC capacitor. The other analog
-blocks are not drawn yet, so their figures come from the schematic with estimated wire
-loads.
+mirror with its legs is one point-symmetric array under the VC capacitor. Only the core is
+drawn. The other analog blocks are simulated from their schematics with estimated wire loads.
 
 ![core layout](core_layout.png)
 
-LOGIC_LAYOUT_TEXT
+The logic block goes through the PDK's stock OpenROAD flow (flow/, bench `flow`). It has 151
+cells in a 104 x 104 um die, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
+timed together and a 5% derate. Its inputs are driven through the Schmitt receivers, whose
+0.47 ns worst edge is the flow's input transition, because the tester's 5 ns edges lie beyond
+the 2.5 ns to which the standard cells are characterised. The routed block below comes from
+`make plot_logic`.
+
+![logic layout](logic_layout.png)

@@ -46,15 +46,16 @@ Each block is fed by shrike_bias and held by the testbench where its neighbours 
 | vos_buf | buffer as a follower at 1.2 V into 10 pF | -0.013 mV | -0.011 mV | -0.015 mV |
 | i_inj | inject block, row 0 selected and held at 1.2 V | 0.972 nA | 0.891 nA | 1.065 nA |
 
-The core is the extracted layout, and the other blocks are schematic. a0 is given for
+The figures are those that the model bench printed in the CI run named in the README, with
+the extracted core and the other blocks schematic. a0 is given for
 n_in = 1.3, because the row measurement fixes only n_in U_T/a0. The pairs fitted at 5 nA a
 tail give n_pair 1.551 at tt, close to the 1.6 nA fit.
 
 ## Agreement with the transistors
 
 The model bench runs the 29 spot positions of the transfer (1 nA spot over 200 pA, code 16)
-on the transistor channel and on the model, and the row model holds the largest difference
-to 1.5 mV.
+on the transistor channel and on the model, and the locked row `model` holds the largest
+difference to 1.5 mV. In the same CI run it gave:
 
 | corner | largest difference |
 |---|---|
