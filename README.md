@@ -54,12 +54,12 @@ with estimated wire loads.
 ## Results
 
 Every figure below comes from the CI run (`make check`, which runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit CICOMMIT. The channel rows
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 2de8607, which took 20 minutes on 8 cores. The channel rows
 simulate the extracted shrike_core with the other blocks schematic, which the sign-off prints
 as "on the schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot, and
 over the 10 fixed mismatch samples where a row has them. The rows after the locked ones are
-the project's own, from the design reviews. The verdicts of that run were SIGNOFF PASS for the
-core and VERDICT for the channel. doc/datasheet.md gives the same figures with their margins.
+the project's own, from the design reviews. Both configurations gave SIGNOFF PASS in that run, and
+only the stretch bandwidth, which gates nothing, is missed. doc/datasheet.md gives the same figures with their margins.
 
 The drawn core alone (signoff/core.toml, extracted layout):
 
