@@ -157,7 +157,9 @@ Three make targets run what is too long for CI and write their records, failures
 commit and netlist they come from.
 
 - `make crossings` runs the shortest benches of every block once at the crossings of the
-  supply and temperature ranges (records/crossings.toml) and writes doc/crossings.md.
+  supply and temperature ranges (records/crossings.toml) and writes doc/crossings.md. The
+  tester input receiver, added later, has its own record of the same runs in
+  doc/crossings_receiver.md.
 - `make sweeps` runs the Verilog-A model, with the parameters that the model bench takes at
   tt, over spot position in steps of 1/64 of a pitch, spot width and background, and writes
   doc/sweeps.md.
