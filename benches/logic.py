@@ -15,12 +15,11 @@ sys.path[:0] = [str(pathlib.Path(__file__).resolve().parent)]
 from channel_session import condition, report  # noqa: E402
 from inject import readings, step_ends, step_errors_mv  # noqa: E402
 from model import model_line  # noqa: E402
-from model_parameters import parameters, thermal_voltage  # noqa: E402
+from model_parameters import code_ratio, parameters, thermal_voltage  # noqa: E402
 from spice_session import SpiceSession  # noqa: E402
 from tester import (ROOT, clock, code_of, compile_logic, icarus_figure, logic_block, pwl, run_icarus,  # noqa: E402
                     serial_load, sources)
 import trim  # noqa: E402
-from trim.procedure import LEGS  # noqa: E402
 
 HOLD = 1e-3
 TOLERANCE_MV = 5
@@ -133,9 +132,8 @@ def icarus(count):
 
 def model_offset_mv(values, code, temp):
     """Output against the lit input's position with one input lit, in the model at code:
-    its pair offset less n_pair U_T ln M, with M from the mirror's units and ratio error."""
-    units = values.get("m_units", LEGS)
-    ratio = (units + code) / (units + trim.CODES - code) * (1 + values.get("m_error", 0.0))
+    its pair offset less n_pair U_T ln M, with M from the designed ratio and its error."""
+    ratio = code_ratio(code) * (1 + values.get("m_error", 0.0))
     return 1e3 * (values.get("vos_core", 0.0) - values["n_pair"] * thermal_voltage(temp) * math.log(ratio))
 
 

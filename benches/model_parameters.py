@@ -11,12 +11,10 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from check_state import SPAN_MV  # noqa: E402
 from spice_session import SpiceError, SpiceSession  # noqa: E402
+from trim.procedure import BOLTZMANN, CHARGE, CODES, ratio as designed_ratio  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 VREF = 1.2
 SPAN = 0.09  # end-tap span specified at VREF = 1.2 V
-RESET_UNITS = 40  # fixed units each side of the subtracting mirror
 
 # BLOCK DECKS
 # Each block is fed by the bias block, as in the channel, and driven or held by the
@@ -145,11 +143,11 @@ def mirror_ratio(high_current, low_current):
     return -high_current / low_current
 
 
-def code_ratio(code, units=RESET_UNITS):
+def code_ratio(code):
     """The subtracting mirror's designed ratio at a trim code."""
-    if not 0 <= code <= 31 or int(code) != code:
-        raise ValueError(f"trim code {code} is not 0 to 31")
-    return (units + code) / (units + 32 - code)
+    if not 0 <= code < CODES or int(code) != code:
+        raise ValueError(f"trim code {code} is not 0 to {CODES - 1}")
+    return designed_ratio(code)
 
 
 def span_figures(high, low, vref):
