@@ -8,6 +8,7 @@ import numpy as np
 
 from channel_session import (INJECTION, RESET_CODE, ROOT, Channel, condition, injection_readings, position_mv,
                              report, trim)
+from tester import cosim_include
 
 # TESTER
 # 100 kHz clock with 5 ns edges, reset released at 1 ms, start pulsed at 1.05 ms, each
@@ -85,18 +86,14 @@ def readings(ends, waves):
 
 
 def controller():
-    """The d_cosim wrapper, reading the compiled controller through a link in the run
-    folder: ngspice lowers the case of the path it hands to Icarus."""
+    """The d_cosim wrapper, reading the compiled controller through a link in the run folder."""
     compiled = ROOT / "build/rtl/shrike_ctrl_cosim.vvp"
     if not compiled.is_file():
         raise SystemExit(f"{compiled} is missing: run make rtl")
-    link = pathlib.Path("shrike_ctrl_cosim.vvp")
+    link = pathlib.Path(compiled.name)
     link.unlink(missing_ok=True)
     link.symlink_to(compiled)
-    text = (ROOT / "benches/ctrl_cosim.inc").read_text()
-    if "$ROOT/build/rtl/shrike_ctrl_cosim.vvp" not in text:
-        raise SystemExit("benches/ctrl_cosim.inc no longer names $ROOT/build/rtl/shrike_ctrl_cosim.vvp")
-    return text.replace("$ROOT/build/rtl/shrike_ctrl_cosim.vvp", "./shrike_ctrl_cosim.vvp")
+    return cosim_include("benches/ctrl_cosim.inc", link)
 
 
 def main():

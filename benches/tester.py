@@ -91,15 +91,21 @@ def compile_logic(top, extra, output):
     return pathlib.Path(output)
 
 
+def cosim_include(include, compiled):
+    """The text of a d_cosim include with its $ROOT/build/rtl/ path pointed at compiled in
+    the working folder. ngspice lowers the case of the path it hands to Icarus, so a
+    relative path is used."""
+    named = f"$ROOT/build/rtl/{compiled.name}"
+    text = (ROOT / include).read_text()
+    if named not in text:
+        raise SystemExit(f"{include} no longer names {named}")
+    return text.replace(named, f"./{compiled.name}")
+
+
 def logic_block():
-    """The d_cosim subcircuit of shrike_logic, with the RTL compiled into the working
-    folder. ngspice lowers the case of the path it hands to Icarus, so a relative path is
-    used."""
+    """The d_cosim subcircuit of shrike_logic, with the RTL compiled into the working folder."""
     compiled = compile_logic("shrike_logic_cosim", ["rtl/shrike_logic_cosim.sv"], "shrike_logic_cosim.vvp")
-    text = (ROOT / "benches/logic_cosim.inc").read_text()
-    if "$ROOT/build/rtl/shrike_logic_cosim.vvp" not in text:
-        raise SystemExit("benches/logic_cosim.inc no longer names $ROOT/build/rtl/shrike_logic_cosim.vvp")
-    return text.replace("$ROOT/build/rtl/shrike_logic_cosim.vvp", f"./{compiled.name}")
+    return cosim_include("benches/logic_cosim.inc", compiled)
 
 
 # ICARUS OUTPUT
