@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import crossings  # noqa: E402
 from signoff_runs import RecordError, describe_netlists, exit_status, figure, netlists, revision  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -111,19 +112,14 @@ def sample_values(build, bench, corner, name):
 
 
 def crossing_figures(build, crossing, bench, names):
-    """Figures that signoff printed for one bench at one crossing ('BENCH CROSSING: a=1, b=2')."""
-    output = Path(build, f"{crossing}_{bench}.txt")
-    if exit_status(Path(build, f"{crossing}_{bench}.status")) not in (0, 1):
-        raise RecordError(f"{output}: the run did not finish")
-    head = f"{bench} {crossing}: "
-    lines = [line[len(head):] for line in output.read_text().splitlines() if line.startswith(head)]
-    if len(lines) != 1:
-        raise RecordError(f"{output}: {len(lines)} lines of figures, not one")
-    found = dict(item.partition("=")[::2] for item in lines[0].split(", "))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RecordError(f"{output}: no {', '.join(missing)}")
-    return [number(found[name], output) for name in names]
+    """Figures that signoff printed for one bench at one crossing, from a finished run."""
+    run = crossings.read_run(build, crossing, bench, judged=False)
+    if run is None:
+        raise RecordError(f"{bench} was not run at {crossing} in {build}")
+    status, _, _, text = run
+    if status not in (0, 1):
+        raise RecordError(f"{bench} at {crossing}: the run did not finish")
+    return [crossings.printed(text, bench, crossing, name) for name in names]
 
 
 # PLOTS
