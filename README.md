@@ -54,7 +54,7 @@ with estimated wire loads.
 ## Results
 
 Every figure below comes from the CI run (`make check`, which runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 2de8607, which took 20 minutes on 8 cores. The channel rows
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 617c26f, which took 19 minutes on 8 cores. The channel rows
 simulate the extracted shrike_core with the other blocks schematic, which the sign-off prints
 as "on the schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot, and
 over the 10 fixed mismatch samples where a row has them. The rows after the locked ones are
