@@ -4,6 +4,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 BUILD := build
+
+# A pipeline fails where any of its commands fails, so a tee never hides an error.
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl model logic synth flow plot_logic layout plot plots sim test check sweeps crossings montecarlo clean
@@ -79,7 +83,8 @@ plot: layout
 
 # ONE BENCH
 # The channel's transfer at typical, with its plot.
-sim: rtl model
+sim: layout rtl model
+	mkdir -p $(BUILD)
 	$(SIGNOFF) sim signoff/shrike.toml transfer --corner tt | tee $(BUILD)/transfer_tt.txt
 	$(PYTHON) benches/plot_transfer.py $(BUILD)/signoff $(BUILD)/transfer_tt.png
 
@@ -112,9 +117,10 @@ crossings: layout rtl model
 			run=$(BUILD)/crossings/$${corner}_$$bench; \
 			rm -f $$run.status; \
 			echo "== $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0"; \
+			status=0; \
 			$(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
-				--out $$run > $$run.txt 2>&1; \
-			echo $$? > $$run.status; \
+				--out $$run > $$run.txt 2>&1 || status=$$?; \
+			echo $$status > $$run.status; \
 		done; \
 	done
 	$(PYTHON) records/crossings.py --build $(BUILD)/crossings --corners "$(CROSSINGS)" \
@@ -128,11 +134,11 @@ sweeps: layout rtl model
 	mkdir -p $(BUILD)/sweeps
 	($(REVISION) model) > $(BUILD)/sweeps/revision.txt
 	rm -f $(BUILD)/sweeps/model_tt.status $(BUILD)/sweeps/sweeps.status $(BUILD)/sweeps/sweeps.json
-	$(SIGNOFF) sim signoff/shrike.toml model --corner tt --samples 0 -j $(JOBS) \
-		--out $(BUILD)/sweeps/model_tt > $(BUILD)/sweeps/model_tt.txt 2>&1; \
-		echo $$? > $(BUILD)/sweeps/model_tt.status
-	$(PYTHON) records/sweeps.py run --build $(BUILD)/sweeps > $(BUILD)/sweeps/sweeps.txt 2>&1; \
-		echo $$? > $(BUILD)/sweeps/sweeps.status
+	status=0; $(SIGNOFF) sim signoff/shrike.toml model --corner tt --samples 0 -j $(JOBS) \
+		--out $(BUILD)/sweeps/model_tt > $(BUILD)/sweeps/model_tt.txt 2>&1 || status=$$?; \
+		echo $$status > $(BUILD)/sweeps/model_tt.status
+	status=0; $(PYTHON) records/sweeps.py run --build $(BUILD)/sweeps > $(BUILD)/sweeps/sweeps.txt 2>&1 || status=$$?; \
+		echo $$status > $(BUILD)/sweeps/sweeps.status
 	$(PYTHON) records/sweeps.py record --build $(BUILD)/sweeps --output $(SWEEPS_RECORD) --plots doc
 
 # signoff sim takes 2 samples or more.
@@ -149,9 +155,10 @@ montecarlo: layout rtl model
 		run=$(BUILD)/montecarlo/$${bench}_$$corner; \
 		rm -f $$run.status; \
 		echo "== $(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples $$samples"; \
+		status=0; \
 		$(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples $$samples -j $(JOBS) \
-			--out $$run > $$run.txt 2>&1; \
-		echo $$? > $$run.status; \
+			--out $$run > $$run.txt 2>&1 || status=$$?; \
+		echo $$status > $$run.status; \
 	done
 	$(PYTHON) records/montecarlo.py --build $(BUILD)/montecarlo --runs "$(MC_RUNS)" --output $(MC_RECORD)
 
@@ -165,9 +172,10 @@ plots: layout rtl model plot
 		bench=$${spec%%:*}; corner=$${spec#*:}; run=$(BUILD)/plots/$${bench}_$$corner; \
 		rm -f $$run.status; \
 		echo "== $(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples 0"; \
+		status=0; \
 		$(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
-			--out $$run > $$run.txt 2>&1; \
-		echo $$? > $$run.status; \
+			--out $$run > $$run.txt 2>&1 || status=$$?; \
+		echo $$status > $$run.status; \
 	done
 	$(PYTHON) records/plots.py --build $(BUILD)/plots --montecarlo $(BUILD)/montecarlo \
 		--crossings $(BUILD)/crossings --crossing-names "$(CROSSINGS)" --output doc

@@ -131,25 +131,46 @@ The plot below is the transfer error at tt after the mean offset is taken out, f
 
 ![transfer at tt](doc/transfer_tt.png)
 
-## Use
+## Setup
 
-The test command, which CI runs:
+The project needs these tools on the PATH or in the named variables. CI (.ci/run) checks
+for each of them and installs only make, patch, git and the Python packages.
 
-    make check
+| tool | what it is used for |
+|---|---|
+| IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2) | models, PCells, DRC and LVS decks, standard cells |
+| ngspice 45 with libngspice | every bench; the command benches drive libngspice from Python |
+| OpenVAF | compiles the Verilog-A model to OSDI |
+| Icarus Verilog (iverilog, vvp) | the logic's testbenches and its d_cosim co-simulation |
+| Yosys with read_slang | synthesis of the logic |
+| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the logic block's flow |
+| KLayout, and its Python module in `$PYTHON_EXE` and in python3 | draws the core, DRC and the layout tests |
+| Magic and Netgen | extraction and LVS within the sign-off |
+| `signoff` | the project's sign-off; only its last line SIGNOFF PASS is signed off |
+| Python 3.11 with the packages in requirements.txt | benches, trim procedure, plots and tests |
+| make, patch, git | the build and the planted faults |
 
-It draws the core, builds the logic and compiles the model from source, runs the logic's
-self-checking benches, its reset test and synthesis, runs the pytest tests, and runs
-`signoff run` whole on each configuration in signoff/. One bench at one corner while
-designing:
+The Python packages are installed with
+
+    python3 -m pip install -r requirements.txt
+
+The main job draws the core, compiles the RTL and the model, runs the channel's transfer at
+typical on the extracted core and plots it into build/transfer_tt.png:
 
     make sim
 
-runs the channel's transfer at typical and writes build/transfer_tt.png. `make layout` draws
-the core into build/gds/shrike_core.gds, and `make plot` redraws doc/core_layout.png from it.
-`make flow` runs the logic block through the OpenROAD flow into build/flow, and
-`make plot_logic` redraws doc/logic_layout.png from it. `make plots` runs the benches behind
-the datasheet's curves at the three corners and redraws them from those runs and the records'
-runs.
+The tests, which CI runs, build everything from source, run the logic's self-checking
+benches, its reset test and synthesis, the pytest tests, and `signoff run` whole on each
+configuration in signoff/, then print signoff/pending:
+
+    make check
+
+Other targets: `make layout` draws the core into build/gds/shrike_core.gds, and `make plot`
+redraws doc/core_layout.png from it. `make flow` runs the logic block through the OpenROAD
+flow into build/flow, and `make plot_logic` redraws doc/logic_layout.png from it.
+`make plots` runs the benches behind the datasheet's curves at the three corners and redraws
+them from those runs and the records' runs. Every recipe runs its pipelines with pipefail, so
+the first failing command stops the target.
 
 ## Records outside CI
 
