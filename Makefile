@@ -10,7 +10,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model logic synth flow plot_logic layout plot plots sim test check sweeps crossings montecarlo clean
+.PHONY: all rtl model logic synth flow plot_logic layout plot placement plots sim test check sweeps crossings montecarlo clean
 
 all: rtl
 
@@ -80,6 +80,10 @@ $(BUILD)/gds/shrike_core.gds: layout/shrike_core.py
 
 plot: layout
 	$(PYTHON_EXE) layout/plot_core.py $(BUILD)/gds/shrike_core.gds doc/core_layout.png
+
+# Placement figures of the drawn core under linear gradients, traced from its GDS.
+placement: layout
+	$(PYTHON) layout/placement.py $(BUILD)/gds/shrike_core.gds
 
 # ONE BENCH
 # The channel's transfer at typical, with its plot.

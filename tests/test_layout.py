@@ -10,6 +10,9 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import placement  # noqa: E402
 SCRIPT = ROOT / "layout" / "shrike_core.py"
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 PORTS = {"VDD", "VSS", "VREF", "VC", "VOUT", "STRHI", "STRLO"} \
@@ -66,15 +69,8 @@ def test_common_centroid(plan):
 
 # DRAWN CELL
 def pins(layout):
-    top = layout.top_cell()
-    found = {}
-    for number in (8, 10, 30):
-        boxes = [shape.box for shape in top.shapes(layout.layer(number, 2)).each()]
-        for shape in top.shapes(layout.layer(number, 25)).each():
-            point = db.Point(shape.text.x, shape.text.y)
-            assert any(box.contains(point) for box in boxes), shape.text.string
-            found[shape.text.string] = point
-    return found
+    """Pin name -> label point; placement.pins refuses a label off its pin box."""
+    return {name: point for name, (_, point) in placement.pins(layout).items()}
 
 
 def test_every_port_labelled_on_a_pin(gds):
