@@ -51,6 +51,24 @@ with estimated wire loads.
 
 ![drawn core](doc/core_layout.png)
 
+An extraction with capacitance only cannot see the placement (the core's own row gives
+1.4446 mV extracted and 1.4430 mV on the schematic), so layout/placement.py checks it from
+the GDS. It traces every MOS and rppd of the core through the drawn layers, names the nets
+from the pins, and gives each device its role (pair half A or B, mirror unit D, O or leg k,
+string unit in order from STRLO). Under linear gradients applied to the drawn positions,
+with each unit's current scaled as in weak inversion, `make placement` gives these figures:
+
+| figure | gradient | worst | limit in tests/test_placement.py |
+|---|---|---|---|
+| mirror step error over the 31 code steps | 0.05 mV/um in x and y | 0.018 LSB (15 to 16) | 0.05 LSB |
+| mirror ratio error at codes 15, 16 and 17 | 0.05 mV/um in x and y | 0.017 LSB (code 15) | 0.05 LSB |
+| offset of each pair, A less B | 0.05 mV/um in x | 0.006 mV | 0.07 mV, a tenth of the pair's 0.7 mV sigma |
+| bow of the string's taps | 1 %/100 um of sheet resistance in y | 0.076 mV (VREF) | 0.2 mV |
+
+The pair offset is the curvature of the exponential over the A B B A row and is zero to first
+order. The test also draws a copy patched to swap one A and one B half of pair 3
+(tests/faults/pair_half_swap.patch), which LVS passes, and finds 0.49 mV on that pair alone.
+
 ## Results
 
 Every figure below comes from the CI run (`make check`, which runs `signoff run` on
