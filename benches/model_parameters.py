@@ -15,6 +15,8 @@ from trim.procedure import BOLTZMANN, CHARGE, CODES, ratio as designed_ratio  # 
 
 VREF = 1.2
 SPAN = 0.09  # end-tap span specified at VREF = 1.2 V
+TAIL_START = 1e-9  # each tail at the core's first operating point
+INPUTS = 8
 
 # BLOCK DECKS
 # Each block is fed by the bias block, as in the channel, and driven or held by the
@@ -41,7 +43,7 @@ Vlow LOW 0 0
 Vhigh HIGH 0 {vdd}
 Vc VC 0 1.2
 Vg VG 0 1.2
-""" + "\n".join(f"It{n} VDD TAIL{n} 1n" for n in range(8))
+""" + "\n".join(f"It{n} VDD TAIL{n} {TAIL_START:g}" for n in range(8))
 
 INPUT = BIAS + STRING + """
 Xbias VDD 0 VREF RXT RXT STRHI STRLO IB SINK SINK SINK SINK SINK SINK SINK SINK SINK shrike_bias
@@ -57,7 +59,17 @@ Xbias VDD 0 VREF RXT RXT STRHI STRLO SINK SINK SINK SINK SINK SINK SINK SINK IB 
 Xbuf VDD 0 VIN VOUT VOUT IB shrike_buffer
 Vin VIN 0 1.2
 Cload VOUT 0 10p
+Iload VOUT 0 0
 .nodeset v(VOUT)=1.2
+"""
+
+# The buffer's drive is read with VOUT held and its feedback input apart from it.
+BUFFER_DRIVE = BIAS + STRING + """
+Xbias VDD 0 VREF RXT RXT STRHI STRLO SINK SINK SINK SINK SINK SINK SINK SINK IB SINK shrike_bias
+Xbuf VDD 0 VIN VFB VOUT IB shrike_buffer
+Vin VIN 0 1.2
+Vfb VFB 0 1.2
+Vout VOUT 0 1.2
 """
 
 INJECT = BIAS + STRING + """
@@ -75,6 +87,12 @@ TAIL_LEVELS = (1.6e-9, 5e-9)
 SATURATION = 0.4  # B gates this far from VREF steer every tail to one side
 SWEEP = np.linspace(-0.075, 0.075, 11)
 VC_STEP = 0.02
+
+# BUFFER MEASUREMENT
+# 100 mV on the feedback input steers the whole tail of the input pair, so XM6 is either
+# fully on or off and XM7 alone sinks. The load step reads the follower's output resistance.
+OVERDRIVE = 0.1
+LOAD_STEP = 1e-6
 
 # SANE STATE
 # A row or a follower farther than this from where it must settle voids the block run.
@@ -175,6 +193,56 @@ def row_figures(row_voltages, currents, vref, at=1e-9):
     return -slope, intercept + slope * math.log(at) - vref
 
 
+def input_supply(currents, supplies):
+    """An input stage's own supply current at several row currents, its mirrors left out,
+    as q + i_t^2/i: returns q and i_t (least squares)."""
+    currents = np.asarray(currents, dtype=float)
+    supplies = np.asarray(supplies, dtype=float)
+    if currents.shape != supplies.shape or currents.ndim != 1 or currents.size < 2:
+        raise ValueError("the input supply needs two or more row currents, one supply current each")
+    if not (np.all(currents > 0) and np.all(np.isfinite(supplies))):
+        raise ValueError("row currents must be positive and supply currents numbers")
+    design = np.column_stack([np.ones_like(currents), 1 / currents])
+    quiescent, square = np.linalg.lstsq(design, supplies, rcond=None)[0]
+    if not quiescent > 0:
+        raise ValueError(f"input stage supply without light {quiescent:g} A")
+    if not square >= 0:
+        raise ValueError(f"input stage supply rises with light ({square:g} A^2)")
+    return quiescent, math.sqrt(square)
+
+
+def drive_limits(sourced, sunk):
+    """Source and sink drive of the buffer from the current out of VOUT, held, with XM6
+    fully on (sourced) and off (sunk)."""
+    if not (math.isfinite(sourced) and math.isfinite(sunk)):
+        raise ValueError("drive currents must be numbers")
+    if not (sourced > 0 > sunk):
+        raise ValueError(f"drive currents of the wrong sign: sourced {sourced:g}, sunk {sunk:g}")
+    if not sourced > -sunk:
+        raise ValueError(f"the buffer sources {sourced:g} A, less than its sink {-sunk:g} A")
+    return sourced, -sunk
+
+
+def output_resistance(drawn, pushed, step):
+    """Follower's output resistance from VOUT with step drawn and with step pushed in."""
+    if not (math.isfinite(drawn) and math.isfinite(pushed)) or not step > 0:
+        raise ValueError("output resistance needs two output voltages and a positive step")
+    if not pushed > drawn:
+        raise ValueError(f"VOUT falls as current is pushed in ({drawn:g} V drawn, {pushed:g} V pushed)")
+    return (pushed - drawn) / (2 * step)
+
+
+def bias_current(bias_block, input_stage, buffer_block, output_stage):
+    """Supply current of the channel without light, less what the model carries apart:
+    the output stage and the input stages' XMX."""
+    figures = (bias_block, input_stage, buffer_block, output_stage)
+    if not all(math.isfinite(value) and value > 0 for value in figures):
+        raise ValueError(f"supply currents must be positive numbers: {figures}")
+    if not buffer_block > output_stage:
+        raise ValueError(f"the buffer draws {buffer_block:g} A, less than its output stage {output_stage:g} A")
+    return bias_block + INPUTS * input_stage + buffer_block - output_stage
+
+
 def model_line(values):
     """The .model line of the channel model with these parameters."""
     if not values:
@@ -214,12 +282,15 @@ class BlockSession:
 
 def core_figures(session, corner, report):
     core = BlockSession(session, corner, CORE.replace("{vdd}", str(corner["vdd"])), "core")
-    vref, high, low = core.op("v(vref)", "v(strhi)", "v(strlo)")
+    vref, high, low, supply = core.op("v(vref)", "v(strhi)", "v(strlo)", "i(vdd)")
     span_mv = (high - low) * 1e3
     if not SPAN_MV[0] <= span_mv <= SPAN_MV[1]:
         raise SpiceError(f"string span {span_mv:.1f} mV, outside {SPAN_MV[0]} to {SPAN_MV[1]} mV")
     span_ratio, span_skew = span_figures(high, low, vref)
     tap_voltages = taps(vref, high, low)
+
+    # the bias block feeds every output and the string, and the core draws only its tails
+    bias_block = -supply - INPUTS * TAIL_START
 
     found = {"span_ratio": span_ratio, "span_skew": span_skew}
     fits = []
@@ -266,12 +337,13 @@ def core_figures(session, corner, report):
     report("n_pair_peak", fits[1][2] / ut)
     report("m_error_peak", fits[1][1] / code_ratio(16) - 1)
     report("vos_core_peak", fits[1][3])
-    return found, tail_voltage
+    return found, tail_voltage, bias_block
 
 
-def input_figures(session, corner, tail_voltage):
+def input_figures(session, corner, tail_voltage, bias_block):
     """An operating point of the input stage alone is not found, so the row is powered up
-    from 0 V in transient and stepped through three currents."""
+    from 0 V in transient and stepped through three currents. The stage's own supply is
+    what VDD gives beyond the bias block, the row and the tail."""
     currents = (0.2e-9, 1e-9, 2e-9)
     ends = (1.5e-3, 2e-3, 2.5e-3)
     staircase = "Iph ROW 0 PWL(0 {0} {3} {0} {4} {1} {5} {1} {6} {2})".format(
@@ -280,25 +352,46 @@ def input_figures(session, corner, tail_voltage):
     stage = BlockSession(session, corner, body, "input")
     stage.alter("Vtail", tail_voltage)
     session.command("option noopiter=0")
-    session.command("save v(row) v(vref) i(vtail)")
+    session.command("save v(row) v(vref) i(vtail) i(vdd)")
     session.tran("1u", ends[-1], 0, "2u", uic=True)
     time = session.vector("time")
-    rows, gains = [], []
+    rows, gains, supplies = [], [], []
     for current, end in zip(currents, ends):
+        tail = float(np.interp(end - 5e-6, time, session.vector("i(vtail)")))
         rows.append(float(np.interp(end - 5e-6, time, session.vector("v(row)"))))
-        gains.append(float(np.interp(end - 5e-6, time, session.vector("i(vtail)"))) / current)
+        gains.append(tail / current)
+        supply = -float(np.interp(end - 5e-6, time, session.vector("i(vdd)")))
+        supplies.append(supply - bias_block - current - tail)
     vref = float(session.vector("v(vref)")[-1])
     for current, row in zip(currents, rows):
         settled(f"row at {current * 1e9:g} nA", row, vref)
     slope, offset = row_figures(rows, currents, vref)
-    return {"gain_in": gains[1], "row_slope": slope, "row_offset": offset}
+    quiescent, translinear = input_supply(currents, supplies)
+    return {"gain_in": gains[1], "row_slope": slope, "row_offset": offset, "i_translinear": translinear}, quiescent
 
 
-def buffer_figures(session, corner):
+def buffer_figures(session, corner, bias_block):
+    """Offset, output resistance and supply of the follower, and the drive with VOUT held."""
     buffer = BlockSession(session, corner, BUFFER.replace("{vdd}", str(corner["vdd"])), "buffer")
-    vout, vin = buffer.op("v(vout)", "v(vin)")
+    vout, vin, supply = buffer.op("v(vout)", "v(vin)", "i(vdd)")
     settled("buffer output", vout, vin)
-    return {"vos_buf": vout - vin}
+    loaded = []
+    for load in (LOAD_STEP, -LOAD_STEP):
+        buffer.alter("Iload", load)
+        (output,) = buffer.op("v(vout)")
+        settled(f"buffer output with {load * 1e6:+g} uA drawn", output, vin)
+        loaded.append(output)
+
+    drive = BlockSession(session, corner, BUFFER_DRIVE.replace("{vdd}", str(corner["vdd"])), "buffer_drive")
+    currents = []
+    for overdrive in (-OVERDRIVE, OVERDRIVE):
+        drive.alter("Vfb", VREF + overdrive)
+        rxt, vref, current = drive.op("v(rxt)", "v(vref)", "i(vout)")
+        settled("string amplifier input", rxt, vref)
+        currents.append(current)
+    source, sink = drive_limits(*currents)
+    return {"vos_buf": vout - vin, "r_out": output_resistance(*loaded, LOAD_STEP),
+            "i_source": source, "i_sink": sink}, -supply - bias_block
 
 
 def inject_figures(session, corner):
@@ -315,13 +408,19 @@ def parameters(corner, session=None, report=lambda name, value: None):
     own = session is None
     session = session or SpiceSession(directory=corner["dir"])
     try:
-        found, tail_voltage = core_figures(session, corner, report)
-        found.update(input_figures(session, corner, tail_voltage))
-        found.update(buffer_figures(session, corner))
+        found, tail_voltage, bias_block = core_figures(session, corner, report)
+        figures, input_stage = input_figures(session, corner, tail_voltage, bias_block)
+        found.update(figures)
+        figures, buffer_block = buffer_figures(session, corner, bias_block)
+        found.update(figures)
         found.update(inject_figures(session, corner))
     finally:
         if own:
             session.close()
+    report("bias_block_ua", bias_block * 1e6)
+    report("input_stage_na", input_stage * 1e9)
+    report("buffer_block_ua", buffer_block * 1e6)
+    found["i_bias"] = bias_current(bias_block, input_stage, buffer_block, found["i_sink"])
     report("row_slope_mv", found["row_slope"] * 1e3)
     found["a0"] = 1.3 * thermal_voltage(corner["temp"]) / found.pop("row_slope")
     found["n_in"] = 1.3

@@ -7,6 +7,8 @@
 // the pull-down, which carries the shortfall of a 90x mirror copy against i_dark.
 // The Early conductance of the mirror input and of the pull-down keeps ROW defined
 // where either saturates, which Newton steps far from the row's set point reach.
+// XMX draws i_translinear^2 over the mirror current from VDD, up to the limit of XML,
+// so a dark row costs its amplifier up to 20 nA more.
 `define INPUT_STAGE(row, tail, mirror, pulldown) \
     mirror = supply_on * i_row_max * logistic(-(V(row, VREF) - row_offset) / row_slope - ln(i_row_max / 1e-9 - 1)) \
         * (1 + V(VREF, row) / va_in); \
@@ -15,15 +17,17 @@
         * (1 + V(row, VREF) / va_in); \
     I(VDD, row) <+ mirror; \
     I(row, VSS) <+ pulldown; \
-    I(tail) <+ V(tail) - 1e9 * gain_in * mirror; \
-    I(tail) <+ ddt(tau_tail * V(tail));
+    I(VDD, VSS) <+ supply_on * i_gate_limit * i_translinear * i_translinear \
+        / (i_translinear * i_translinear + i_gate_limit * mirror); \
+    I(tail, VSS) <+ V(tail, VSS) - 1e9 * gain_in * mirror; \
+    I(tail, VSS) <+ ddt(tau_tail * V(tail, VSS));
 
 // PAIR
 // Tail current in nA on the internal node, split by the pair against tap P.
 `define PAIR(tail, tap) \
     tanh_arg = (V(VOUT, VSS) - (tap) - vos_core) / (2 * n_pair * $vt); \
-    sum_a = sum_a + 0.5e-9 * V(tail) * (1 + tanh(tanh_arg)); \
-    sum_b = sum_b + 0.5e-9 * V(tail) * (1 - tanh(tanh_arg));
+    sum_a = sum_a + 0.5e-9 * V(tail, VSS) * (1 + tanh(tanh_arg)); \
+    sum_b = sum_b + 0.5e-9 * V(tail, VSS) * (1 - tanh(tanh_arg));
 
 module shrike_channel_model(VDD, VSS, VDDD, VREF, VOUT,
     ROW0, ROW1, ROW2, ROW3, ROW4, ROW5, ROW6, ROW7,
@@ -39,7 +43,7 @@ electrical ROW0, ROW1, ROW2, ROW3, ROW4, ROW5, ROW6, ROW7;
 electrical INJ0, INJ1, INJ2, INJ3, INJ4, INJ5, INJ6, INJ7;
 electrical TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
 
-// internal: tail currents in nA, error node, buffer stage
+// internal: tail currents in nA, error node, follower's unloaded output
 electrical TAIL0, TAIL1, TAIL2, TAIL3, TAIL4, TAIL5, TAIL6, TAIL7;
 electrical VC, VB;
 
@@ -57,6 +61,8 @@ parameter real dark_copy = 90 from (0:inf);
 parameter real dark_mirror = 15 from (0:inf);
 parameter real n_dark = 1.3 from (0:inf);
 parameter real i_pd_max = 20e-9 from (0:inf);
+parameter real i_translinear = 0.864e-9 from [0:inf);  // XMX draws its square over the mirror current, A
+parameter real i_gate_limit = 20e-9 from (0:inf);    // XML, A
 
 // STRING AND PAIRS
 parameter real span_ratio = 1.0008 from (0:inf);     // end-tap span over 90 mV x VREF/1.2 V
@@ -73,15 +79,19 @@ parameter real g_leak = 1e-14 from [0:inf);
 
 // BUFFER
 parameter real vos_buf = -13e-6;                     // VOUT - VIN as a follower, V
-parameter real tau_buf = 0.64e-6 from (0:inf);
-parameter real r_out = 1e3 from (0:inf);
+parameter real tau_buf = 0.64e-6 from (0:inf);       // s
+parameter real r_out = 116.3 from (0:inf);             // follower's output resistance, Ohm
+parameter real i_source = 2.4e-3 from (0:inf);       // XM6 with its gate pulled down, A
+parameter real i_sink = 1.669e-6 from (0:inf);        // XM7, the class-A sink, A
+parameter real i_round = 50e-9 from (0:inf);         // rounding of the drive limits, A
+parameter real v_sink_sat = 0.1 from (0:inf);        // XM7 leaves saturation below this, V
 parameter real vout_min = 0.15;
 parameter real vout_headroom = 0.35;                 // below VDD
 parameter real v_clamp = 0.02 from (0:inf);          // rounding of the clamp
 
 // INJECTION, SUPPLY, LOGIC
-parameter real i_inj = 0.972e-9 from [0:inf);
-parameter real i_bias = 3.67e-6 from [0:inf);        // supply current without light
+parameter real i_inj = 0.972e-9 from [0:inf);         // A
+parameter real i_bias = 1.983e-6 from [0:inf);        // supply without light, less XMX and the output stage, A
 parameter real vdd_on = 2.0;
 parameter real v_supply = 0.1 from (0:inf);
 parameter real v_logic = 0.02 from (0:inf);          // rounding of the VDDD/2 threshold
@@ -130,7 +140,7 @@ real sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, selected, share;
 real code, ratio;
 real span, unit_low, unit_high;
 real tanh_arg, sum_a, sum_b, dvc;
-real target;
+real target, sink, pull_up;
 
 analog begin
     supply_on = logistic((V(VDD, VSS) - vdd_on) / v_supply);
@@ -171,6 +181,9 @@ analog begin
     I(ROW6, VSS) <+ share * sel6;
     I(ROW7, VSS) <+ share * sel7;
 
+    // With no row selected the dump carries the sink from VDD.
+    I(VDD, VSS) <+ supply_on * i_inj - share * selected;
+
     // STRING
     span = span_ratio * 0.09 * V(VREF, VSS) / 1.2;
     unit_low = span / 14 * (1 - span_skew);
@@ -207,9 +220,16 @@ analog begin
 
     // BUFFER
     target = clamp(V(VC, VSS) + vos_buf, vout_min, V(VDD, VSS) - vout_headroom, v_clamp);
-    I(VB) <+ V(VB, VSS) - target;
-    I(VB) <+ ddt(tau_buf * V(VB, VSS));
-    I(VOUT, VSS) <+ V(VOUT, VB) / r_out;
+    I(VB, VSS) <+ V(VB, VSS) - target;
+    I(VB, VSS) <+ ddt(tau_buf * V(VB, VSS));
+
+    // OUTPUT STAGE
+    // XM7 sinks i_sink to VSS. XM6 sources from VDD what XM7 and the load need to hold
+    // VOUT at VB through r_out, between zero and its drive.
+    sink = supply_on * i_sink * tanh(V(VOUT, VSS) / v_sink_sat);
+    pull_up = clamp(sink + V(VB, VOUT) / r_out, 0, supply_on * i_source, i_round);
+    I(VDD, VOUT) <+ pull_up;
+    I(VOUT, VSS) <+ sink;
 end
 
 endmodule

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,10 +11,13 @@ sys.path[:0] = [str(ROOT / "benches")]
 
 import model_parameters as parameters  # noqa: E402
 from model import differences_mv  # noqa: E402
-from model_parameters import (code_ratio, core_current, fit_pairs, mirror_ratio, model_line, row_figures,  # noqa: E402
-                              span_figures, taps, thermal_voltage)
+from model_parameters import (bias_current, code_ratio, core_current, drive_limits, fit_pairs,  # noqa: E402
+                              input_supply, mirror_ratio, model_line, output_resistance, row_figures, span_figures,
+                              taps, thermal_voltage)
+from spice_session import FAILURES, op_flags  # noqa: E402
 
 VREF = 1.2
+OSDI = ROOT / "build" / "model" / "shrike_channel.osdi"
 
 
 # STRING
@@ -146,6 +150,67 @@ def test_thermal_voltage():
     assert thermal_voltage(70) / thermal_voltage(0) == pytest.approx(343.15 / 273.15)
 
 
+# SUPPLY AND DRIVE
+def test_input_supply():
+    currents = np.array([0.2e-9, 1e-9, 2e-9])
+    quiescent, translinear = input_supply(currents, 121e-9 + (0.86e-9) ** 2 / currents)
+    assert quiescent == pytest.approx(121e-9, rel=1e-9)
+    assert translinear == pytest.approx(0.86e-9, rel=1e-9)
+    # in any order of the steps
+    quiescent, translinear = input_supply(currents[::-1], 121e-9 + (0.86e-9) ** 2 / currents[::-1])
+    assert translinear == pytest.approx(0.86e-9, rel=1e-9)
+
+
+def test_input_supply_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        input_supply([1e-9], [121e-9])
+    with pytest.raises(ValueError):
+        input_supply([1e-9, 2e-9], [121e-9])
+    with pytest.raises(ValueError):
+        input_supply([0.0, 2e-9], [121e-9, 121e-9])
+    with pytest.raises(ValueError):
+        input_supply([1e-9, 2e-9], [121e-9, math.nan])
+    # supply rising with light
+    with pytest.raises(ValueError):
+        input_supply([0.2e-9, 2e-9], [118e-9, 121e-9])
+    with pytest.raises(ValueError):
+        input_supply([1e-9, 2e-9], [-1e-9, -1e-9])
+
+
+def test_drive_limits():
+    assert drive_limits(2.4e-3, -1.67e-6) == pytest.approx((2.4e-3, 1.67e-6))
+
+
+@pytest.mark.parametrize("sourced, sunk", [(-1.67e-6, 2.4e-3), (2.4e-3, 1.67e-6), (-2.4e-3, -1.67e-6),
+                                           (1e-6, -1.67e-6), (math.nan, -1.67e-6), (2.4e-3, math.inf)])
+def test_drive_limits_refuse_garbled_currents(sourced, sunk):
+    with pytest.raises(ValueError):
+        drive_limits(sourced, sunk)
+
+
+def test_output_resistance():
+    assert output_resistance(VREF - 85e-6, VREF + 147e-6, 1e-6) == pytest.approx(116)
+
+
+@pytest.mark.parametrize("drawn, pushed, step", [(VREF + 147e-6, VREF - 85e-6, 1e-6), (VREF, VREF, 1e-6),
+                                                 (VREF - 85e-6, VREF + 147e-6, 0.0), (math.nan, VREF, 1e-6)])
+def test_output_resistance_refuses_garbled_input(drawn, pushed, step):
+    with pytest.raises(ValueError):
+        output_resistance(drawn, pushed, step)
+
+
+def test_bias_current():
+    found = bias_current(0.8e-6, 120e-9, 1.9e-6, 1.7e-6)
+    assert found == pytest.approx(0.8e-6 + 8 * 120e-9 + 0.2e-6)
+
+
+@pytest.mark.parametrize("figures", [(0.8e-6, 120e-9, 1.6e-6, 1.7e-6), (-0.8e-6, 120e-9, 1.9e-6, 1.7e-6),
+                                     (0.8e-6, math.nan, 1.9e-6, 1.7e-6), (0.8e-6, 120e-9, 1.9e-6, 0.0)])
+def test_bias_current_refuses_garbled_input(figures):
+    with pytest.raises(ValueError):
+        bias_current(*figures)
+
+
 # COMPARISON
 def test_differences_have_the_model_first():
     found = differences_mv([1.001, 1.0], [1.0, 1.0005])
@@ -186,9 +251,8 @@ def test_model_line_refuses_missing_values():
 def test_parameters_are_the_model_s():
     source = (ROOT / "model" / "shrike_channel.va").read_text()
     for name in ("n_pair", "span_ratio", "span_skew", "m_error", "vos_core", "vos_buf", "gain_in", "a0", "n_in",
-                 "row_offset", "va_vc", "i_inj"):
+                 "row_offset", "va_vc", "i_inj", "i_translinear", "r_out", "i_source", "i_sink", "i_bias"):
         assert f"parameter real {name} " in source
-
 
 
 def test_settled_refuses_a_far_state():
@@ -200,3 +264,101 @@ def test_settled_refuses_a_far_state():
         parameters.settled("row", 1.14, 1.2)
     with pytest.raises(parameters.SpiceError):
         parameters.settled("row", math.nan, 1.2)
+
+
+# COMPILED MODEL
+# The spot of the supply bench at code 16, nothing injected, with VSS through its own source.
+LOAD_DECK = """shrike-spot model output stage
+.model shrike_model shrike_channel_model {parameters}
+Vdd VDD 0 3.3
+Vss VSS 0 0
+Vddd VDDD 0 1.2
+Vref VREF 0 1.2
+Vlow LOW 0 0
+Vhigh HIGH 0 1.2
+Nchan VDD VSS VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
++ LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW HIGH shrike_model
+{rows}
+Iload VOUT 0 0
+Rdown VOUT 0 1e12
+Vpush PUSH 0 3.3
+Rpush PUSH VOUT 1e12
+.nodeset v(VOUT)=1.2 {nodesets}
+.control
+{steps}
+.endc
+.end
+"""
+ROW_CURRENTS = (200e-12, 200e-12, 200e-12, 700e-12, 700e-12, 200e-12, 200e-12, 200e-12)
+
+
+def compiled_model():
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is missing: run make model")
+    return OSDI
+
+
+def run_model(folder, steps, parameters=""):
+    """Supply, ground return and output of the model after each step, a list of alterations
+    followed by an operating point."""
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {compiled_model()}\n")
+    control = []
+    for n, alterations in enumerate(steps):
+        control += [f"alter {line}" for line in alterations]
+        control += ["op", f"let supply{n} = -i(vdd)", f"let ground{n} = i(vss)", f"let output{n} = v(vout)",
+                    f"let pushed{n} = -i(vpush)", f"print supply{n} ground{n} output{n} pushed{n}"]
+    deck = LOAD_DECK.format(parameters=parameters, steps="\n".join(control),
+                            rows="\n".join(f"Iph{n} ROW{n} 0 {current:g}" for n, current in enumerate(ROW_CURRENTS)),
+                            nodesets=" ".join(f"v(ROW{n})=1.2" for n in range(8)))
+    (folder / "load.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "load.sp"], cwd=folder, capture_output=True, text=True)
+    lines = (result.stdout + result.stderr).splitlines()
+    bad = [line for line in lines if any(pattern.search(line) for pattern in FAILURES)] + op_flags(lines)
+    assert result.returncode == 0 and not bad, "\n".join(bad or lines[-20:])
+    found = {}
+    for line in lines:
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip()[:6] in ("supply", "ground", "output", "pushed"):
+            found[words[0].strip()] = float(words[1])
+    runs = []
+    for n in range(len(steps)):
+        runs.append({name: found[f"{name}{n}"] for name in ("supply", "ground", "output", "pushed")})
+    return runs
+
+
+def test_a_missing_model_fails_naming_make_model(monkeypatch, tmp_path):
+    import test_model
+    monkeypatch.setattr(test_model, "OSDI", tmp_path / "shrike_channel.osdi")
+    with pytest.raises(pytest.fail.Exception, match="make model"):
+        compiled_model()
+
+
+def test_load_drawn_from_vout_comes_from_vdd(tmp_path):
+    idle, loaded = run_model(tmp_path, [[], ["iload dc = 1u"]])
+    assert loaded["supply"] - idle["supply"] == pytest.approx(1e-6, rel=0.01)
+    assert loaded["ground"] - idle["ground"] == pytest.approx(0, abs=0.01e-6)
+    assert loaded["output"] == pytest.approx(idle["output"], abs=1e-4)
+
+
+def test_current_pushed_into_vout_returns_to_vss(tmp_path):
+    idle, pushed = run_model(tmp_path, [[], ["iload dc = -1u"]])
+    assert pushed["supply"] - idle["supply"] == pytest.approx(-1e-6, rel=0.01)
+    # VSS carries the pushed current in place of the supply's
+    assert pushed["ground"] - idle["ground"] == pytest.approx(0, abs=0.01e-6)
+    assert pushed["output"] == pytest.approx(idle["output"], abs=1e-4)
+
+
+def test_a_load_beyond_the_source_drive_is_held_at_the_drive(tmp_path):
+    idle, loaded = run_model(tmp_path, [[], ["rdown = 20k"]], "i_source=20e-6 i_sink=1.5e-6")
+    # 60 uA at its target, so VOUT falls to where 20k takes what XM6 can give
+    assert loaded["output"] < idle["output"] - 0.5
+    assert loaded["output"] / 20e3 == pytest.approx(18.5e-6, rel=0.01)
+    assert loaded["supply"] - idle["supply"] == pytest.approx(18.5e-6, rel=0.01)
+
+
+def test_a_load_beyond_the_sink_drive_is_held_at_the_drive(tmp_path):
+    idle, loaded = run_model(tmp_path, [[], ["rpush = 200k"]], "i_source=20e-6 i_sink=1.5e-6")
+    # 10.5 uA pushed at its target, so VOUT rises until 200k carries only the sink
+    assert loaded["output"] > idle["output"] + 0.5
+    assert loaded["pushed"] == pytest.approx(1.5e-6, rel=0.01)
+    assert loaded["supply"] - idle["supply"] == pytest.approx(-1.5e-6, rel=0.01)
