@@ -234,7 +234,7 @@ def output_resistance(drawn, pushed, step):
 
 def bias_current(bias_block, input_stage, buffer_block, output_stage):
     """Supply current of the channel without light, less what the model carries apart:
-    the output stage and the input stages' XMX."""
+    the output stage, the input stages' XMX and the inject block's dump."""
     figures = (bias_block, input_stage, buffer_block, output_stage)
     if not all(math.isfinite(value) and value > 0 for value in figures):
         raise ValueError(f"supply currents must be positive numbers: {figures}")

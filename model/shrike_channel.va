@@ -61,7 +61,7 @@ parameter real dark_copy = 90 from (0:inf);
 parameter real dark_mirror = 15 from (0:inf);
 parameter real n_dark = 1.3 from (0:inf);
 parameter real i_pd_max = 20e-9 from (0:inf);
-parameter real i_translinear = 0.864e-9 from [0:inf);  // XMX draws its square over the mirror current, A
+parameter real i_translinear = 864e-12 from [0:inf); // XMX draws its square over the mirror current, A
 parameter real i_gate_limit = 20e-9 from (0:inf);    // XML, A
 
 // STRING AND PAIRS
@@ -80,9 +80,9 @@ parameter real g_leak = 1e-14 from [0:inf);
 // BUFFER
 parameter real vos_buf = -13e-6;                     // VOUT - VIN as a follower, V
 parameter real tau_buf = 0.64e-6 from (0:inf);       // s
-parameter real r_out = 116.3 from (0:inf);             // follower's output resistance, Ohm
+parameter real r_out = 116.3 from (0:inf);           // follower's output resistance, Ohm
 parameter real i_source = 2.4e-3 from (0:inf);       // XM6 with its gate pulled down, A
-parameter real i_sink = 1.669e-6 from (0:inf);        // XM7, the class-A sink, A
+parameter real i_sink = 1.669e-6 from (0:inf);       // XM7, the class-A sink, A
 parameter real i_round = 50e-9 from (0:inf);         // rounding of the drive limits, A
 parameter real v_sink_sat = 0.1 from (0:inf);        // XM7 leaves saturation below this, V
 parameter real vout_min = 0.15;
@@ -90,8 +90,8 @@ parameter real vout_headroom = 0.35;                 // below VDD
 parameter real v_clamp = 0.02 from (0:inf);          // rounding of the clamp
 
 // INJECTION, SUPPLY, LOGIC
-parameter real i_inj = 0.972e-9 from [0:inf);         // A
-parameter real i_bias = 1.983e-6 from [0:inf);        // supply without light, less XMX and the output stage, A
+parameter real i_inj = 0.972e-9 from [0:inf);        // A
+parameter real i_bias = 1.983e-6 from [0:inf);       // supply without light, less output stage, XMX and dump, A
 parameter real vdd_on = 2.0;
 parameter real v_supply = 0.1 from (0:inf);
 parameter real v_logic = 0.02 from (0:inf);          // rounding of the VDDD/2 threshold
