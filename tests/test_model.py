@@ -301,7 +301,7 @@ def compiled_model():
 def run_model(folder, steps, parameters=""):
     """Supply, ground return and output of the model after each step, a list of alterations
     followed by an operating point."""
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {compiled_model()}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset numdgt=10\nosdi {compiled_model()}\n")
     control = []
     for n, alterations in enumerate(steps):
         control += [f"alter {line}" for line in alterations]
@@ -327,8 +327,7 @@ def run_model(folder, steps, parameters=""):
 
 
 def test_a_missing_model_fails_naming_make_model(monkeypatch, tmp_path):
-    import test_model
-    monkeypatch.setattr(test_model, "OSDI", tmp_path / "shrike_channel.osdi")
+    monkeypatch.setitem(globals(), "OSDI", tmp_path / "shrike_channel.osdi")
     with pytest.raises(pytest.fail.Exception, match="make model"):
         compiled_model()
 

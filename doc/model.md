@@ -24,11 +24,28 @@ from the simulation temperature. The error node VC carries c_vc and integrates
     sum I_B (1 - dV/va_vc) - M sum I_A (1 + dV/va_vc),  dV = VC - VREF,
     M = (40 + c)/(72 - c) (1 + m_error)
 
-with c the code on TRIM4..0. The buffer is a follower of VC + vos_buf, clamped smoothly to
-vout_min and VDD - vout_headroom, with the time constant tau_buf and the output resistance
-r_out. INJn selects the row that the i_inj source sinks from, and several selected rows
-share it. INJ and TRIM switch at VDDD/2 through a tanh of width v_logic. VDD supplies i_bias
-and (1 + gain_in) times every row current.
+with c the code on TRIM4..0. The buffer's amplifier sets the internal node VB to VC + vos_buf,
+clamped smoothly to vout_min and VDD - vout_headroom, with the time constant tau_buf. The
+output stage is that of shrike_buffer. XM7 sinks i_sink from VOUT to VSS, and XM6 sources from
+VDD what XM7 and the load need to hold VOUT at VB through r_out:
+
+    I_XM6 = i_sink + (VB - VOUT)/r_out,  limited smoothly to 0 ... i_source
+
+A load drawn from VOUT therefore comes from VDD, and a current pushed into VOUT leaves through
+XM7 in place of part of XM6's. Beyond i_source - i_sink drawn or i_sink pushed, the stage
+holds its limit and VOUT leaves its target. XM7 leaves saturation within v_sink_sat of VSS.
+Every internal node (TAILn, VC, VB) is referred to VSS.
+
+INJn selects the row that the i_inj source sinks from, and several selected rows share it.
+With no row selected the dump carries i_inj from VDD. INJ and TRIM switch at VDDD/2 through a
+tanh of width v_logic.
+
+VDD supplies i_bias, (1 + gain_in) times every row current, XM6's current, the dump, and in
+each input amplifier the current of XMX,
+
+    I_XMX = i_gate_limit i_translinear^2 / (i_translinear^2 + i_gate_limit i_n)
+
+which is i_translinear^2/i_n in a lit row and the 20 nA limit of XML in a dark one.
 
 ## Parameters from the blocks
 
@@ -44,12 +61,30 @@ Each block is fed by shrike_bias and held by the testbench where its neighbours 
 | va_vc | core, VC moved by +-20 mV at balance | 180 V | 181 V | 162 V |
 | gain_in, a0, row_offset | one input stage, 0.2, 1 and 2 nA in transient | 4.999, 6.29, -7.6 mV | 4.998, 6.11, -7.6 mV | 4.995, 6.24, -7.8 mV |
 | vos_buf | buffer as a follower at 1.2 V into 10 pF | -0.013 mV | -0.011 mV | -0.015 mV |
+| r_out | buffer as a follower, 1 uA drawn from VOUT and 1 uA pushed in | 116 Ohm | 117 Ohm | 127 Ohm |
+| i_source, i_sink | buffer with VOUT held at 1.2 V, VFB 100 mV below VIN and then above | 2.40 mA, 1.669 uA | 1.84 mA, 1.529 uA | 2.88 mA, 1.828 uA |
+| i_translinear | input stage's own supply at 0.2, 1 and 2 nA, fit of q + i_translinear^2/i | 0.864 nA | 0.709 nA | 1.064 nA |
+| i_bias | see below | 1.983 uA | 1.838 uA | 2.139 uA |
 | i_inj | inject block, row 0 selected and held at 1.2 V | 0.972 nA | 0.891 nA | 1.065 nA |
 
-The figures are those that the model bench printed in the CI run named in the README, with
-the extracted core and the other blocks schematic. a0 is given for
-n_in = 1.3, because the row measurement fixes only n_in U_T/a0. The pairs fitted at 5 nA a
-tail give n_pair 1.551 at tt, close to the 1.6 nA fit.
+i_bias is the supply current without light, less what the model carries apart (XM6, XMX and
+the dump). It adds three block readings of VDD current. The bias block's is taken in the core
+run, less its eight tail sources, where every bias output is loaded and the string is the
+core's own. Each input stage adds its q from the fit above, which is what VDD gives it beyond
+the bias block, its row and its tail. The buffer adds its follower run less the bias block
+and less i_sink, which is XM6's current there.
+
+The figures up to vos_buf and i_inj are those that the model bench printed in the CI run named
+in the README, with the extracted core and the other blocks schematic. The rows r_out to
+i_bias come from the model bench at commit b298fc9 on the same circuits
+(`signoff sim signoff/shrike.toml model --corner CORNER -j 2`), which printed the same figures
+for the other rows. a0 is given for n_in = 1.3, because the row measurement fixes only
+n_in U_T/a0. The pairs fitted at 5 nA a tail give n_pair 1.551 at tt, close to the 1.6 nA fit.
+
+The load tests in tests/test_model.py run the model at its tt defaults with the light of the
+supply bench (rows 3 and 4 at 700 pA, the others at 200 pA, code 16, 3.3 V). Unloaded, that
+deck draws 3.689 uA from VDD in the model, against 3.69 uA in the supply row of the CI run
+(transistors).
 
 ## Agreement with the transistors
 
@@ -68,7 +103,15 @@ doc/sweeps.md holds the model's sweeps of spot position, width and background at
 ## Limits
 
 - The model has no mismatch. It is compared on the nominal die only.
-- The row, tail, error node and buffer give the main poles. The input amplifier's own pole,
-  slewing and noise are not modelled.
-- The dark-row pull-down and the supply current (i_bias is not extracted) follow the
-  schematic's design values, not a simulation at the corner.
+- The row, tail, error node and buffer give the main poles, and the output stage limits the
+  load current. The input amplifier's own pole, the Miller stage's slew rate and noise are not
+  modelled.
+- The dark-row pull-down, the 20 nA limit of XML (i_gate_limit), the saturation of XM7
+  (v_sink_sat) and the rounding of the drive limits follow the schematic's design values, not
+  a simulation at the corner.
+- r_out is the follower's own output resistance. In the channel the centroid loop integrates
+  at VC, so a steady load within the drive does not move VOUT.
+- VC is not held between the supplies. With VOUT held off its target, as beyond the drive, the
+  model's VC runs out towards VREF +- va_vc (181 V in the source-limit load test), where the
+  transistors' VC would stop at a rail.
+- The level shifters are taken to draw no static current from VDD.
