@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim import N_UT, parse_readings, positions, ratio, shift, trim_code  # noqa: E402
+from trim import INJECTION_LIMIT, N_UT, parse_readings, positions, ratio, shift, trim_code, trim_die  # noqa: E402
 
 VREF = 1.2
 
@@ -18,6 +18,21 @@ def sequence(offsets, vref=VREF):
 def law(code, offset, reference=16, n_ut=N_UT):
     """Offset left at code by the trim law, for a die whose offset is offset at reference."""
     return offset + shift(code, reference, n_ut)
+
+
+def die(offsets, n_ut=N_UT, vref=VREF):
+    """A fake measure(code) for a die with these per-input offsets at code 16 and this
+    trim slope, recording the codes it is asked for."""
+    def measure(code):
+        measure.codes.append(code)
+        return sequence([law(code, value, 16, n_ut) for value in offsets], vref), vref
+    measure.codes = []
+    return measure
+
+
+def minimax(offsets, n_ut):
+    """The code with the smallest largest error under the law, by brute force."""
+    return min(range(32), key=lambda c: max(abs(law(c, value, 16, n_ut)) for value in offsets))
 
 
 # KNOWN ANSWER
@@ -39,7 +54,9 @@ def test_plus_5_mv_by_hand():
     assert result.in_range
     assert result.offset == pytest.approx(0.005, abs=1e-9)
     assert result.shift == pytest.approx(-0.005, abs=0.0002)
-    assert abs(result.residual) < 0.0002
+    assert result.worst < 0.0002
+    assert result.predicted == pytest.approx([result.offset + result.shift] * 8, abs=1e-12)
+    assert not result.flagged
 
 
 def test_minus_5_mv_by_hand():
@@ -61,11 +78,17 @@ def test_positions_follow_vref():
 # UNEQUAL READINGS
 @pytest.mark.parametrize("order", [1, -1])
 def test_unequal_readings_both_orders(order):
+    # mean 4 mV would give code 19 (worst 7.26 mV at the 11 mV input); the middle of the
+    # highest and lowest is 5.5 mV, so code 20 leaves 11 - 5.00 = 6.00 mV, the smallest worst
     offsets = [0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.011][::order]
     result = trim_code(sequence(offsets), VREF)
     assert result.offset == pytest.approx(0.004, abs=1e-9)
-    assert result.code == 19  # 3.2 steps of 1.25 mV
-    assert abs(result.residual) < 0.00065
+    assert result.code == 20
+    assert result.worst == pytest.approx(0.011 + shift(20), abs=1e-9)
+    assert result.worst_input == (7 if order == 1 else 0)
+    assert result.predicted == pytest.approx([value + shift(20) for value in offsets], abs=1e-12)
+    assert result.flagged
+    assert max(abs(law(19, value)) for value in offsets) > result.worst
 
 
 def test_mapping_in_any_order():
@@ -89,12 +112,21 @@ def test_code_31():
     assert result.in_range
 
 
-@pytest.mark.parametrize("offset, code", [(-0.025, 0), (0.025, 31)])
-def test_beyond_the_range_is_clamped_and_reported(offset, code):
+@pytest.mark.parametrize("offset, code, flagged", [(-0.025, 0, False), (0.025, 31, True)])
+def test_beyond_the_range_is_clamped_and_reported(offset, code, flagged):
+    # code 0 reaches +20.5 mV and leaves 4.48 mV; code 31 reaches -19.2 mV and leaves 5.83 mV
     result = trim_code(sequence([offset] * 8), VREF)
     assert result.code == code
     assert not result.in_range
+    assert result.worst == pytest.approx(abs(offset + shift(code)), abs=1e-12)
+    assert result.flagged == flagged
     assert "outside the trim range" in result.message
+    assert ("flagged" in result.message) == flagged
+
+
+def test_plus_25_mv_leaves_5_83_mv():
+    result = trim_code(sequence([0.025] * 8), VREF)
+    assert result.worst == pytest.approx(0.005826, abs=1e-6)
 
 
 # REFINING
@@ -128,6 +160,116 @@ def test_second_sequence_refines_the_slope():
 def test_implausible_second_sequence_raises():
     with pytest.raises(ValueError, match="slope"):
         trim_code(sequence([0.005] * 8), VREF, second=(20, sequence([0.005] * 8)))
+
+
+# A DIE TO REFUSE, A DIE TO TRIM
+def test_all_eight_at_vref_is_refused():
+    with pytest.raises(ValueError, match=r"input 0 to 1 \+0\.00 mV.*12\.86 mV.*input 0 \+45\.00 mV"):
+        trim_code([1.2] * 8, VREF)
+
+
+def test_reverse_order_is_refused():
+    readings = sequence([0.0] * 8)[::-1]
+    with pytest.raises(ValueError, match=r"input 0 to 1 -12\.86 mV.*input 0 \+90\.00 mV"):
+        trim_code(readings, VREF)
+
+
+def test_input_0_at_vref_is_refused():
+    readings = [1.2] + sequence([0.0] * 8)[1:]
+    with pytest.raises(ValueError, match=r"input 0 to 1 -32\.14 mV.*input 0 \+45\.00 mV: more than 12\.86 mV"):
+        trim_code(readings, VREF)
+
+
+def test_one_input_9_mv_off_is_trimmed_minimax():
+    offsets = [0.0] * 7 + [0.009]
+    result = trim_code(sequence(offsets), VREF)
+    assert result.code == 20
+    assert result.in_range
+    assert not result.flagged
+    assert result.worst == pytest.approx(0.004997, abs=1e-6)
+    assert result.predicted == pytest.approx([-0.0049967] * 7 + [0.0040033], abs=1e-7)
+    # the code that cancels the mean, 17, would leave 7.75 mV at input 7
+    assert max(abs(law(17, value)) for value in offsets) == pytest.approx(0.00775, abs=1e-5)
+    assert result.worst < INJECTION_LIMIT
+
+
+def test_spread_beyond_the_limit_is_flagged_not_refused():
+    # a span 2 mV a step wide: -7 to +7 mV, each step 14.86 mV, no reading 12.9 mV from the median
+    offsets = [-0.007 + 0.002 * n for n in range(8)]
+    result = trim_code(sequence(offsets), VREF)
+    assert result.code == 16
+    assert result.in_range
+    assert result.flagged
+    assert result.worst == pytest.approx(0.007, abs=1e-9)
+    assert "above the 5 mV injection limit: flagged" in result.message
+
+
+@pytest.mark.parametrize("offsets", [
+    [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0],
+    [-0.0016, 0.0007, -0.0016, 0.0007, -0.0016, 0.0007, -0.0016, 0.0007],
+    [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -0.009],
+    [0.0, 0.0, 0.0, 0.009, 0.0, 0.0, 0.0, 0.0],
+    [0.009, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0],
+])
+def test_normal_mismatch_and_one_input_9_mv_off_pass(offsets):
+    for common in (-0.002, 0.0, 0.015):
+        trim_code(sequence([common + value for value in offsets]), VREF)
+
+
+# THE WHOLE SEQUENCE
+@pytest.mark.parametrize("error", [1.25, 0.75])
+def test_whole_sequence_takes_the_second_and_gets_the_code(error):
+    true = error * N_UT
+    offsets = [-shift(27, 16, true) + value for value in (0.0, 0.5e-3, -0.4e-3, 0.2e-3, 0.0, -0.6e-3, 0.3e-3, 0.1e-3)]
+    measure = die(offsets, true)
+    result = trim_die(measure)
+    first = trim_code(sequence(offsets), VREF)
+    assert first.code != minimax(offsets, true)
+    assert measure.codes == [16, first.code]
+    assert [each.code for each in result.sequences] == [16, first.code]
+    assert result.sequences[1].offsets == pytest.approx([law(first.code, value, 16, true) for value in offsets])
+    assert result.n_ut == pytest.approx(true, rel=1e-6)
+    assert result.code == minimax(offsets, true) == 27
+    assert result.predicted == pytest.approx([law(27, value, 16, true) for value in offsets], abs=1e-12)
+    assert result.offset == pytest.approx(sum(offsets) / 8, abs=1e-12)
+
+
+def test_whole_sequence_at_the_reset_code_reads_once():
+    measure = die([0.0003] * 8)
+    result = trim_die(measure)
+    assert measure.codes == [16]
+    assert result.code == 16
+    assert len(result.sequences) == 1
+    assert result.n_ut == N_UT
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_whole_sequence_unequal_readings_pick_the_worst(order):
+    offsets = [0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.011][::order]
+    result = trim_die(die(offsets))
+    assert [each.code for each in result.sequences] == [16, 20]
+    assert result.code == 20
+    assert result.worst_input == (7 if order == 1 else 0)
+    assert result.worst == pytest.approx(0.011 + shift(20), abs=1e-9)
+    assert result.predicted == pytest.approx([law(20, value) for value in offsets], abs=1e-9)
+    assert result.flagged
+
+
+@pytest.mark.parametrize("garbage", [
+    lambda code: "garbage",
+    lambda code: None,
+    lambda code: ([1.2] * 8,),
+    lambda code: ([math.nan] * 8, 1.2),
+    lambda code: ([1.2] * 8, 1.2),
+    lambda code: (sequence([0.005] * 8), "1.2"),
+    lambda code: (sequence([0.005] * 8) if code == 16 else [1.2] * 8, 1.2),
+    lambda code: (sequence([0.005] * 8) if code == 16 else sequence([0.0] * 7), 1.2),
+    lambda code: (sequence([0.005] * 8), 1.2),
+])
+def test_whole_sequence_with_garbage_fails(garbage):
+    # the last one does not move when its code does: a slope of 0
+    with pytest.raises(ValueError):
+        trim_die(garbage)
 
 
 # BAD READINGS

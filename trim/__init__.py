@@ -1,5 +1,7 @@
-from .procedure import (CODES, N_UT, RESET_CODE, Trim, check_readings, offset, parse_readings,
-                        positions, ratio, shift, trim_code)
+from .procedure import (CODES, INJECTION_LIMIT, N_UT, RESET_CODE, Sequence, Trim, check_readings,
+                        check_sequence, choose, nominal_step, offset, parse_readings, positions, ratio,
+                        shift, trim_code, trim_die)
 
-__all__ = ["CODES", "N_UT", "RESET_CODE", "Trim", "check_readings", "offset", "parse_readings",
-           "positions", "ratio", "shift", "trim_code"]
+__all__ = ["CODES", "INJECTION_LIMIT", "N_UT", "RESET_CODE", "Sequence", "Trim", "check_readings",
+           "check_sequence", "choose", "nominal_step", "offset", "parse_readings", "positions", "ratio",
+           "shift", "trim_code", "trim_die"]
