@@ -60,6 +60,34 @@ def injection_readings(channel):
     return [float(np.interp(end, time, vout)) for end in ends], float(np.interp(ends[-1], time, vref))
 
 
+def trim_search(channel):
+    """The tester's trim sequence, trim.trim_die, on this channel at the trim condition:
+    each measure(code) sets the code and reads the injection sequence. A refused die
+    stops the bench with the procedure's message. Prints the sequences, the predicted
+    errors and the procedure's message, reports the figures, and returns the Trim."""
+    channel.at_trim_condition()
+
+    def measure(code):
+        channel.set(code=code)
+        return injection_readings(channel)
+
+    try:
+        found = trim.trim_die(measure)
+    except ValueError as error:
+        raise SystemExit(f"trim refused the die: {error}") from None
+    for sequence in found.sequences:
+        print(f"sequence at code {sequence.code}, reading minus position (mV): "
+              + " ".join(f"{1e3 * value:+.3f}" for value in sequence.offsets), flush=True)
+    print(f"predicted at code {found.code} with a slope of {1e3 * found.n_ut:.2f} mV (mV): "
+          + " ".join(f"{1e3 * value:+.3f}" for value in found.predicted), flush=True)
+    print("trim: " + found.message, flush=True)
+    report("untrimmed_offset_mv", 1e3 * found.offset)
+    report("first_code", found.sequences[-1].code if len(found.sequences) > 1 else found.code)
+    report("code", found.code)
+    report("predicted_mv", 1e3 * found.worst)
+    return found
+
+
 def position_mv(n):
     """Specified position of input n against VREF."""
     return -45.0 + 90.0 * n / 7

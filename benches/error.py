@@ -3,8 +3,7 @@
 
 import numpy as np
 
-from channel_session import (INJECTION, RESET_CODE, SPOT, Channel, condition, injection_readings, position_mv,
-                             report, trim)
+from channel_session import INJECTION, SPOT, Channel, condition, position_mv, report, trim_search
 
 # SPOT STAIRCASE
 POWER_UP = 1e-3
@@ -25,21 +24,7 @@ def main():
     channel = Channel(SPOT.replace("Vpos POS 0 0", STAIRCASE) + "\n" + INJECTION, corner)
 
     # trim search on the tester: one sequence at the reset code, one at the code it gives
-    channel.at_trim_condition()
-    readings, vref = injection_readings(channel)
-    report("untrimmed_offset_mv", 1e3 * trim.offset(readings, vref))
-    first = trim.trim_code(readings, vref, RESET_CODE)
-    report("first_code", first.code)
-    chosen = first
-    if first.code != RESET_CODE:
-        channel.set(code=first.code)
-        again, vref_again = injection_readings(channel)
-        report("first_code_residual_mv", 1e3 * trim.offset(again, vref_again))
-        chosen = trim.trim_code(readings, vref, RESET_CODE, second=(first.code, again))
-    if not chosen.in_range:
-        print(chosen.message)
-    report("code", chosen.code)
-    report("residual_mv", 1e3 * chosen.residual)
+    chosen = trim_search(channel)
 
     # 29 positions at the corner with the code held, a quarter step every 300 us after a
     # 1 ms power-up at position 0, because an operating point is not found on every die

@@ -6,8 +6,7 @@ import pathlib
 
 import numpy as np
 
-from channel_session import (INJECTION, RESET_CODE, ROOT, Channel, condition, injection_readings, position_mv,
-                             report, trim)
+from channel_session import INJECTION, ROOT, Channel, condition, position_mv, report, trim_search
 from tester import cosim_include
 
 # TESTER
@@ -103,11 +102,7 @@ def main():
     # trim search on the tester, with the injection selected by the tester's own sources
     channel = Channel(INJECTION, corner)
     draws = channel.draws()
-    channel.at_trim_condition()
-    vout, vref = injection_readings(channel)
-    report("untrimmed_offset_mv", 1e3 * trim.offset(vout, vref))
-    code = trim.trim_code(vout, vref, RESET_CODE).code
-    report("code", code)
+    code = trim_search(channel).code
 
     # The controller's d_cosim runs one analysis a process, so the steps at the corner
     # run on a second load of the same die with the code held.

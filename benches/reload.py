@@ -5,7 +5,7 @@ the supplies ramp and the host reloads the code through shrike_logic."""
 
 import numpy as np
 
-from channel_session import INJECTION, RESET_CODE, SPOT, Channel, condition, injection_readings, report, trim
+from channel_session import INJECTION, RESET_CODE, SPOT, Channel, condition, report, trim_search
 from tester import clock, code_of, logic_block, pwl, serial_load, sources
 
 # LIGHT
@@ -121,12 +121,8 @@ def main():
     # trim search on the tester, as the inject bench runs it
     channel = Channel(LIT_SPOT + "\n" + INJECTION, corner)
     draws = channel.draws()
-    channel.at_trim_condition()
-    vout, vref = injection_readings(channel)
-    report("untrimmed_offset_mv", 1e3 * trim.offset(vout, vref))
-    code = trim.trim_code(vout, vref, RESET_CODE).code
+    code = trim_search(channel).code
     second = check_code(code)
-    report("code", code)
     report("check_code", second)
 
     # both codes applied directly at the corner

@@ -169,21 +169,39 @@ Beyond the rating, the bench `vref_first` measures 281 to 370 uA from VREF throu
 ## Trim procedure
 
 The code is chosen once per die on the tester at 27 C, VDD = 3.3 V and VDDD = 1.2 V, with
-VREF at 1.20 V through 1 kOhm and every row dark. The procedure is trim/procedure.py.
+VREF at 1.20 V through 1 kOhm and every row dark. The procedure is trim_die in
+trim/procedure.py; the error, inject and reload benches run it whole.
 
 1. Power up, pulse trim_rst_n low, and wait 1 ms. The code is now 16.
 2. Pulse start. The controller injects 1 nA into input 0 for 100 clocks, then into inputs 1
    to 7 in turn. Read VOUT at the end of each 1 ms step and VREF once.
-3. Take the offset as the mean over the eight inputs of VOUT_n - (VREF + (-45 + 90 n/7) mV).
-4. Choose the code c whose shift -nU_T (ln M(c) - ln M(16)) best cancels the offset, with
-   nU_T = 34.9 mV at 27 C.
-5. If c is not 16, load c, run the sequence again, take the trim slope from the two
-   sequences, and choose the code again from the second offset. Load that code.
+3. Check the eight readings, and refuse the die where they are not a working channel's:
+   - a step VOUT_(n+1) - VOUT_n more than 0.8 nominal steps (10.3 mV) from the nominal
+     90/7 mV x VREF/1.2 V;
+   - a reading more than one nominal step (12.9 mV) from its position
+     VREF + (-45 + 90 n/7) mV plus the common offset, the median over the inputs of
+     VOUT_n minus its position.
+   A die with one input 9 mV off the others passes both. A dead channel, readings in
+   reverse order, or an input reading VREF in place of its end position does not.
+   Readings more than 200 mV from VREF, a wrong count, and a reading that is not a number
+   are refused too.
+4. Choose the code c whose shift -nU_T (ln M(c) - ln M(16)), with nU_T = 34.9 mV at 27 C,
+   gives the smallest largest error over the eight readings (minimax). It does not
+   cancel the mean. For inputs at 0, 0, 0, 0, 0, 0, 0 and +9 mV, code 20 leaves at most
+   5.00 mV. Code 17, which cancels the mean, would leave 7.75 mV.
+5. If c is not 16, load c and run the sequence again. Check it as in step 3. Take the trim
+   slope from the mean offsets of the two sequences, and refuse a slope more than a factor
+   of 2 from nU_T. Choose the code again from the second sequence as in step 4, and load
+   that code.
 6. Store the code in the host. It is lost at every power-down.
 
-A code that would need more than the trim range is reported, and the nearest end code is
-kept. The procedure refuses readings more than 200 mV from VREF, a wrong count, and a trim
-slope more than a factor of 2 from nU_T.
+The procedure returns the code, the offsets of each input in each sequence, and the slope
+used. It also returns the predicted error of each reading at the code: the reading minus
+its position, after the trim shift. The benches report the largest of these errors as
+predicted_mv. A code that would need more than the trim range is reported and clamped to
+the end code. A die is flagged when its best code still leaves a predicted error above
+the 5 mV injection limit. Flagged and out-of-range dies are not refused. The bench prints
+them and the sign-off rows judge them.
 
 ## Power-up and trim reload
 
