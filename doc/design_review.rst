@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. A second
 review of the plan found four more cases (C1 to C4), and a review of the first whole channel
 found L1 to L4 in runs of its benches. D1 is the drawn core, and T1 and T2 are findings of the
-runs of the model, the logic and its flow. Each finding is kept here with the
-bench or run that covers it. Figures for these benches are in the README's results table.
+runs of the model, the logic and its flow. A review of the finished channel as its users
+pick it up (a fresh clone, the tester's trim, the model, the drawn core) found U1 to U5.
+Each finding is kept here with the bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +180,58 @@ bench or run that covers it. Figures for these benches are in the README's resul
      - Own rows ``receiver_slew`` and ``receiver_edges`` at every corner (one clean output
        edge per input edge, also with seeded noise on a slow ramp); ``flow_violations``.
        The benches with the logic in co-simulation feed it from the tester directly.
+   * - U1
+     - ``make sim`` fails on a fresh clone: it does not draw the core that the sign-off
+       simulates, and its ``tee`` hid the sign-off's message ("there is no file
+       build/gds/shrike_core.gds") behind the plot script's. The README named no setup
+       step and no tool besides ``signoff``.
+     - minor
+     - ``sim`` depends on ``layout``, every recipe runs under bash with pipefail, and the
+       records' loops keep each run's status without stopping. The README has a Setup
+       section with every tool, requirements.txt, ``make sim`` and ``make check``.
+     - ``make sim`` on a fresh clone, and ``.ci/run`` on a clean clone with an empty HOME.
+   * - U2
+     - The trim procedure accepted a dead or miswired channel. Eight readings at VREF gave
+       code 16, readings in reverse order gave code 16, and input 0 reading VREF gave
+       code 21, each without a word. Offsets of 0, 0, 0, 0, 0, 0, 0 and +9 mV gave code 17
+       (worst reading 7.75 mV, where code 20 leaves 5.00 mV) with no residuals reported.
+       ``inject`` and ``reload`` kept one sequence's code and never looked at in_range.
+     - serious
+     - ``trim_die`` runs the tester's whole sequence, with the second sequence when the
+       code moves. It refuses a neighbour step more than 0.8 nominal steps from 90/7 mV
+       and a reading more than one step from the common (median) offset, chooses the
+       minimax code, returns each input's predicted error, and flags a die whose best code
+       leaves one above the 5 mV injection limit. ``error``, ``inject`` and ``reload`` all
+       trim through it and report ``predicted_mv``.
+     - tests/test_trim.py, with each bad input above as its exact readings; ``error``,
+       ``inject`` and ``reload`` at every corner.
+   * - U3
+     - The model's output stage took its load from VSS. With 1 uA drawn from VOUT the
+       model's VDD current stayed at 3.68559 uA. It had no drive limit, VB was referred to
+       ground, and i_bias was a design value.
+     - minor
+     - The model has the buffer's output stage, a pull-up from VDD and the class-A sink to
+       VSS, limited at the source and sink drive of a shrike_buffer run at the corner. VB
+       and the tails are referred to VSS, and i_bias comes from block runs at the corner.
+     - tests/test_model.py on the compiled model (1 uA drawn and pushed, both limits);
+       ``model`` at every corner.
+   * - U4
+     - Nothing checked the placement of the drawn core. The core row gives 1.4446 mV
+       extracted and 1.4430 mV on the schematic, tests/test_layout.py checked centroids on
+       the plan's grid indices, and no test looked at the A B B A order or the string
+       order. A swapped A and B half passes LVS.
+     - serious
+     - layout/placement.py traces every device of the GDS with its role and applies
+       linear gradients to the drawn positions (mirror ratio and step error in LSB, each
+       pair's offset, the string's bow), held to limits set in the test.
+     - tests/test_placement.py on the drawn core (0.018 LSB, 0.006 mV, 0.076 mV) and on a
+       copy patched by tests/faults/pair_half_swap.patch, whose pair 3 shows 0.49 mV.
+   * - U5
+     - The trim step over mismatch was judged at typical only. Thirty samples at ss,
+       3.0 V, 70 C give 2.61 mV (sample 13), above 2.5 mV.
+     - serious
+     - Own rows ``trim_step_samples`` and ``trim_monotonic_samples`` run at all three
+       corners. The crossing at ss, 3.0 V, 70 C is not a corner of CI and stays on the
+       pending list until the mirror is redesigned.
+     - ``trim`` over 10 fixed mismatch seeds at tt, ss_cold and ff_hot; the run of 30
+       samples at ss_cold with 70 C named in doc/failures.md.

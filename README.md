@@ -289,7 +289,8 @@ Results). The start-up benches ramp VREF as min(1.2 V, VDD + 0.3 V).
 ## Layout of the repository
 
 - cells/ holds one leaf block a file, hand-written SPICE with the reasons for sizes beside the devices
-- layout/ holds the KLayout script that draws shrike_core and the script of its plot
+- layout/ holds the KLayout script that draws shrike_core, the placement check that reads it back
+  from the GDS, and the script of its plot
 - top/shrike_channel.spice joins the blocks
 - benches/ holds the ngspice decks, their shared includes and the command benches (error.py,
   inject.py, model.py, logic.py, reload.py, flow.py)
@@ -300,6 +301,8 @@ Results). The start-up benches ramp VREF as min(1.2 V, VDD + 0.3 V).
 - trim/ holds the trim procedure, tested from tests/
 - signoff/ holds shrike.toml and core.toml, the copies of the locked limits and the pending list
 - records/ holds the crossing configuration and the generators of the records outside CI
-- tests/faults/ holds the planted faults, each a patch applied to a copy by the sign-off
+- tests/faults/ holds the planted faults, each a patch applied to a copy by the sign-off or, for
+  pair_half_swap.patch, by the placement test
+- requirements.txt names the Python packages of the benches, plots and tests
 - doc/ holds the datasheet, the model's note, design_review.rst, failures.md, the records and
   the plots (made by records/plots.py, layout/plot_core.py and flow/plot_layout.py)

@@ -279,3 +279,46 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   steps, 400 times in a 4 ms run.
 - Fix: the receivers are judged in their own bench at every corner, against the load of a
   standard-cell input, and the co-simulated benches feed the logic from the tester directly.
+
+## make sim on a fresh clone
+
+- Failure: `make sim` stopped on a fresh clone with the plot script's "no transfer run log
+  under build/signoff", while the sign-off's own message ("there is no file
+  build/gds/shrike_core.gds") scrolled past.
+- Cause: the target did not draw the core that the sign-off simulates, and make ran each
+  recipe line in sh, where a pipeline through `tee` takes the exit status of `tee`.
+- Fix: `sim` depends on `layout`, and the Makefile runs bash with pipefail, so the first
+  failing command stops the target. The record targets keep each run's status in a variable
+  instead of relying on the last command.
+
+## Trim procedure accepting a dead channel
+
+- Failure: eight readings at VREF gave code 16, readings in reverse order gave code 16, and
+  input 0 reading VREF gave code 21, all as in range and without a message. Offsets of 0 on
+  seven inputs and +9 mV on input 7 gave code 17, which leaves 7.75 mV on input 7 where
+  code 20 leaves 5.00 mV.
+- Cause: the procedure looked only at the mean offset of the eight readings.
+- Fix: the readings are checked as a working channel's (each neighbour step within 0.8
+  nominal steps of 90/7 mV, each reading within one step of the median offset), and the
+  code is the minimax one over the eight predicted reading errors. The benches that trim
+  call one function, which also takes the second sequence (tests/test_trim.py).
+
+## Model output stage
+
+- Failure: with 1 uA drawn from VOUT the model's VDD current stayed at 3.68559 uA.
+- Cause: VOUT was a resistor to an internal node VB, referred to ground, so the load
+  returned through VSS. The model had no drive limit, and i_bias was a design value.
+- Fix: the model carries the buffer's output stage, a pull-up from VDD and the class-A sink
+  to VSS, limited at the drive that a shrike_buffer run gives at the corner (2.40 mA source
+  and 1.669 uA sink at tt), and i_bias comes from block runs at the corner
+  (tests/test_model.py, bench `model`).
+
+## Placement not seen by any check
+
+- Failure: the core's own row gives 1.4446 mV extracted and 1.4430 mV on the schematic, so
+  neither it nor LVS would see one A half swapped with a B half.
+- Cause: the extraction carries capacitance only, and the layout test checked the script's
+  plan instead of the drawn positions.
+- Fix: layout/placement.py reads the devices and their roles from the GDS and applies linear
+  gradients to the drawn positions. The swap gives pair 3 an offset of 0.49 mV at
+  0.05 mV/um, which tests/test_placement.py refuses (limit 0.07 mV).
