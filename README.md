@@ -220,11 +220,11 @@ The worst figures there are an input-loop margin of 66.7 deg and a string-amplif
 1.74 mV (ff, wcs passives, 3.6 V, 70 C), and a supply current of 4.14 uA (ss, bcs passives).
 The stretch bandwidth is missed at every crossing (3.47 to 5.05 kHz).
 
-Outside both records, `trim` over 10 mismatch samples at ss, 3.0 V, 70 C gave a largest step
-of 2.46 mV with the extracted core, with wcs passives and with typical ones
-(`signoff sim signoff/shrike.toml trim --corner ss_cold --at temp=70 --samples 10`). On the
-schematic core the same run gave 2.51 mV at sample 4, above 2.5 mV. The row
-trim_step_samples is held at tt, where the code is chosen.
+Outside both records, `trim` over 30 mismatch samples at ss, 3.0 V, 70 C, a crossing and not a
+corner of CI, gives a largest step of 2.61 mV at sample 13 with the extracted core, above
+2.5 mV in 1 of 30 samples (`signoff sim signoff/shrike.toml trim --corner ss_cold --at
+temp=70 --samples 30`, commit 49a231c). It stands in signoff/pending as trim_step_ss_70c.
+The rows trim_step_samples and trim_monotonic_samples run at all three corners of CI.
 
 ## Sign-off
 
