@@ -85,6 +85,7 @@ parameter real i_source = 2.4e-3 from (0:inf);       // XM6 with its gate pulled
 parameter real i_sink = 1.669e-6 from (0:inf);       // XM7, the class-A sink, A
 parameter real i_round = 50e-9 from (0:inf);         // rounding of the drive limits, A
 parameter real v_sink_sat = 0.1 from (0:inf);        // XM7 leaves saturation below this, V
+parameter real g_hold = 1e-9 from (0:inf);           // VB to VOUT beside the stage, S
 parameter real vout_min = 0.15;
 parameter real vout_headroom = 0.35;                 // below VDD
 parameter real v_clamp = 0.02 from (0:inf);          // rounding of the clamp
@@ -230,6 +231,11 @@ analog begin
     pull_up = clamp(sink + V(VB, VOUT) / r_out, 0, supply_on * i_source, i_round);
     I(VDD, VOUT) <+ pull_up;
     I(VOUT, VSS) <+ sink;
+
+    // Where the pull-up sits at either end of its range, as Newton steps far from the
+    // follower's state reach, VOUT would have no conductance at all. A 1 nS path from VB
+    // keeps the matrix regular and carries under 1 pA at the follower's state.
+    I(VB, VOUT) <+ g_hold * V(VB, VOUT);
 end
 
 endmodule

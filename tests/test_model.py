@@ -298,7 +298,7 @@ def compiled_model():
     return OSDI
 
 
-def run_model(folder, steps, parameters=""):
+def run_model(folder, steps, parameters="", deck=LOAD_DECK, rows=ROW_CURRENTS):
     """Supply, ground return and output of the model after each step, a list of alterations
     followed by an operating point."""
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset numdgt=10\nosdi {compiled_model()}\n")
@@ -307,9 +307,9 @@ def run_model(folder, steps, parameters=""):
         control += [f"alter {line}" for line in alterations]
         control += ["op", f"let supply{n} = -i(vdd)", f"let ground{n} = i(vss)", f"let output{n} = v(vout)",
                     f"let pushed{n} = -i(vpush)", f"print supply{n} ground{n} output{n} pushed{n}"]
-    deck = LOAD_DECK.format(parameters=parameters, steps="\n".join(control),
-                            rows="\n".join(f"Iph{n} ROW{n} 0 {current:g}" for n, current in enumerate(ROW_CURRENTS)),
-                            nodesets=" ".join(f"v(ROW{n})=1.2" for n in range(8)))
+    deck = deck.format(parameters=parameters, steps="\n".join(control),
+                       rows="\n".join(f"Iph{n} ROW{n} 0 {current:g}" for n, current in enumerate(rows)),
+                       nodesets=" ".join(f"v(ROW{n})=1.2" for n in range(8)))
     (folder / "load.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "load.sp"], cwd=folder, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
@@ -361,3 +361,14 @@ def test_a_load_beyond_the_sink_drive_is_held_at_the_drive(tmp_path):
     assert loaded["output"] > idle["output"] + 0.5
     assert loaded["pushed"] == pytest.approx(1.5e-6, rel=0.01)
     assert loaded["supply"] - idle["supply"] == pytest.approx(-1.5e-6, rel=0.01)
+
+
+# VOUT with its capacitive load alone, as the sweeps and the rig give it: no resistor keeps
+# it defined where the pull-up sits at either end of its range.
+BARE_DECK = LOAD_DECK.replace("Rdown VOUT 0 1e12\n", "Cload VOUT 0 10p\n").replace("Rpush PUSH VOUT 1e12\n", "")
+
+
+@pytest.mark.parametrize("rows", [ROW_CURRENTS, (0.0,) * 8], ids=["lit", "dark"])
+def test_operating_point_with_a_capacitive_load_is_not_flagged(tmp_path, rows):
+    (found,) = run_model(tmp_path, [[]], deck=BARE_DECK, rows=rows)
+    assert found["output"] == pytest.approx(VREF, abs=0.03)

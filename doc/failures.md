@@ -322,3 +322,15 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 - Fix: layout/placement.py reads the devices and their roles from the GDS and applies linear
   gradients to the drawn positions. The swap gives pair 3 an offset of 0.49 mV at
   0.05 mV/um, which tests/test_placement.py refuses (limit 0.07 mV).
+
+## Model operating point with a capacitive load
+
+- Failure: after the model gained its output stage, every one of the 2102 points of
+  `make sweeps` was refused with "ngspice flagged the operating point" (singular matrix at
+  VOUT), while the model bench still passed.
+- Cause: VOUT was joined to the model only through the pull-up and the class-A sink. Where
+  Newton's first steps put the pull-up at either end of its range, and with XM7 saturated,
+  VOUT had no conductance at all. The model bench skips the first direct iteration
+  (noopiter), and the load tests held VOUT through 1 TOhm, so neither saw it.
+- Fix: 1 nS from VB to VOUT beside the stage. A test takes the model's operating point with
+  only 10 pF on VOUT, lit and dark, and refuses any flag.

@@ -34,6 +34,9 @@ VDD what XM7 and the load need to hold VOUT at VB through r_out:
 A load drawn from VOUT therefore comes from VDD, and a current pushed into VOUT leaves through
 XM7 in place of part of XM6's. Beyond i_source - i_sink drawn or i_sink pushed, the stage
 holds its limit and VOUT leaves its target. XM7 leaves saturation within v_sink_sat of VSS.
+A conductance g_hold of 1 nS from VB to VOUT keeps VOUT defined where the pull-up sits at
+either end of its range, which Newton steps far from the follower's state reach. It carries
+under 1 pA at the follower's state.
 Every internal node (TAILn, VC, VB) is referred to VSS.
 
 INJn selects the row that the i_inj source sinks from, and several selected rows share it.
