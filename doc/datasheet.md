@@ -299,7 +299,7 @@ Against the transistors on the 29 positions of the transfer at code 16 it lies w
 tt parameters, the sweeps at code 16 give a worst error against the ideal moment of 1.49 mV
 over spot positions in steps of 1/64 of a pitch, 1.44 mV over Gaussian spots of sigma 0.3 to
 2 pitches, and 1.86 mV over backgrounds of 0 to 1 nA, each at the end of the range
-(`make sweeps`, commit 2674244, model). The trim centres this shape, as the error plot shows.
+(`make sweeps`, commit 3b48a41, model). The trim centres this shape, as the error plot shows.
 
 ## Layout
 
