@@ -125,8 +125,8 @@ The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 | 20-80 % output transition of a tester input receiver into a buffer input and 20 fF | at most 2.5 ns | 0.473 ns | ss_cold | met |
 | output edges of a tester input receiver per input edge | exactly 1 | 1 | every corner | met |
 | integrated output noise from 1 Hz to 1 MHz, estimate from .noise | no limit | 111 uV | tt | measured (stretch) |
-| largest trim step over fixed mismatch seeds | at most 2.5 mV | 2.23 mV | tt sample 10 | met |
-| trim monotonic over fixed mismatch seeds | at least 1 | 1 | every sample | met |
+| largest trim step over fixed mismatch seeds, every corner | at most 2.5 mV | 2.42 mV | ff_hot sample 10 | met |
+| trim monotonic over fixed mismatch seeds, every corner | at least 1 | 1 | every corner and sample | met |
 | output after a power-up and a reload of the code through the logic block, against the same code applied directly | at most 0.3 mV | 0.000467 mV | tt | met |
 
 The flow's violations count routing DRC, antenna, and max slew, capacitance and fanout. The

@@ -116,7 +116,7 @@ samples where the row has them. The margin is the distance to the limit.
 | trim range above the untrimmed code | at least 15 mV | 23.4 mV | 8.4 mV | ss_cold | extracted core |
 | trim range below the untrimmed code | at least 15 mV | 21.8 mV | 6.8 mV | ss_cold | extracted core |
 | largest step between neighbouring codes | at most 2.5 mV | 1.89 mV | 0.61 mV | ff_hot | extracted core |
-| largest step, 10 mismatch samples | at most 2.5 mV | 2.23 mV | 0.27 mV | tt, sample 10 | extracted core |
+| largest step, 10 mismatch samples at each corner | at most 2.5 mV | 2.42 mV | 0.08 mV | ff_hot, sample 10 | extracted core |
 | monotonic, nominal die and 10 mismatch samples | monotonic | monotonic | | every corner and sample | extracted core |
 | output after power-up and a reload through the logic, against the code applied directly | within 0.3 mV | 0.0005 mV | 0.30 mV | tt | extracted core, RTL in co-simulation |
 

@@ -334,3 +334,12 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   (noopiter), and the load tests held VOUT through 1 TOhm, so neither saw it.
 - Fix: 1 nS from VB to VOUT beside the stage. A test takes the model's operating point with
   only 10 pF on VOUT, lit and dark, and refuses any flag.
+
+## Trim rows over mismatch left at typical
+
+- Failure: with the corners key taken out of trim_step_samples and trim_monotonic_samples,
+  a CI run still judged them on the 10 samples at tt alone (2.23 mV, tt sample 10).
+- Cause: the sign-off runs a row's mismatch samples at the typical corner unless the row
+  names its corners.
+- Fix: both rows name tt, ss_cold and ff_hot. `signoff sim signoff/shrike.toml trim` then
+  gives 30 samples, the largest step 2.42 mV at ff_hot sample 10.
