@@ -72,7 +72,7 @@ order. The test also draws a copy patched to swap one A and one B half of pair 3
 ## Results
 
 Every figure below comes from the CI run (`make check`, which runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 617c26f, which took 19 minutes on 8 cores. The channel rows
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 257beda, which took 18 minutes on 8 cores. The channel rows
 simulate the extracted shrike_core with the other blocks schematic, which the sign-off prints
 as "on the schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot, and
 over the 10 fixed mismatch samples where a row has them. The rows after the locked ones are
@@ -137,7 +137,9 @@ All four planted faults were caught in that run: the buffer's Miller capacitor 1
 small fails the buffer's phase margin (1.4 deg), a trim leg drawn onto the wrong drain track
 fails LVS of the core, an input amplifier tail ten times too wide fails the supply row at 11.9 uA (in a run of the
 model bench on a patched copy at tt it also moved the extracted loop gain a0 from 6.3 to 43), and the trim register
-reset by the controller's reset fails the logic bench with 10 failures.
+reset by the controller's reset fails the logic bench with 10 failures. In the same run the pytest tests
+applied the placement fault (one A and one B half of pair 3 swapped) to a copy of the layout
+script and found 0.49 mV on that pair, which LVS does not see.
 
 The stretch bandwidth is missed. The centroid loop crosses over near 4 kHz at this light,
 set by the 5 pF at VC against the pairs' transconductance, and the extraction adds 0.55 pF
