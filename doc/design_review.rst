@@ -233,5 +233,6 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
      - Own rows ``trim_step_samples`` and ``trim_monotonic_samples`` run at all three
        corners. The crossing at ss, 3.0 V, 70 C is not a corner of CI and stays on the
        pending list until the mirror is redesigned.
-     - ``trim`` over 10 fixed mismatch seeds at tt, ss_cold and ff_hot; the run of 30
-       samples at ss_cold with 70 C named in doc/failures.md.
+     - ``trim`` over 10 fixed mismatch seeds at tt, ss_cold and ff_hot (2.42 mV at most,
+       ff_hot sample 10, CI run named in the README); the run of 30 samples at ss_cold
+       with 70 C named in the README and in signoff/pending (trim_step_ss_70c).
