@@ -88,7 +88,6 @@ placement: layout
 # ONE BENCH
 # The channel's transfer at typical, with its plot.
 sim: layout rtl model
-	mkdir -p $(BUILD)
 	$(SIGNOFF) sim signoff/shrike.toml transfer --corner tt | tee $(BUILD)/transfer_tt.txt
 	$(PYTHON) benches/plot_transfer.py $(BUILD)/signoff $(BUILD)/transfer_tt.png
 

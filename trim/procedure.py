@@ -142,13 +142,6 @@ def check_readings(readings, vref):
     return values
 
 
-def offset(readings, vref):
-    """Mean of each reading minus its specified position, V."""
-    vref = _number(vref, "VREF")
-    values = check_readings(readings, vref)
-    return sum(value - position for value, position in zip(values, positions(vref))) / INPUTS
-
-
 def check_sequence(readings, vref, code=RESET_CODE):
     """A Sequence from eight readings at code, refused (ValueError) where the readings are
     not those of a working channel: garbled or missing, a neighbour step more than
