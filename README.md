@@ -72,7 +72,7 @@ order. The test also draws a copy patched to swap one A and one B half of pair 3
 ## Results
 
 Every figure below comes from the CI run (`make check`, which runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 257beda, which took 18 minutes on 8 cores. The channel rows
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 1aac474, which took 18 minutes on 8 cores. The channel rows
 simulate the extracted shrike_core with the other blocks schematic, which the sign-off prints
 as "on the schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot, and
 over the 10 fixed mismatch samples where a row has them. The rows after the locked ones are
