@@ -45,7 +45,8 @@ XMB7 VC VOUT TAIL7 TAIL7 sg13_hv_pmos w=10u l=8.5u
 * SUBTRACTING MIRROR
 * Unit 3u/10u, 30 um2: a 1.3 mV unit sigma keeps the code 15 to 16 step from reversing.
 * Diode, output and leg units share one common-centroid array inside shorted dummies.
-* Diode side: 40 fixed units and the extra unit that makes code 16 a ratio of 1.
+* 48 fixed units a side put the LSB near 1 mV, so the step holds 2.5 mV at 70 C.
+* Diode side: 48 fixed units and the extra unit that makes code 16 a ratio of 1.
 XMD0 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMD1 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMD2 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
@@ -87,8 +88,16 @@ XMD37 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMD38 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMD39 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMD40 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD41 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD42 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD43 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD44 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD45 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD46 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD47 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMD48 IA IA VSS VSS sg13_hv_nmos w=3u l=10u
 
-* output side: 40 fixed units
+* output side: 48 fixed units
 XMO0 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMO1 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMO2 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
@@ -129,6 +138,14 @@ XMO36 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMO37 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMO38 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
 XMO39 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO40 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO41 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO42 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO43 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO44 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO45 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO46 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
+XMO47 VC IA VSS VSS sg13_hv_nmos w=3u l=10u
 
 * TRIM LEGS
 * Leg k holds 2^k units; TRIMk high steers it to VC, TRIMBk high to the diode.
@@ -181,7 +198,8 @@ XSO4 VC TRIM4 LEG4 VSS sg13_hv_nmos w=1u l=1u
 XSD4 IA TRIMB4 LEG4 VSS sg13_hv_nmos w=1u l=1u
 
 * ERROR NODE
-* 5 pF sets the centroid loop's dominant pole below the mirror pole at IA.
-XCVC VC VSS cap_cmim w=57.7u l=57.7u
+* 0.34 pF plus about 0.5 pF of wiring puts the centroid loop near 15 kHz, with the
+* mirror pole at IA still far enough above it for 45 deg in the brightest field.
+XCVC VC VSS cap_cmim w=15u l=15u
 
 .ends shrike_core

@@ -2,7 +2,7 @@
 
 * BIAS
 XMB IB IB VSS VSS sg13_hv_nmos w=4u l=4u  ; 10 nA in
-XMT COMMON IB VSS VSS sg13_hv_nmos w=48u l=4u  ; 120 nA tail, 60 nA a side for the gm
+XMT COMMON IB VSS VSS sg13_hv_nmos w=96u l=4u  ; 240 nA tail, 120 nA a side, for a 20 kHz row loop
 
 * AMPLIFIER
 * SENSE sits on the diode side, so a rising row raises GATE.

@@ -71,10 +71,10 @@ parameter real n_pair = 1.543 from (0:inf);          // tanh width 2 n_pair U_T
 parameter real vos_core = -94e-6;                    // pair crossing against its tap, V
 
 // SUBTRACTING MIRROR
-parameter real m_units = 40 from (0:inf);            // fixed units each side
+parameter real m_units = 48 from (0:inf);            // fixed units each side
 parameter real m_error = 0.006 from (-1:inf);        // ratio error at the reset code
 parameter real va_vc = 180 from (0:inf);             // Early voltage at VC, V
-parameter real c_vc = 5.55e-12 from (0:inf);         // 5 pF cap_cmim and wiring
+parameter real c_vc = 0.95e-12 from (0:inf);         // 0.34 pF cap_cmim, wiring and junctions
 parameter real g_leak = 1e-14 from [0:inf);
 
 // BUFFER
@@ -204,7 +204,7 @@ analog begin
     `PAIR(TAIL7, V(VREF, VSS) + 7 * unit_high)
 
     // SUBTRACTING MIRROR
-    // M = (40 + c)/(72 - c), straight binary code from TRIM4..0
+    // M = (48 + c)/(80 - c), straight binary code from TRIM4..0
     code = bit(V(TRIM0, VSS), half_logic, v_logic) + 2 * bit(V(TRIM1, VSS), half_logic, v_logic)
         + 4 * bit(V(TRIM2, VSS), half_logic, v_logic) + 8 * bit(V(TRIM3, VSS), half_logic, v_logic)
         + 16 * bit(V(TRIM4, VSS), half_logic, v_logic);

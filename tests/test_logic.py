@@ -219,9 +219,9 @@ def test_run_icarus_refuses_a_bench_that_does_not_finish(tmp_path, icarus):
 def test_model_offset_at_defaults_is_the_trim_law():
     values = {"n_pair": 1.35}
     assert logic.model_offset_mv(values, 16, 27) == pytest.approx(0.0, abs=1e-9)
-    # code 9: M = 49/63, -1.35 kT/q ln M = +8.78 mV
-    assert logic.model_offset_mv(values, 9, 27) == pytest.approx(8.775, abs=0.01)
-    assert logic.model_offset_mv(values, 23, 27) == pytest.approx(-8.775, abs=0.01)
+    # code 9: M = 57/71, -1.35 kT/q ln M = +7.67 mV
+    assert logic.model_offset_mv(values, 9, 27) == pytest.approx(7.669, abs=0.01)
+    assert logic.model_offset_mv(values, 23, 27) == pytest.approx(-7.669, abs=0.01)
 
 
 def test_model_offset_takes_the_mirror_error_and_pair_offset():

@@ -55,8 +55,8 @@ def test_span_ends_on_the_wrong_side_fail():
 # MIRROR
 def test_designed_ratio():
     assert code_ratio(16) == 1
-    assert code_ratio(0) == pytest.approx(40 / 72)
-    assert code_ratio(31) == pytest.approx(71 / 41)
+    assert code_ratio(0) == pytest.approx(48 / 80)
+    assert code_ratio(31) == pytest.approx(79 / 49)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 2.5])

@@ -48,21 +48,22 @@ def test_positions():
 
 
 def test_plus_5_mv_by_hand():
-    # M = exp(5 mV / 34.918 mV) = 1.15395, c = (72 M - 40) / (1 + M) = 20.003
+    # M = exp(5 mV / 34.918 mV) = 1.15395, c = (80 M - 48) / (1 + M) = 20.57,
+    # and code 21 (M = 69/59) leaves -34.918 mV ln(69/59) + 5 mV = -0.467 mV
     result = trim_code(sequence([0.005] * 8), VREF)
-    assert result.code == 20
+    assert result.code == 21
     assert result.in_range
     assert result.offset == pytest.approx(0.005, abs=1e-9)
-    assert result.shift == pytest.approx(-0.005, abs=0.0002)
-    assert result.worst < 0.0002
+    assert result.shift == pytest.approx(-0.005467, abs=1e-6)
+    assert result.worst == pytest.approx(0.000467, abs=1e-6)
     assert result.predicted == pytest.approx([result.offset + result.shift] * 8, abs=1e-12)
     assert not result.flagged
 
 
 def test_minus_5_mv_by_hand():
     result = trim_code(sequence([-0.005] * 8), VREF)
-    assert result.code == 12
-    assert result.shift == pytest.approx(0.005, abs=0.0002)
+    assert result.code == 11
+    assert result.shift == pytest.approx(0.005467, abs=1e-6)
 
 
 def test_reset_code_ratio_is_one():
@@ -72,49 +73,49 @@ def test_reset_code_ratio_is_one():
 
 def test_positions_follow_vref():
     result = trim_code(sequence([0.005] * 8, vref=1.25), 1.25)
-    assert result.code == 20
+    assert result.code == 21
 
 
 # UNEQUAL READINGS
 @pytest.mark.parametrize("order", [1, -1])
 def test_unequal_readings_both_orders(order):
-    # mean 4 mV would give code 19 (worst 7.26 mV at the 11 mV input); the middle of the
-    # highest and lowest is 5.5 mV, so code 20 leaves 11 - 5.00 = 6.00 mV, the smallest worst
+    # mean 4 mV would give code 20 (worst 6.63 mV at the 11 mV input); the middle of the
+    # highest and lowest is 5.5 mV, so code 21 leaves 11 - 5.47 = 5.53 mV, the smallest worst
     offsets = [0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.011][::order]
     result = trim_code(sequence(offsets), VREF)
     assert result.offset == pytest.approx(0.004, abs=1e-9)
-    assert result.code == 20
-    assert result.worst == pytest.approx(0.011 + shift(20), abs=1e-9)
+    assert result.code == 21
+    assert result.worst == pytest.approx(0.011 + shift(21), abs=1e-9)
     assert result.worst_input == (7 if order == 1 else 0)
-    assert result.predicted == pytest.approx([value + shift(20) for value in offsets], abs=1e-12)
+    assert result.predicted == pytest.approx([value + shift(21) for value in offsets], abs=1e-12)
     assert result.flagged
-    assert max(abs(law(19, value)) for value in offsets) > result.worst
+    assert max(abs(law(20, value)) for value in offsets) > result.worst
 
 
 def test_mapping_in_any_order():
     readings = sequence([0.005] * 8)
     shuffled = {n: readings[n] for n in (3, 0, 7, 1, 6, 2, 5, 4)}
-    assert trim_code(shuffled, VREF).code == 20
+    assert trim_code(shuffled, VREF).code == 21
 
 
 # ENDS OF THE RANGE
 def test_code_0():
-    wanted = shift(0)  # about +20.5 mV
+    wanted = shift(0)  # about +17.8 mV
     result = trim_code(sequence([-wanted] * 8), VREF)
     assert result.code == 0
     assert result.in_range
 
 
 def test_code_31():
-    wanted = shift(31)  # about -19.2 mV
+    wanted = shift(31)  # about -16.7 mV
     result = trim_code(sequence([-wanted] * 8), VREF)
     assert result.code == 31
     assert result.in_range
 
 
-@pytest.mark.parametrize("offset, code, flagged", [(-0.025, 0, False), (0.025, 31, True)])
+@pytest.mark.parametrize("offset, code, flagged", [(-0.020, 0, False), (0.025, 31, True)])
 def test_beyond_the_range_is_clamped_and_reported(offset, code, flagged):
-    # code 0 reaches +20.5 mV and leaves 4.48 mV; code 31 reaches -19.2 mV and leaves 5.83 mV
+    # code 0 reaches +17.8 mV and leaves 2.16 mV; code 31 reaches -16.7 mV and leaves 8.32 mV
     result = trim_code(sequence([offset] * 8), VREF)
     assert result.code == code
     assert not result.in_range
@@ -124,9 +125,9 @@ def test_beyond_the_range_is_clamped_and_reported(offset, code, flagged):
     assert ("flagged" in result.message) == flagged
 
 
-def test_plus_25_mv_leaves_5_83_mv():
+def test_plus_25_mv_leaves_8_32_mv():
     result = trim_code(sequence([0.025] * 8), VREF)
-    assert result.worst == pytest.approx(0.005826, abs=1e-6)
+    assert result.worst == pytest.approx(0.008322, abs=1e-6)
 
 
 # REFINING
@@ -134,7 +135,7 @@ def test_readings_taken_at_another_code():
     # die offset +5 mV at code 16, read at code 18
     at_18 = law(18, 0.005)
     result = trim_code(sequence([at_18] * 8), VREF, code=18)
-    assert result.code == 20
+    assert result.code == 21
 
 
 def test_measured_slope():
@@ -186,10 +187,10 @@ def test_one_input_9_mv_off_is_trimmed_minimax():
     assert result.code == 20
     assert result.in_range
     assert not result.flagged
-    assert result.worst == pytest.approx(0.004997, abs=1e-6)
-    assert result.predicted == pytest.approx([-0.0049967] * 7 + [0.0040033], abs=1e-7)
-    # the code that cancels the mean, 17, would leave 7.75 mV at input 7
-    assert max(abs(law(17, value)) for value in offsets) == pytest.approx(0.00775, abs=1e-5)
+    assert result.worst == pytest.approx(0.0046296, abs=1e-6)
+    assert result.predicted == pytest.approx([-0.0043704] * 7 + [0.0046296], abs=1e-7)
+    # the code that cancels the mean, 17, would leave 7.91 mV at input 7
+    assert max(abs(law(17, value)) for value in offsets) == pytest.approx(0.00791, abs=1e-5)
     assert result.worst < INJECTION_LIMIT
 
 
@@ -247,11 +248,11 @@ def test_whole_sequence_at_the_reset_code_reads_once():
 def test_whole_sequence_unequal_readings_pick_the_worst(order):
     offsets = [0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.011][::order]
     result = trim_die(die(offsets))
-    assert [each.code for each in result.sequences] == [16, 20]
-    assert result.code == 20
+    assert [each.code for each in result.sequences] == [16, 21]
+    assert result.code == 21
     assert result.worst_input == (7 if order == 1 else 0)
-    assert result.worst == pytest.approx(0.011 + shift(20), abs=1e-9)
-    assert result.predicted == pytest.approx([law(20, value) for value in offsets], abs=1e-9)
+    assert result.worst == pytest.approx(0.011 + shift(21), abs=1e-9)
+    assert result.predicted == pytest.approx([law(21, value) for value in offsets], abs=1e-9)
     assert result.flagged
 
 

@@ -8,7 +8,7 @@ from numbers import Real
 INPUTS = 8
 CODES = 32
 RESET_CODE = 16
-LEGS = 40  # fixed units, so M(c) = (LEGS + c) / (LEGS + 32 - c)
+LEGS = 48  # fixed units, so M(c) = (LEGS + c) / (LEGS + 32 - c)
 
 SPAN = 0.090  # end tap to end tap, V
 SPAN_VREF = 1.2  # the span follows VREF; it is SPAN at this VREF, V

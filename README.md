@@ -15,7 +15,7 @@ NMOS mirror whose output meets the summed B drains at the error node VC, and a t
 Miller follower drives VOUT and every B gate. The loop settles VOUT where
 sum i_n tanh((VOUT - P_n)/2nU_T) = 0, which is the first moment for small spans. Binary
 legs steered between the two sides of the subtracting mirror trim its ratio
-M = (40 + c)/(72 - c), with M = 1 at the reset code 16.
+M = (48 + c)/(80 - c), with M = 1 at the reset code 16.
 
 ## Block diagram
 

@@ -27,7 +27,7 @@ gain error drop out. The tanh compression that remains bends the transfer by abo
 ends of the range, which the trim centres.
 
 The 5-bit trim steers binary-weighted legs between the two sides of the subtracting mirror,
-M = (40 + c)/(72 - c), with M = 1 at the reset code 16. A code moves the output by
+M = (48 + c)/(80 - c), with M = 1 at the reset code 16. A code moves the output by
 -nU_T ln M with one input lit, so the correction scales with light instead of adding a fixed
 voltage. A 1 nA test source can be steered into any one row, which the trim procedure uses.
 

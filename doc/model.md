@@ -22,7 +22,7 @@ side T_n/2 (1 + tanh((VOUT - P_n - vos_core)/(2 n_pair U_T))) and its B side the
 from the simulation temperature. The error node VC carries c_vc and integrates
 
     sum I_B (1 - dV/va_vc) - M sum I_A (1 + dV/va_vc),  dV = VC - VREF,
-    M = (40 + c)/(72 - c) (1 + m_error)
+    M = (48 + c)/(80 - c) (1 + m_error)
 
 with c the code on TRIM4..0. The buffer's amplifier sets the internal node VB to VC + vos_buf,
 clamped smoothly to vout_min and VDD - vout_headroom, with the time constant tau_buf. The
