@@ -6,6 +6,7 @@ import statistics
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -15,13 +16,23 @@ from signoff_runs import (RecordError, configuration, describe_netlists, exit_st
 CONFIG = "signoff/shrike.toml"
 FIGURES = {
     "error": ["error_mv", "untrimmed_offset_mv"],
-    "trim": ["step_mv"],
+    "trim": ["step_mv", "monotonic"],
 }
-ABOUT = {
-    "error_mv": "error after trim",
-    "untrimmed_offset_mv": "untrimmed offset",
-    "step_mv": "largest trim step",
+ABOUT = {  # words and unit
+    "error_mv": ("error after trim", "mV"),
+    "untrimmed_offset_mv": ("untrimmed offset", "mV"),
+    "step_mv": ("largest trim step", "mV"),
+    "monotonic": ("trim monotonic", ""),
 }
+# A flag prints 1 or 0 and is worst at 0, where a value of largest magnitude would hide a miss.
+FLAGS = {"monotonic"}
+
+
+class Spec(NamedTuple):
+    bench: str
+    corner: str
+    asked: int
+    config: str = CONFIG
 
 
 @dataclass
@@ -50,14 +61,21 @@ class Run:
     stopped: list
     rows: dict
     netlists: dict
+    config: str = CONFIG
 
 
 # STATISTICS
-def summary(samples):
-    """Worst (largest magnitude), mean and sample sigma of the samples that gave a value."""
+def summary(samples, flag=False):
+    """Worst (largest magnitude, or lowest for a flag), mean and sample sigma of the samples
+    that gave a value."""
     valued = [sample for sample in samples if sample.value is not None]
     values = [sample.value for sample in valued]
-    worst = max(valued, key=lambda sample: abs(sample.value)) if valued else None
+    if not valued:
+        worst = None
+    elif flag:
+        worst = min(valued, key=lambda sample: sample.value)
+    else:
+        worst = max(valued, key=lambda sample: abs(sample.value))
     return Summary(
         count=len(valued),
         worst=worst,
@@ -87,28 +105,73 @@ def bounds(rows, bench, name):
     for row in rows:
         if row.get("figure") != f"{bench}.{name}" or "samples" not in row:
             continue
+        if "statistic" in row:
+            raise RecordError(f"row {row['name']} is judged on its {row['statistic']}, which this record does not take")
         for kind in ("max", "min"):
             if kind in row:
                 found.append((row["name"], kind, float(row[kind])))
     return found
 
 
+def corner_definition(config, corner):
+    """The [[corner]] entry of a configuration and its includes."""
+    found = [entry for entry in config["corner"] if entry.get("name") == corner]
+    if not found:
+        raise RecordError(f"corner {corner} is not defined in {config['path']} or its includes")
+    if len(found) > 1:
+        raise RecordError(f"corner {corner} is defined {len(found)} times in {config['path']} and its includes")
+    return found[0]
+
+
+def describe_corner(entry):
+    """Process, supply, temperature, the models of passives and HBTs, and parameters."""
+    for key in ("process", "vdd", "temp"):
+        if key not in entry:
+            raise RecordError(f"corner {entry.get('name')} has no {key}")
+    models = ", ".join(f"{key} {entry[key]}" for key in ("res", "cap", "hbt") if key in entry)
+    params = ", ".join(f"{key} = {value}" for key, value in entry.get("params", {}).items())
+    return [entry["process"], str(entry["vdd"]), str(entry["temp"]), models or "not set", params or "none"]
+
+
 # RUNS
-def parse_runs(text):
+def parse_runs(text, root="."):
+    """BENCH:CORNER:SAMPLES, or BENCH:CORNER:SAMPLES:CONFIGURATION for a corner that only
+    another configuration defines. Configurations are relative to the project's root."""
     runs = []
     for item in text.split():
         parts = item.split(":")
-        if len(parts) != 3 or not parts[2].isdigit() or int(parts[2]) < 1:
-            raise RecordError(f"run {item!r} is not BENCH:CORNER:SAMPLES")
-        if parts[0] not in FIGURES:
-            raise RecordError(f"no figures are recorded for bench {parts[0]}")
-        runs.append((parts[0], parts[1], int(parts[2])))
+        if len(parts) not in (3, 4) or not all(parts):
+            raise RecordError(f"run {item!r} is not BENCH:CORNER:SAMPLES or BENCH:CORNER:SAMPLES:CONFIGURATION")
+        bench, corner, asked = parts[:3]
+        config = parts[3] if len(parts) == 4 else CONFIG
+
+        if bench not in FIGURES:
+            raise RecordError(f"run {item!r}: no figures are recorded for bench {bench}")
+        # signoff sim refuses a single sample.
+        if not asked.isdigit() or int(asked) < 2:
+            raise RecordError(f"run {item!r}: {asked!r} is not a count of 2 samples or more")
+        if not Path(root, config).is_file():
+            raise RecordError(f"run {item!r}: configuration {config} is missing")
+        if any(run.bench == bench and run.corner == corner for run in runs):
+            raise RecordError(f"run {bench}:{corner} is given twice, and both would write {bench}_{corner}")
+        runs.append(Spec(bench, corner, int(asked), config))
     if not runs:
         raise RecordError("no runs given")
     return runs
 
 
-def read_run(build, bench, corner, asked):
+def configurations(runs, root="."):
+    """Rows and corners of each configuration that the runs name, by its path. Every run's
+    corner must be defined there."""
+    found = {}
+    for run in runs:
+        if run.config not in found:
+            found[run.config] = configuration(Path(root, run.config), root) | {"path": run.config}
+        corner_definition(found[run.config], run.corner)
+    return found
+
+
+def read_run(build, bench, corner, asked, config=CONFIG):
     """Every sample of one signoff sim. A finished run must have a log for every sample;
     a stopped one keeps the samples that printed all their figures."""
     name = f"{bench}_{corner}"
@@ -135,11 +198,14 @@ def read_run(build, bench, corner, asked):
             raise RecordError(f"{sample_folder} is missing from a finished run")
         log = sample_log(sample_folder)
         for figure_name in FIGURES[bench]:
-            samples[figure_name].append(Sample(number, seed(sample_folder), figure(log, figure_name)))
+            value = figure(log, figure_name)
+            if figure_name in FLAGS and value not in (None, 0.0, 1.0):
+                raise RecordError(f"{log}: {figure_name} is {value:g}, not 1 or 0")
+            samples[figure_name].append(Sample(number, seed(sample_folder), value))
     rows = row_lines(output.read_text())
     if finished and not rows:
         raise RecordError(f"{output} holds no row line")
-    return Run(bench, corner, asked, status, samples, stopped, rows, netlists(folder))
+    return Run(bench, corner, asked, status, samples, stopped, rows, netlists(folder), config)
 
 
 # RECORD
@@ -151,7 +217,11 @@ def percent(part, whole):
     return f"{part} of {whole} ({100 * part / whole:.1f}%)"
 
 
-def record(runs, rows, commit, changes):
+def with_unit(value, unit):
+    return f"{value} {unit}" if unit else f"{value}"
+
+
+def record(runs, configs, commit, changes):
     kinds = {}
     for run in runs:
         kinds.update(run.netlists)
@@ -173,46 +243,74 @@ def record(runs, rows, commit, changes):
             "",
         ]
     lines += ["```"]
-    lines += [f"signoff sim {CONFIG} {run.bench} --corner {run.corner} --samples {run.asked} "
+    lines += [f"signoff sim {run.config} {run.bench} --corner {run.corner} --samples {run.asked} "
               f"--out build/montecarlo/{run.bench}_{run.corner}" for run in runs]
     lines += ["```", ""]
 
-    lines += ["## Runs", "", "| bench | corner | samples asked | ran | signoff exit status |", "|---|---|---|---|---|"]
+    lines += ["## Runs", "", "| bench | corner | configuration | samples asked | ran | signoff exit status |",
+              "|---|---|---|---|---|---|"]
     for run in runs:
         ran = run.asked - len(run.stopped)
         status = "stopped" if run.status is None else str(run.status)
-        lines.append(f"| {run.bench} | {run.corner} | {run.asked} | {ran} | {status} |")
+        lines.append(f"| {run.bench} | {run.corner} | {run.config} | {run.asked} | {ran} | {status} |")
     lines += ["", "An exit status of 1 means that signoff found a row missed or not measured.", ""]
 
+    lines += ["## Corners", "",
+              "Each corner is read from the configuration of its runs and the files that it includes.", "",
+              "| corner | configuration | process | VDD (V) | temperature (C) | models | parameters |",
+              "|---|---|---|---|---|---|---|"]
+    described = []
+    for run in runs:
+        if (run.corner, run.config) in described:
+            continue
+        described.append((run.corner, run.config))
+        cells = describe_corner(corner_definition(configs[run.config], run.corner))
+        lines.append(f"| {run.corner} | {run.config} | " + " | ".join(cells) + " |")
+    lines += [""]
+
     lines += ["## Figures", "",
-              "Sigma is the sample standard deviation. The worst is the value of largest magnitude.", "",
+              "Sigma is the sample standard deviation. The worst is the value of largest magnitude, "
+              "and for a flag that prints 1 or 0 (trim.monotonic) it is the lowest.", "",
               "| figure | corner | samples with a value | worst | at sample | mean | sigma |",
               "|---|---|---|---|---|---|---|"]
     for run in runs:
         for name, samples in run.samples.items():
-            stats = summary(samples)
+            stats = summary(samples, flag=name in FLAGS)
             at = "" if stats.worst is None else f"{stats.worst.number} (seed {stats.worst.seed})"
-            lines.append(f"| {run.bench}.{name} ({ABOUT[name]}, mV) | {run.corner} | {stats.count} of {len(samples)} "
+            about, unit = ABOUT[name]
+            words = f"{about}, {unit}" if unit else f"{about}, 1 or 0"
+            lines.append(f"| {run.bench}.{name} ({words}) | {run.corner} | {stats.count} of {len(samples)} "
                          f"| {number(stats.worst.value if stats.worst else None)} | {at} | {number(stats.mean)} "
                          f"| {number(stats.sigma)} |")
 
-    lines += ["", "## Yield", "",
-              "A sample that gave no value counts against the yield.", "",
-              "| figure | corner | bound | row | within |", "|---|---|---|---|---|"]
-    outside_lines = []
+    yield_lines, outside_lines, elsewhere = [], [], []
     for run in runs:
+        rows = configs[run.config]["spec"]
         for name, samples in run.samples.items():
+            unit = ABOUT[name][1]
             for row, kind, bound in bounds(rows, run.bench, name):
                 if not samples:
                     continue
+                corners = next(entry for entry in rows if entry["name"] == row).get("corners")
+                if corners is not None and run.corner not in corners:
+                    elsewhere.append(f"{row} at {run.corner}")
                 inside, outside = within(samples, bound, kind)
-                word = "at most" if kind == "max" else "at least"
-                lines.append(f"| {run.bench}.{name} | {run.corner} | {word} {bound:g} mV | {row} "
-                             f"| {percent(len(inside), len(samples))} |")
+                limit = with_unit(f"{'at most' if kind == 'max' else 'at least'} {bound:g}", unit)
+                yield_lines.append(f"| {run.bench}.{name} | {run.corner} | {limit} | {row} "
+                                   f"| {percent(len(inside), len(samples))} | {len(outside)} |")
                 for sample in outside:
-                    value = "no value" if sample.value is None else f"{sample.value:.3g} mV"
-                    outside_lines.append(f"- {run.bench}.{name} at {run.corner}, {word} {bound:g} mV (row {row}): "
+                    value = "no value" if sample.value is None else with_unit(f"{sample.value:.3g}", unit)
+                    outside_lines.append(f"- {run.bench}.{name} at {run.corner}, {limit} (row {row}): "
                                          f"sample {sample.number} (seed {sample.seed}), {value}")
+
+    lines += ["", "## Yield", "",
+              "Each bound is a row of the run's own configuration. A sample that gave no value counts "
+              "against the yield."]
+    if elsewhere:
+        lines += ["", "Some rows are also applied at a corner outside their own list of corners "
+                  f"({', '.join(elsewhere)})."]
+    lines += ["", "| figure | corner | bound | row | within | outside |", "|---|---|---|---|---|---|"]
+    lines += yield_lines
 
     lines += ["", "## Samples outside a bound", ""]
     lines += outside_lines or ["Every sample that ran lies within every bound."]
@@ -230,18 +328,27 @@ def record(runs, rows, commit, changes):
     return "\n".join(lines)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--build", required=True)
-    parser.add_argument("--runs", required=True, help="BENCH:CORNER:SAMPLES, with spaces between them")
-    parser.add_argument("--output", required=True)
-    arguments = parser.parse_args()
+    parser.add_argument("--build")
+    parser.add_argument("--runs", required=True,
+                        help="BENCH:CORNER:SAMPLES[:CONFIGURATION], with spaces between them")
+    parser.add_argument("--output")
+    parser.add_argument("--check", action="store_true", help="read the runs and their configurations only")
+    arguments = parser.parse_args(argv)
+
+    specs = parse_runs(arguments.runs)
+    configs = configurations(specs)
+    if arguments.check:
+        print(f"{len(specs)} runs over {len(configs)} configurations")
+        return
+    if not arguments.build or not arguments.output:
+        parser.error("--build and --output are needed to write the record")
 
     build = Path(arguments.build)
     commit, changes = revision(build / "revision.txt")
-    runs = [read_run(build, *run) for run in parse_runs(arguments.runs)]
-    rows = configuration(CONFIG)["spec"]
-    Path(arguments.output).write_text(record(runs, rows, commit, changes))
+    runs = [read_run(build, *spec) for spec in specs]
+    Path(arguments.output).write_text(record(runs, configs, commit, changes))
     print(f"wrote {arguments.output}")
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "records"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "records"))
 
 import crossings  # noqa: E402
 import montecarlo  # noqa: E402
@@ -70,10 +71,29 @@ def test_bounds_are_the_sampled_rows_of_a_figure():
 
 
 def test_runs_refuse_a_bad_list():
-    assert montecarlo.parse_runs("error:tt:100 trim:tt:2") == [("error", "tt", 100), ("trim", "tt", 2)]
-    for text in ("error:tt", "error:tt:x", "nobench:tt:2", ""):
+    assert montecarlo.parse_runs("error:tt:100 trim:tt:2", ROOT) == [
+        ("error", "tt", 100, "signoff/shrike.toml"), ("trim", "tt", 2, "signoff/shrike.toml")]
+    for text in ("error:tt", "error:tt:x", "error:tt:1", "nobench:tt:2", "error:tt:2:", "error:tt:2:a:b",
+                 "error:tt:2 error:tt:3", ""):
         with pytest.raises(SystemExit):
-            montecarlo.parse_runs(text)
+            montecarlo.parse_runs(text, ROOT)
+
+
+def test_a_run_names_its_configuration():
+    runs = montecarlo.parse_runs("trim:tt:100 trim:ss_3v0_70c:30:records/crossings.toml", ROOT)
+    assert runs[1] == ("trim", "ss_3v0_70c", 30, "records/crossings.toml")
+    assert runs[1].config == "records/crossings.toml" and runs[0].config == "signoff/shrike.toml"
+
+
+def test_a_missing_configuration_fails():
+    with pytest.raises(RecordError, match="records/nothing.toml is missing"):
+        montecarlo.parse_runs("trim:ss_3v0_70c:30:records/nothing.toml", ROOT)
+
+
+def test_a_corner_outside_the_configuration_fails():
+    runs = montecarlo.parse_runs("trim:ss_3v0_70c:30", ROOT)
+    with pytest.raises(RecordError, match="ss_3v0_70c is not defined in signoff/shrike.toml"):
+        montecarlo.configurations(runs, ROOT)
 
 
 # LOGS
@@ -113,11 +133,22 @@ def sample_folder(build, bench, corner, number, text):
     return folder
 
 
-def finished_run(build, bench, corner, status=1):
+def deck_sample_folder(build, bench, corner, number, text):
+    folder = build / f"{bench}_{corner}" / "spec" / bench / f"{corner}_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+    (folder / "run.sp").write_text(f"* {bench}\n.option seed={100 + number}\n.end\n")
+    return folder
+
+
+ERROR_ROWS = ("row error, missed on the schematic: 4.5 mV (at most 4) at tt sample 2; "
+              "2 values from 1 to 4.5, 1 outside\n")
+
+
+def finished_run(build, bench, corner, status=1, rows=ERROR_ROWS):
     (build / f"{bench}_{corner}" / "netlists").mkdir(parents=True, exist_ok=True)
     (build / f"{bench}_{corner}" / "netlists" / "shrike_core.schematic.spice").write_text("")
-    (build / f"{bench}_{corner}.txt").write_text(
-        "row error, missed on the schematic: 4.5 mV (at most 4) at tt sample 2; 2 values from 1 to 4.5, 1 outside\n")
+    (build / f"{bench}_{corner}.txt").write_text(rows)
     (build / f"{bench}_{corner}.status").write_text(f"{status}\n")
 
 
@@ -145,6 +176,79 @@ def test_a_stopped_run_keeps_its_finished_samples(tmp_path):
     run = montecarlo.read_run(tmp_path, "error", "tt", 3)
     assert run.stopped == [2, 3]
     assert [sample.number for sample in run.samples["error_mv"]] == [1]
+
+
+# TRIM AT A CROSSING
+CROSSING_ROWS = (
+    "row trim_step_samples, missed on the schematic: 2.7 mV (at most 2.5) at ss_3v0_70c sample 2; "
+    "3 values from 1.9 to 2.7, 1 outside\n"
+    "row trim_monotonic_samples, missed on the schematic: 0 (at least 1) at ss_3v0_70c sample 3; "
+    "3 values from 0 to 1, 1 outside\n")
+
+
+def crossing_trim_build(build):
+    (build / "revision.txt").write_text("abc1234\n")
+    finished_run(build, "trim", "ss_3v0_70c", rows=CROSSING_ROWS)
+    deck_sample_folder(build, "trim", "ss_3v0_70c", 1, "step_mv = 1.900000e+00\nmonotonic = 1.000000e+00\n")
+    deck_sample_folder(build, "trim", "ss_3v0_70c", 2, "step_mv = 2.700000e+00\nmonotonic = 1.000000e+00\n")
+    deck_sample_folder(build, "trim", "ss_3v0_70c", 3, "step_mv = 2.100000e+00\nmonotonic = 0.000000e+00\n")
+
+
+def crossing_trim_record(tmp_path, monkeypatch):
+    crossing_trim_build(tmp_path)
+    output = tmp_path / "montecarlo.md"
+    monkeypatch.chdir(ROOT)
+    montecarlo.main(["--build", str(tmp_path), "--runs", "trim:ss_3v0_70c:3:records/crossings.toml",
+                     "--output", str(output)])
+    return output.read_text()
+
+
+def test_trim_at_a_crossing_corner_is_judged_against_its_row(tmp_path, monkeypatch):
+    text = crossing_trim_record(tmp_path, monkeypatch)
+    assert "signoff sim records/crossings.toml trim --corner ss_3v0_70c --samples 3" in text
+    assert "| trim | ss_3v0_70c | records/crossings.toml | 3 | 3 | 1 |" in text
+    assert "| ss_3v0_70c | records/crossings.toml | ss | 3.0 | 70 | not set | vddd = 1.08 |" in text
+    assert "| trim.step_mv | ss_3v0_70c | at most 2.5 mV | trim_step_samples | 2 of 3 (66.7%) | 1 |" in text
+    assert ("- trim.step_mv at ss_3v0_70c, at most 2.5 mV (row trim_step_samples): "
+            "sample 2 (seed 102), 2.7 mV") in text
+    assert "| trim.step_mv (largest trim step, mV) | ss_3v0_70c | 3 of 3 | 2.7 | 2 (seed 102) |" in text
+    assert "trim_step_samples at ss_3v0_70c" in text.split("## Yield")[1].split("|")[0]
+
+
+def test_a_sample_that_is_not_monotonic_is_a_miss(tmp_path, monkeypatch):
+    text = crossing_trim_record(tmp_path, monkeypatch)
+    assert "| trim.monotonic | ss_3v0_70c | at least 1 | trim_monotonic_samples | 2 of 3 (66.7%) | 1 |" in text
+    assert ("- trim.monotonic at ss_3v0_70c, at least 1 (row trim_monotonic_samples): "
+            "sample 3 (seed 103), 0") in text
+    assert "| trim.monotonic (trim monotonic, 1 or 0) | ss_3v0_70c | 3 of 3 | 0 | 3 (seed 103) |" in text
+
+
+def test_monotonic_worst_is_its_lowest_value():
+    stats = summary(samples(1.0, 0.0, 1.0), flag=True)
+    assert stats.worst.number == 2 and stats.worst.value == 0.0
+
+
+def test_a_monotonic_that_is_no_flag_fails(tmp_path):
+    finished_run(tmp_path, "trim", "tt", rows=CROSSING_ROWS)
+    deck_sample_folder(tmp_path, "trim", "tt", 1, "step_mv = 1.9\nmonotonic = 0.5\n")
+    with pytest.raises(RecordError, match="not 1 or 0"):
+        montecarlo.read_run(tmp_path, "trim", "tt", 1)
+
+
+def test_a_trim_sample_without_monotonic_gives_no_value(tmp_path):
+    finished_run(tmp_path, "trim", "tt", rows=CROSSING_ROWS)
+    deck_sample_folder(tmp_path, "trim", "tt", 1, "step_mv = 1.9\nmonotonic = 1\n")
+    deck_sample_folder(tmp_path, "trim", "tt", 2, "step_mv = 1.8\n")
+    run = montecarlo.read_run(tmp_path, "trim", "tt", 2)
+    assert [sample.value for sample in run.samples["monotonic"]] == [1.0, None]
+    inside, outside = within(run.samples["monotonic"], 1, "min")
+    assert [sample.number for sample in outside] == [2]
+
+
+def test_a_row_judged_on_a_statistic_is_refused():
+    rows = [{"name": "monotonic_mean", "figure": "trim.monotonic", "min": 0.99, "samples": 30, "statistic": "mean"}]
+    with pytest.raises(RecordError, match="mean"):
+        bounds(rows, "trim", "monotonic")
 
 
 # ROW LINES
