@@ -144,22 +144,28 @@ sweeps: layout rtl model
 		echo $$status > $(BUILD)/sweeps/sweeps.status
 	$(PYTHON) records/sweeps.py record --build $(BUILD)/sweeps --output $(SWEEPS_RECORD) --plots doc
 
-# signoff sim takes 2 samples or more.
+# A run is BENCH:CORNER:SAMPLES, with a fourth field naming the configuration where
+# signoff/shrike.toml does not define the corner. signoff sim takes 2 samples or more.
 MC_SAMPLES ?= 100
 MC_CORNER_SAMPLES ?= 30
-MC_RUNS = error:tt:$(MC_SAMPLES) error:ss_cold:$(MC_CORNER_SAMPLES) error:ff_hot:$(MC_CORNER_SAMPLES) trim:tt:$(MC_SAMPLES)
+MC_RUNS = error:tt:$(MC_SAMPLES) error:ss_cold:$(MC_CORNER_SAMPLES) error:ff_hot:$(MC_CORNER_SAMPLES) \
+	trim:tt:$(MC_SAMPLES) trim:ss_3v0_70c:$(MC_CORNER_SAMPLES):records/crossings.toml
 MC_RECORD ?= doc/montecarlo.md
 
+# The run list is read before the runs, so that a bad entry fails at once and not after hours.
 montecarlo: layout rtl model
+	$(PYTHON) records/montecarlo.py --runs "$(MC_RUNS)" --check
 	mkdir -p $(BUILD)/montecarlo
 	($(REVISION)) > $(BUILD)/montecarlo/revision.txt
 	@for spec in $(MC_RUNS); do \
-		bench=$${spec%%:*}; rest=$${spec#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
+		bench=$${spec%%:*}; rest=$${spec#*:}; corner=$${rest%%:*}; rest=$${rest#*:}; \
+		samples=$${rest%%:*}; config=signoff/shrike.toml; \
+		case $$rest in *:*) config=$${rest#*:};; esac; \
 		run=$(BUILD)/montecarlo/$${bench}_$$corner; \
 		rm -f $$run.status; \
-		echo "== $(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples $$samples"; \
+		echo "== $(SIGNOFF) sim $$config $$bench --corner $$corner --samples $$samples"; \
 		status=0; \
-		$(SIGNOFF) sim signoff/shrike.toml $$bench --corner $$corner --samples $$samples -j $(JOBS) \
+		$(SIGNOFF) sim $$config $$bench --corner $$corner --samples $$samples -j $(JOBS) \
 			--out $$run > $$run.txt 2>&1 || status=$$?; \
 		echo $$status > $$run.status; \
 	done

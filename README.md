@@ -205,9 +205,9 @@ commit and netlist they come from.
   tt, over spot position in steps of 1/64 of a pitch, spot width and background, and writes
   doc/sweeps.md.
 - `make montecarlo` runs `error` over 100 fixed-seed samples at tt and 30 at ss_cold and
-  ff_hot, and `trim` over 100 at tt, and writes doc/montecarlo.md. It takes about 80 minutes
-  on 4 cores (`JOBS=4`). doc/montecarlo_schematic.md is the same record of the channel before
-  the core was drawn.
+  ff_hot, and `trim` over 100 at tt and 30 at the crossing ss_3v0_70c (records/crossings.toml),
+  and writes doc/montecarlo.md. It takes about 80 minutes on 4 cores (`JOBS=4`).
+  doc/montecarlo_schematic.md is the same record of the channel before the core was drawn.
 
 The Monte Carlo record, with the extracted core, holds every sample within 4 mV and within the
 3 mV stretch goal after trim: the worst error is 2.59 mV at tt (sample 10 of 100), 2.74 mV at
