@@ -7,3 +7,8 @@
 .option noopiter gminfactor=2
 .nodeset v(VOUT)=1.2 v(xchan.rxt)=1.2 v(xchan.xopen.strhi)=1.245 v(xchan.xopen.strlo)=1.155
 .nodeset v(ROW0)=1.2 v(ROW1)=1.2 v(ROW2)=1.2 v(ROW3)=1.2 v(ROW4)=1.2 v(ROW5)=1.2 v(ROW6)=1.2 v(ROW7)=1.2
+* VC and the tails where the loops settle, so that the gmin steps start near the
+* answer for the small VC cap and the doubled input tails.
+.nodeset v(xchan.xopen.vc)=1.2
+.nodeset v(xchan.xopen.tail0)=1.6 v(xchan.xopen.tail1)=1.6 v(xchan.xopen.tail2)=1.6 v(xchan.xopen.tail3)=1.6
+.nodeset v(xchan.xopen.tail4)=1.6 v(xchan.xopen.tail5)=1.6 v(xchan.xopen.tail6)=1.6 v(xchan.xopen.tail7)=1.6
