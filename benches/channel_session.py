@@ -165,7 +165,7 @@ class Channel:
         self.temp = self.corner["temp"]
         self.set(vdd=self.corner["vdd"], vddd=self.corner["vddd"])
 
-    def tran(self, stop, max_step=5e-6):
+    def tran(self, stop, max_step=10e-6):
         """A transient from 0 V node voltages. Where ngspice stops with a time step too
         small, the run is repeated once with a quarter of the largest step, and says so."""
         try:

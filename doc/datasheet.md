@@ -206,7 +206,7 @@ them and the sign-off rows judge them.
 ## Power-up and trim reload
 
 The trim register is not kept through a power-down, and until VDDD is up the level shifters
-give code 0 (M = 40/72) to the mirror. The host must load the code after every power-up:
+give code 0 (M = 48/80) to the mirror. The host must load the code after every power-up:
 
 1. Bring up VDD, then VREF (never above VDD + 0.3 V), then VDDD.
 2. Hold rst_n and trim_rst_n low until VDDD is up and the clock runs, then release both.
