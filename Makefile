@@ -109,7 +109,7 @@ JOBS ?= 2
 REVISION = git rev-parse --short HEAD; git status --porcelain -- cells top benches trim signoff records
 
 CROSSINGS ?= ss_3v0_0c ff_3v0_70c ss_3v0_70c ff_3v6_0c ss_bcs_3v0_0c ff_wcs_3v6_70c sf_3v0_70c fs_3v0_0c
-CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle supply scale ac vref_first receiver error inject
+CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle code_change supply scale ac vref_first receiver error inject
 CROSSING_RECORD ?= doc/crossings.md
 
 crossings: layout rtl model
