@@ -343,3 +343,28 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   names its corners.
 - Fix: both rows name tt, ss_cold and ff_hot. `signoff sim signoff/shrike.toml trim` then
   gives 30 samples, the largest step 2.42 mV at ff_hot sample 10.
+
+## Trim code stepped in a transient
+
+- Failure: the first `code_change` run stopped with a time step too small at node TRIM0,
+  27 ns into the 100 ns edge that steps the code from 16 to 0.
+- Cause: each trim bit of the rig was a floor of the CODE voltage, which jumps as the edge
+  crosses a code. Shrinking the step does not make a jump any smaller.
+- Fix: each edge of a bit is a ramp from 0.1 to 0.01 of a code below the code where it
+  switches (rig.inc). The bits are exact within 0.01 of every integer code, so the benches
+  that hold the code still give the same figures.
+
+## Trim leg shorted at the shifters' release
+
+- Failure: when VDDD comes up with code 16 waiting, VOUT falls by 434 mV at tt and 544 mV at
+  ff_hot, and settles within 0.5 mV only after 172 and 208 us (bench `code_change`, schematic
+  core). At ss_cold it does not dip at all. A code change with VDDD up moves VOUT by at most
+  111 mV.
+- Cause: the latch of TRIM4's shifter flips slowly while VDDD is near 0.73 V, and both latch
+  nodes sit near 1.3 V for a moment. Both output buffers then read them as high, so TRIMH4
+  and TRIMHB4 are high together for about 10 ns. Leg 4 then joins VC to IA, VC falls from
+  1.22 V to 0.50 V and IA rises by 69 mV, so the whole mirror sinks several times its
+  current until the centroid loop recovers.
+- Not fixed: the output buffers need thresholds far enough apart that the slow flip still
+  breaks before it makes. The release settles well inside the 1 ms that the datasheet asks
+  the host to wait.
