@@ -48,23 +48,23 @@ def gds(gds_path):
 # MIRROR ARRAY
 def test_unit_counts(plan):
     counts = Counter(plan.values())
-    assert counts == {"D": 41, "O": 40, "LEG0": 1, "LEG1": 2, "LEG2": 4, "LEG3": 8, "LEG4": 16}
+    assert counts == {"D": 49, "O": 48, "LEG0": 1, "LEG1": 2, "LEG2": 4, "LEG3": 8, "LEG4": 16}
 
 
 def test_units_inside_the_dummy_ring(plan):
-    assert all(1 <= column <= 8 and 1 <= row <= 14 for column, row in plan)
-    assert len(plan) == 8 * 14
+    assert all(1 <= column <= 8 and 1 <= row <= 16 for column, row in plan)
+    assert len(plan) == 8 * 16
 
 
 def test_common_centroid(plan):
     for name in ("O", "LEG1", "LEG2", "LEG3", "LEG4"):
         places = [place for place, group in plan.items() if group == name]
         assert sum(c for c, _ in places) / len(places) == pytest.approx(4.5)
-        assert sum(r for _, r in places) / len(places) == pytest.approx(7.5)
+        assert sum(r for _, r in places) / len(places) == pytest.approx(8.5)
     # the odd diode unit and leg 0 share the pair next to the centre
     diode = [place for place, group in plan.items() if group == "D"]
-    assert abs(sum(c for c, _ in diode) / 41 - 4.5) < 0.02
-    assert abs(sum(r for _, r in diode) / 41 - 7.5) < 0.02
+    assert abs(sum(c for c, _ in diode) / 49 - 4.5) < 0.02
+    assert abs(sum(r for _, r in diode) / 49 - 8.5) < 0.02
 
 
 # DRAWN CELL
@@ -85,9 +85,9 @@ def test_tails_in_position_order(gds):
     assert found["STRLO"].y < found["VREF"].y < found["STRHI"].y
 
 
-def test_size_near_150_um(gds):
+def test_size_near_150_by_170_um(gds):
     box = gds.top_cell().dbbox()
-    assert box.width() < 155 and box.height() < 155
+    assert box.width() < 155 and box.height() < 170
 
 
 def test_missing_kit_fails(tmp_path):

@@ -82,11 +82,11 @@ def counts(layout_placement):
 # DRAWN ROLES
 def test_counts_match_the_schematic(drawn):
     mirror, pairs, string, dummies = counts(drawn)
-    assert mirror == {"D": 41, "O": 40, "LEG0": 1, "LEG1": 2, "LEG2": 4, "LEG3": 8, "LEG4": 16}
+    assert mirror == {"D": 49, "O": 48, "LEG0": 1, "LEG1": 2, "LEG2": 4, "LEG3": 8, "LEG4": 16}
     assert pairs == {n: (2, 2) for n in range(8)}
     assert string == 14
-    # ring of 48 around the mirror, two per pair row, one at each end of the string
-    assert dummies == 48 + 16 + 2
+    # ring of 52 around the mirror, two per pair row, one at each end of the string
+    assert dummies == 52 + 16 + 2
 
 
 def test_every_pair_is_drawn_abba(drawn):
@@ -175,7 +175,7 @@ def test_mirror_side_moved_away_gives_a_signed_error_in_both_orders():
     weight = math.exp(-G * distance / placement.MIRROR_N_UT)
     slope = (ratio(17) - ratio(15)) / 2
     errors = {}
-    for group, moved_ratio in (("O", (40 * weight + 16) / 56), ("D", 56 / (41 * weight + 15))):
+    for group, moved_ratio in (("O", (48 * weight + 16) / 64), ("D", 64 / (49 * weight + 15))):
         codes, _ = placement.mirror_errors(mirror_at({group: (distance, 0.0)}), (G, 0))
         assert codes[16] == pytest.approx((moved_ratio - 1) / slope, rel=1e-9)
         errors[group] = codes[16]
@@ -186,7 +186,7 @@ def test_moved_top_leg_spoils_the_middle_step_with_either_sign():
     for sign in (1, -1):
         weight = math.exp(-sign * G * 36.0 / placement.MIRROR_N_UT)
         _, steps = placement.mirror_errors(mirror_at({"LEG4": (36.0, 0.0)}), (sign * G, 0))
-        expected = ((40 + 16 * weight) / 56 - 55 / (41 + 16 * weight)) / (ratio(16) - ratio(15)) - 1
+        expected = ((48 + 16 * weight) / 64 - 63 / (49 + 16 * weight)) / (ratio(16) - ratio(15)) - 1
         assert placement.worst(steps) == (15, pytest.approx(expected, rel=1e-9))
         assert math.copysign(1, expected) == -sign
 
@@ -238,7 +238,7 @@ def test_gds_without_the_core_fails(tmp_path, name, message):
 
 
 @pytest.mark.parametrize("role, message", [
-    ("O", r"mirror units .*'O': 39"),
+    ("O", r"mirror units .*'O': 47"),
     ("A5", r"pair 5 has 1 A and 2 B halves"),
     ("string 9", r"string units continue from"),
 ])
@@ -267,4 +267,4 @@ def test_roles_cover_every_device(drawn):
     roles = Counter(name.split()[0] if name.startswith(("string", "switch")) else name
                     for _, _, _, name in drawn.roles)
     assert roles["switch"] == 10 and roles["string"] == 14
-    assert sum(roles.values()) == 112 + 32 + 14 + 10 + 66
+    assert sum(roles.values()) == 128 + 32 + 14 + 10 + 70
