@@ -15,7 +15,7 @@ LAYERS = [
     (10, 0, 0xe0a020),   # Metal2
     (30, 0, 0x20b0b0),   # Metal3
     (50, 0, 0x806040),   # Metal4
-    (36, 0, 0x303030),   # MIM, drawn as an outline over the mirror
+    (36, 0, 0x303030),   # MIM, drawn as an outline
 ]
 
 

@@ -40,19 +40,49 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
 
 ## Layout
 
-Only shrike_core is drawn, by layout/shrike_core.py from the PDK's PCells, in 146 x 149 um.
+Only shrike_core is drawn, by layout/shrike_core.py from the PDK's PCells, in 148 x 166 um.
 Each pair is placed as dummy, A, B, B, A, dummy in 5u/8.5u halves, in its own n-well tied to
 its tail, and the pairs stand in position order beside their taps. The 14 string units lie
-side by side with a shorted dummy at each end. The 41 diode units, 40 output units and the
-31 leg units of the subtracting mirror form one point-symmetric 8 x 14 array inside a ring
-of shorted dummies, and the 5 pF cap_cmim lies over it with its VSS plate shielding the
-array. Every channel bench simulates the extracted core, and the other blocks stay schematic
-with estimated wire loads.
+side by side with a shorted dummy at each end. The 49 diode units, 48 output units and the
+31 leg units of the subtracting mirror form one point-symmetric 8 x 16 array inside a ring
+of shorted dummies. Every channel bench simulates the extracted core, and the other blocks
+stay schematic with estimated wire loads.
+
+We keep VC away from IA and the legs along its whole run:
+
+- in the mirror, each output drain drops below its device to a Metal5 track over the VSS
+  rail, with VSS on Metal2 under it, VSS plates on Metal2 over the output units and VSS on
+  Metal4 between the rails and the IA and leg tracks, which run on Metal3
+- in the pair rows, the VC and IA tracks run on Metal3 over a VSS plate on Metal2, with a
+  VSS track between them
+- the VC trunk runs on Metal5 over a VSS band on Metal4, under which the other tracks reach
+  their trunks
+
+The 15 um cap_cmim lies beside the array, level with its centre and over no device, and its
+Metal5 plate is on VSS. A substrate tap ring on VSS surrounds the string and the pair block,
+with a column between them, and an n-well ring on VDD surrounds the mirror array. The whole
+core is covered on VSS against light, because every tail's well junction sits on a node of
+about 1 nA. The cover is TopMetal2 in 4.4 um stripes with 2.2 um gaps (69% of the core),
+backed under every gap by TopMetal1 on VSS (64%), which stays 1.7 um clear of the cap's
+TopMetal1 plate on VC.
+
+The extraction of signoff run signoff/core.toml on commit 5e6bf50 gives these wiring
+capacitances (the 0.34 pF cap itself not included):
+
+| net or pair | extracted |
+|---|---|
+| VC, total | 265 fF |
+| VC to IA | 10.1 fF |
+| VC to the five legs together | 2.9 fF |
+| IA, total | 988 fF |
+
+Most of the 10 fF from VC to IA lies inside the 48 output units, between each drain's first
+metal and its own gate poly.
 
 ![drawn core](doc/core_layout.png)
 
 An extraction with capacitance only cannot see the placement (the core's own row gives
-1.4446 mV extracted and 1.4430 mV on the schematic), so layout/placement.py checks it from
+1.445 mV on the extracted core in the run above), so layout/placement.py checks it from
 the GDS. It traces every MOS and rppd of the core through the drawn layers, names the nets
 from the pins, and gives each device its role (pair half A or B, mirror unit D, O or leg k,
 string unit in order from STRLO). Under linear gradients applied to the drawn positions,
@@ -60,10 +90,12 @@ with each unit's current scaled as in weak inversion, `make placement` gives the
 
 | figure | gradient | worst | limit in tests/test_placement.py |
 |---|---|---|---|
-| mirror step error over the 31 code steps | 0.05 mV/um in x and y | 0.018 LSB (15 to 16) | 0.05 LSB |
-| mirror ratio error at codes 15, 16 and 17 | 0.05 mV/um in x and y | 0.017 LSB (code 15) | 0.05 LSB |
+| mirror step error over the 31 code steps | 0.05 mV/um in x and y | 0.017 LSB (3 to 4) | 0.05 LSB |
+| mirror ratio error at codes 15, 16 and 17 | 0.05 mV/um in x and y | 0.025 LSB (code 17) | 0.05 LSB |
 | offset of each pair, A less B | 0.05 mV/um in x | 0.006 mV | 0.07 mV, a tenth of the pair's 0.7 mV sigma |
 | bow of the string's taps | 1 %/100 um of sheet resistance in y | 0.076 mV (VREF) | 0.2 mV |
+
+These come from `make placement` on commit 5e6bf50.
 
 The pair offset is the curvature of the exponential over the A B B A row and is zero to first
 order. The test also draws a copy patched to swap one A and one B half of pair 3

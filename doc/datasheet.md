@@ -304,10 +304,16 @@ over spot positions in steps of 1/64 of a pitch, 1.44 mV over Gaussian spots of 
 ## Layout
 
 The aggregation core (the eight pairs, the string and the subtracting mirror with its legs) is
-drawn by layout/shrike_core.py from the PDK's PCells in 146 x 149 um. Each pair is
+drawn by layout/shrike_core.py from the PDK's PCells in 148 x 166 um. Each pair is
 common-centroid with dummies, the pairs stand in position order beside their taps, and the
-mirror with its legs is one point-symmetric array under the VC capacitor. Only the core is
-drawn. The other analog blocks are simulated from their schematics with estimated wire loads.
+mirror with its legs is one point-symmetric 8 x 16 array inside shorted dummies and an
+n-well guard ring on VDD. The 15 um VC capacitor lies beside the array over no device. VC
+runs on Metal5 over the VSS rails and is shielded on VSS from IA and the legs along its
+whole run, so the extraction gives 10.1 fF from VC to IA and 2.9 fF from VC to the five
+legs together (signoff run signoff/core.toml on commit 5e6bf50, extracted). A substrate tap
+ring surrounds the string and the pairs, and TopMetal2 stripes on VSS, backed by TopMetal1
+under their gaps, cover the core against light. Only the core is drawn. The other analog
+blocks are simulated from their schematics with estimated wire loads.
 
 ![core layout](core_layout.png)
 
