@@ -198,7 +198,7 @@ XSO4 VC TRIM4 LEG4 VSS sg13_hv_nmos w=1u l=1u
 XSD4 IA TRIMB4 LEG4 VSS sg13_hv_nmos w=1u l=1u
 
 * ERROR NODE
-* 0.34 pF plus about 0.5 pF of wiring puts the centroid loop near 15 kHz, with the
+* 0.34 pF plus 0.27 pF of wiring and the drains puts the centroid loop near 15 kHz, with the
 * mirror pole at IA still far enough above it for 45 deg in the brightest field.
 XCVC VC VSS cap_cmim w=15u l=15u
 

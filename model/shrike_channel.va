@@ -74,7 +74,7 @@ parameter real vos_core = -94e-6;                    // pair crossing against it
 parameter real m_units = 48 from (0:inf);            // fixed units each side
 parameter real m_error = 0.006 from (-1:inf);        // ratio error at the reset code
 parameter real va_vc = 180 from (0:inf);             // Early voltage at VC, V
-parameter real c_vc = 0.95e-12 from (0:inf);         // 0.34 pF cap_cmim, wiring and junctions
+parameter real c_vc = 0.75e-12 from (0:inf);         // 0.34 pF cap_cmim, wiring and junctions
 parameter real g_leak = 1e-14 from [0:inf);
 
 // BUFFER

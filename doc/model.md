@@ -111,8 +111,8 @@ doc/sweeps.md holds the model's sweeps of spot position, width and background at
   modelled.
 - The dark-row pull-down, the 20 nA limit of XML (i_gate_limit), the saturation of XM7
   (v_sink_sat) and the rounding of the drive limits follow the schematic's design values, not
-  a simulation at the corner. So does c_vc (0.95 pF), which counts the 0.34 pF cap_cmim, about
-  0.5 pF of extracted wiring and the drain junctions on VC.
+  a simulation at the corner. So does c_vc (0.75 pF), which counts the 0.34 pF cap_cmim, the
+  0.27 pF of extracted wiring and about 0.15 pF of drain junctions and overlaps on VC.
 - r_out is the follower's own output resistance. In the channel the centroid loop integrates
   at VC, so a steady load within the drive does not move VOUT.
 - VC is not held between the supplies. With VOUT held off its target, as beyond the drive, the
