@@ -6,6 +6,7 @@ its mismatch sample across alterparam and reset.
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -14,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from check_state import state_problems  # noqa: E402
-from spice_session import SpiceError, SpiceSession  # noqa: E402
+from spice_session import FlaggedPoint, SpiceError, SpiceSession, flag_names  # noqa: E402
 import trim  # noqa: E402
 
 # TRIM CONDITION
@@ -23,6 +24,15 @@ TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VDDD = 1.2
 RESET_CODE = 16
+
+# GMIN PATHS
+# ngspice flags about one operating point in 600 from the nodesets on some dies, with a
+# string node past vmax or a singular matrix on the way down the gmin steps, though the
+# point ends in the right state. Such a point is searched again with other gmin factors,
+# because no single factor was found clean on every die. ngspice's own default is 10.
+NODESETS = ROOT / "benches" / "nodeset.inc"
+DEFAULT_GMIN_FACTOR = "10"
+RETRY_GMIN_FACTORS = ("3", "1.5", "5")
 
 CHANNEL = """
 Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
@@ -108,21 +118,25 @@ def condition():
 class Channel:
     """The channel with the rig's reference, code and load, and the given stimulus."""
 
-    def __init__(self, stimulus, corner):
+    def __init__(self, stimulus, corner, nodesets=False):
         self.corner = corner
         os.chdir(corner["dir"])
         self.session = SpiceSession(directory=corner["dir"])
-        self.load(stimulus)
+        self.load(stimulus, nodesets=nodesets)
 
-    def load(self, stimulus, name="session", supplies=True, trim_pins="TRIM", logic=""):
+    def load(self, stimulus, name="session", supplies=True, trim_pins="TRIM", logic="", nodesets=False):
         """Load the channel with this stimulus; the header's seed draws the same mismatch
         sample at every load.
 
         Without supplies the stimulus drives VDD, VDDD and VREF itself. trim_pins names
         the nets on the channel's TRIM pins, so that another driver than the rig's code
         can take them. logic is placed after the channel, so that its devices draw their
-        mismatch after the channel's."""
+        mismatch after the channel's. nodesets adds benches/nodeset.inc after the stimulus,
+        with its gentle gmin steps."""
         corner = self.corner
+        if nodesets:
+            stimulus += f"\n.include {NODESETS}"
+        self.gmin_factor = gmin_factor(stimulus + ("\n" + NODESETS.read_text() if nodesets else ""))
         deck = "\n".join([
             "shrike-spot channel session",
             f".include {corner['header']}",
@@ -177,10 +191,12 @@ class Channel:
                   f"repeated with {max_step / 4:g} s", flush=True)
             return self.session.tran("1u", stop, 0, max_step / 4, uic=True)
 
-    def op(self, *names):
-        """An operating point, refused where ngspice flags it or where VOUT or the string
-        span lies far from the sane state."""
-        self.session.op()
+    def op(self, *names, point="operating point"):
+        """An operating point, refused where VOUT or the string span lies far from the
+        sane state. Where ngspice flags it, it is repeated along each of the other gmin
+        paths in turn, with a line that names the point, and refused only where every
+        path is flagged. The deck's gmin factor is restored after a repeat."""
+        self.searched(point)
         vout, vref, high, low = (float(self.session.value(name)) for name in
                                  ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)"))
         found = state_problems([(vout - vref) * 1e3], [(high - low) * 1e3])
@@ -188,8 +204,34 @@ class Channel:
             raise SpiceError("false operating point: " + "; ".join(found))
         return [float(self.session.value(name)) for name in names]
 
+    def searched(self, point):
+        factors = (self.gmin_factor,) + tuple(factor for factor in RETRY_GMIN_FACTORS if factor != self.gmin_factor)
+        found = []
+        try:
+            for number, factor in enumerate(factors):
+                if number:
+                    self.session.command(f"option gminfactor={factor}")
+                try:
+                    return self.session.op()
+                except FlaggedPoint as flagged:
+                    what = ", ".join(flag_names(flagged.lines))
+                    found.append(f"gminfactor={factor}: {what}, first: {flagged.lines[0].strip()}")
+                    if number + 1 < len(factors):
+                        print(f"retry: {point} flagged ({what}) at gminfactor={factor}, "
+                              f"op repeated at gminfactor={factors[number + 1]}", flush=True)
+        finally:
+            if found:
+                self.session.command(f"option gminfactor={self.gmin_factor}")
+        raise SpiceError(f"{point}: ngspice flagged the operating point on every gmin path: " + "; ".join(found))
+
     def close(self):
         self.session.close()
+
+
+def gmin_factor(deck):
+    """The gmin factor that a deck's options set, else ngspice's default."""
+    found = re.findall(r"^\s*\.options?\b.*?\bgminfactor\s*=\s*(\S+)", deck, re.M | re.I)
+    return found[-1] if found else DEFAULT_GMIN_FACTOR
 
 
 def report(name, value):

@@ -12,10 +12,9 @@ from spice_session import SpiceError, SpiceSession
 
 POSITIONS = np.arange(29) / 4
 
-# The transfer's own stimulus: the spot at Vpos, no row injected, and the nodesets.
+# The transfer's own stimulus: the spot at Vpos and no row injected, with the nodesets.
 TRANSFER = SPOT + f"""
 .include {ROOT}/benches/idle_inject.inc
-.include {ROOT}/benches/nodeset.inc
 """
 
 # The model is cheap, so its operating points are solved far tighter than the
@@ -44,16 +43,16 @@ def sweep(session, op):
     outputs = []
     for position in POSITIONS:
         session.command(f"alter vpos dc = {position:g}")
-        vout, vref = op()
+        vout, vref = op(position)
         outputs.append(vout - vref)
     return np.array(outputs)
 
 
 def transistor_transfer(corner):
-    channel = Channel(TRANSFER, corner)
+    channel = Channel(TRANSFER, corner, nodesets=True)
     try:
         channel.set(light=1)
-        return sweep(channel.session, lambda: channel.op("v(vout)", "v(vref)"))
+        return sweep(channel.session, lambda position: channel.op("v(vout)", "v(vref)", point=f"position {position:g}"))
     finally:
         channel.close()
 
@@ -73,7 +72,7 @@ def model_transfer(corner, values):
     (pathlib.Path(corner["dir"]) / "model.sp").write_text(deck)
     session = SpiceSession(directory=corner["dir"])
 
-    def op():
+    def op(position):
         session.op()
         vout, vref = (float(session.value(name)) for name in ("v(vout)", "v(vref)"))
         found = state_problems([(vout - vref) * 1e3], [])

@@ -17,6 +17,14 @@ class SpiceError(RuntimeError):
     pass
 
 
+class FlaggedPoint(SpiceError):
+    """An operating point that ngspice ended but flagged; lines holds the flags."""
+
+    def __init__(self, lines):
+        super().__init__("ngspice flagged the operating point:\n" + "\n".join(lines[:20]))
+        self.lines = lines
+
+
 # ERROR PATTERNS
 # A failed operating point falls back to a transient op without saying so in its
 # result, so the fallback itself counts as a failure.
@@ -238,7 +246,7 @@ class SpiceSession:
         lines = self.command("op")
         flagged = op_flags(lines)
         if flagged:
-            raise SpiceError("ngspice flagged the operating point:\n" + "\n".join(flagged[:20]))
+            raise FlaggedPoint(flagged)
         return lines
 
     def tran(self, step, stop, start=None, max_step=None, uic=False):
@@ -322,6 +330,11 @@ class SpiceSession:
 def op_flags(lines):
     """The lines of an operating point's output that cast doubt on it."""
     return [line for line in lines if any(pattern.search(line) for _, pattern in FLAGS)]
+
+
+def flag_names(lines):
+    """What the flag lines say, in the words of check_state, for example 'voltage beyond vmax'."""
+    return [what for what, pattern in FLAGS if any(pattern.search(line) for line in lines)]
 
 
 def _catching_output(action, lines):
