@@ -294,8 +294,8 @@ Results). The start-up benches ramp VREF as min(1.2 V, VDD + 0.3 V).
 - layout/ holds the KLayout script that draws shrike_core, the placement check that reads it back
   from the GDS, and the script of its plot
 - top/shrike_channel.spice joins the blocks
-- benches/ holds the ngspice decks, their shared includes and the command benches (error.py,
-  inject.py, model.py, logic.py, reload.py, flow.py)
+- benches/ holds the ngspice decks, their shared includes and the command benches (transfer.py,
+  scale.py, trim.py, error.py, inject.py, model.py, logic.py, reload.py, flow.py)
 - rtl/ holds the controller and the trim register, their self-checking benches, the reset test
   and the d_cosim wrappers
 - model/ holds the Verilog-A model of the channel, which `make model` compiles with OpenVAF
