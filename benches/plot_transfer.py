@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
-"""Plot the transfer bench's error against spot position from its ngspice log."""
+"""Plot the transfer bench's error against spot position from its log."""
 
 import pathlib
 import re
 import sys
 
-ROW = re.compile(r"^\d+\s+(\S+)\s+(\S+)\s*$")
+ROW = re.compile(r"^position\s+(\S+)\s+error\s+(\S+)\s+mV\s*$")
 
 
 def read_error(log):
-    """Spot positions and errors (mV) from the 'print x err' table of a transfer log."""
-    text = pathlib.Path(log).read_text(errors="replace")
-    if "Index" not in text or " err" not in text:
-        raise ValueError(f"{log}: no position and error table")
-    table = text[text.index(" err"):]
-    points = [(float(m[1]), float(m[2])) for m in map(ROW.match, table.split("\n")) if m]
+    """Spot positions and errors (mV) from the 'position X error E mV' lines of a transfer log."""
+    points = []
+    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+        if not line.startswith("position "):
+            continue
+        match = ROW.match(line)
+        if not match:
+            raise ValueError(f"{log}: unparsed line {line!r}")
+        points.append((float(match[1]), float(match[2])))
     if len(points) != 29:
         raise ValueError(f"{log}: {len(points)} positions where 29 were expected")
     return points
@@ -22,7 +25,7 @@ def read_error(log):
 
 def netlist_label(log):
     """'extracted core' where the run simulated an extracted netlist, else 'schematic'. The
-    netlists sit beside the spec folder of the run: OUT/netlists and OUT/spec/transfer/tt/run.log."""
+    netlists sit beside the spec folder of the run: OUT/netlists and OUT/spec/transfer/tt/command.log."""
     folder = pathlib.Path(log).resolve().parents[3] / "netlists"
     netlists = sorted(folder.glob("*.spice"))
     if not netlists:
@@ -36,7 +39,7 @@ def main(folder, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    logs = sorted(pathlib.Path(folder).glob("**/transfer/tt/run.log"), key=lambda path: path.stat().st_mtime)
+    logs = sorted(pathlib.Path(folder).glob("**/transfer/tt/command.log"), key=lambda path: path.stat().st_mtime)
     if not logs:
         raise SystemExit(f"no transfer run log under {folder}")
     points = read_error(logs[-1])

@@ -10,11 +10,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import crossings  # noqa: E402
-from signoff_runs import RecordError, describe_netlists, exit_status, figure, netlists, revision  # noqa: E402
+from signoff_runs import RecordError, describe_netlists, exit_status, figure, netlists, revision, sample_log  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 POSITION_LINE = re.compile(r"^position\s+(\S+)\s+error\s+(\S+)\s+mV\s*$")
-TABLE_LINE = re.compile(r"^\s*(\d+)\s+(\S+)\s*$")
+CODE_LINE = re.compile(r"^code\s+(\d+)\s+vout\s+(\S+)\s+V\s*$")
 
 
 # RUN OUTPUT
@@ -58,18 +58,18 @@ def position_errors(log):
 
 
 def trim_outputs(log):
-    """VOUT at codes 0 to 31, from the 'print output' table of the trim bench."""
-    text = Path(log).read_text(errors="replace")
-    head = re.search(r"^Index\s+output\s*$", text, re.M)
-    if not head:
-        raise RecordError(f"{log}: no output table")
+    """VOUT at codes 0 to 31, from the 'code N vout V V' lines of the trim bench."""
     values = {}
-    for line in text[head.end():].splitlines():
-        match = TABLE_LINE.match(line)
-        if match:
-            values[int(match[1])] = number(match[2], log)
-        elif values and line.strip() and not line.startswith("-"):
-            break
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if not line.startswith("code "):
+            continue
+        match = CODE_LINE.match(line)
+        if not match:
+            raise RecordError(f"{log}: unparsed line {line!r}")
+        code = int(match[1])
+        if code in values:
+            raise RecordError(f"{log}: code {code} printed twice")
+        values[code] = number(match[2], log)
     if sorted(values) != list(range(32)):
         raise RecordError(f"{log}: {len(values)} codes where 32 were expected")
     return [values[code] for code in range(32)]
@@ -163,7 +163,7 @@ def plot_trim(plt, build, label, output):
     figure_, axes = figure_axes(plt)
     for corner in CORNERS:
         folder = run_folder(build, "trim", corner)
-        vout = trim_outputs(folder / "run.log")
+        vout = trim_outputs(sample_log(folder))
         centre = vout[16]
         axes.plot(range(32), [(v - centre) * 1e3 for v in vout], "o-", markersize=2.5, label=corner)
     axes.set_xlabel("trim code")

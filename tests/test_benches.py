@@ -90,12 +90,13 @@ def test_worst_error_refuses_missing_readings():
 
 # TRANSFER PLOT
 def transfer_log(tmp_path, rows=29, garble=None):
-    lines = ["offset_mv = -3.81e-01", "Index   x               err", "-" * 80]
-    lines += [f"{k}\t{k / 4:.10e}\t{0.1 * k - 1:.10e}\t" for k in range(rows)]
+    lines = ["retry: position 1.25 flagged (voltage beyond vmax) at gminfactor=2, op repeated at gminfactor=3"]
+    lines += [f"position {k / 4:.2f} error {0.1 * k - 1:+.4f} mV" for k in range(rows)]
+    lines += ["offset_mv = 0.4", "error_mv = 1.4"]
     text = "\n".join(lines) + "\n"
     if garble:
         text = text.replace(*garble)
-    path = tmp_path / "run.log"
+    path = tmp_path / "command.log"
     path.write_text(text)
     return path
 
@@ -107,7 +108,8 @@ def test_transfer_table_read(tmp_path):
     assert points[28] == pytest.approx((7.0, 1.8))
 
 
-@pytest.mark.parametrize("rows, garble", [(28, None), (29, ("5\t1.25", "5\t1.2.5")), (29, ("err", "e"))])
+@pytest.mark.parametrize("rows, garble", [(28, None), (29, ("position 1.25", "position 1.2.5")),
+                                          (29, ("position 1.50 error -0.4000 mV", "position 1.50 error -0.4000"))])
 def test_transfer_table_missing_or_garbled(tmp_path, rows, garble):
     with pytest.raises(ValueError):
         plot_transfer.read_error(transfer_log(tmp_path, rows, garble))
@@ -115,7 +117,7 @@ def test_transfer_table_missing_or_garbled(tmp_path, rows, garble):
 
 # NETLIST OF THE PLOTTED RUN
 def test_plot_names_the_extracted_core(tmp_path):
-    log = tmp_path / "spec" / "transfer" / "tt" / "run.log"
+    log = tmp_path / "spec" / "transfer" / "tt" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text("")
     (tmp_path / "netlists").mkdir()
@@ -126,7 +128,7 @@ def test_plot_names_the_extracted_core(tmp_path):
 
 
 def test_plot_without_netlists_fails(tmp_path):
-    log = tmp_path / "spec" / "transfer" / "tt" / "run.log"
+    log = tmp_path / "spec" / "transfer" / "tt" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text("")
     with pytest.raises(ValueError):

@@ -32,28 +32,40 @@ def test_short_or_garbled_error_log_fails(tmp_path, count, garble):
 
 
 # TRIM BENCH
-def trim_log(path, codes=32):
-    table = "\n".join(f"{k}\t{1.2 + 0.023 - 0.0015 * k:.6e}" for k in range(codes))
-    path.write_text("range_up_mv = 23\n-----\nIndex   output\n-----\n" + table + "\n\nstep_mv = 1.5\n")
+def trim_log(path, codes=32, garble=None):
+    lines = ["retry: code 7 flagged (singular matrix) at gminfactor=2, op repeated at gminfactor=3"]
+    lines += [f"code {k} vout {1.2 + 0.023 - 0.0015 * k:.7f} V" for k in range(codes)]
+    lines += ["range_up_mv = 24", "step_mv = 1.5"]
+    if garble is not None:
+        lines[1 + garble] = f"code {garble} vout about 1.2 V"
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def test_trim_table(tmp_path):
-    vout = trim_outputs(trim_log(tmp_path / "run.log"))
+    vout = trim_outputs(trim_log(tmp_path / "command.log"))
     assert len(vout) == 32
     assert vout[0] == pytest.approx(1.223)
     assert vout[0] > vout[31]
     assert (vout[0] - vout[1]) * 1e3 == pytest.approx(1.5)
 
 
-def test_short_trim_table_fails(tmp_path):
+@pytest.mark.parametrize("codes, garble", [(31, None), (32, 5)])
+def test_short_or_garbled_trim_table_fails(tmp_path, codes, garble):
     with pytest.raises(RecordError):
-        trim_outputs(trim_log(tmp_path / "run.log", codes=31))
+        trim_outputs(trim_log(tmp_path / "command.log", codes, garble))
 
 
 def test_missing_trim_table_fails(tmp_path):
-    path = tmp_path / "run.log"
+    path = tmp_path / "command.log"
     path.write_text("step_mv = 1.5\n")
+    with pytest.raises(RecordError):
+        trim_outputs(path)
+
+
+def test_trim_code_printed_twice_fails(tmp_path):
+    path = trim_log(tmp_path / "command.log")
+    path.write_text(path.read_text() + "code 3 vout 1.2000000 V\n")
     with pytest.raises(RecordError):
         trim_outputs(path)
 
