@@ -343,3 +343,19 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   names its corners.
 - Fix: both rows name tt, ss_cold and ff_hot. `signoff sim signoff/shrike.toml trim` then
   gives 30 samples, the largest step 2.42 mV at ff_hot sample 10.
+
+## Flagged operating points in the transfer benches
+
+- Failure: `signoff sim signoff/shrike.toml transfer --corner tt` left untrimmed_offset not
+  measured, because check_state rejected sample 4. ngspice had printed vmax warnings for
+  xcore.xrs13 during the gmin steps of position 5.25, though the point ended in the sane
+  state. ff_hot sample 1 failed the same way.
+- Cause: about one operating point in 600 from the nodesets passes through a state with a
+  string node beyond the resistor's vmax, or a singular matrix, on its way down the gentle
+  gmin steps. A dc sweep is worse (its first point takes a plain Newton step, 3 of 11 runs
+  flagged), and no single gmin factor was clean on every die.
+- Fix: transfer, trim and scale are command benches on the channel session. Channel.op
+  repeats a flagged point at gminfactor 3, then 1.5, then 5, restores the deck's factor
+  afterwards and prints a "retry:" line naming the point. A point flagged on every path fails
+  the bench with each path's flags. Sample 4 now takes position 5.25 clean at gminfactor 3,
+  with the figures of the flagged deck (error_mv 1.5515 mV).
