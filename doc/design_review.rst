@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
 review of the plan found four more cases (C1 to C4), and a review of the first whole channel
 found L1 to L4 in runs of its benches. D1 is the drawn core, and T1 and T2 are findings of the
 runs of the model, the logic and its flow. A review of the finished channel as its users
-pick it up (a fresh clone, the tester's trim, the model, the drawn core) found U1 to U5.
+pick it up (a fresh clone, the tester's trim, the model, the drawn core) found U1 to U5. N1
+comes from the review of the plan for a faster centroid loop, and S1 to S7 from the runs of the
+channel and its drawn core that preceded it.
 Each finding is kept here with the bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
@@ -168,7 +170,7 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
        datasheet asks the host to wait 1 ms after an update. Holding each leg's drain at
        a fixed voltage would remove it.
      - ``reload`` reads the output at the end of each 1 ms phase and prints how long each
-       change took to settle.
+       change took to settle. Since S3 the own row ``code_change`` holds it to 1 ms.
    * - T2
      - The tester's 5 ns edges reach the logic block's inputs as 3.0 ns between 20% and
        80%, beyond the 2.5074 ns to which every standard-cell input is characterised. The
@@ -231,8 +233,82 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
        3.0 V, 70 C give 2.61 mV (sample 13), above 2.5 mV.
      - serious
      - Own rows ``trim_step_samples`` and ``trim_monotonic_samples`` run at all three
-       corners. The crossing at ss, 3.0 V, 70 C is not a corner of CI and stays on the
-       pending list until the mirror is redesigned.
+       corners. The crossing at ss, 3.0 V, 70 C is not a corner of CI. The mirror's
+       finer LSB (S2) is judged there by ``make montecarlo``.
      - ``trim`` over 10 fixed mismatch seeds at tt, ss_cold and ff_hot (2.42 mV at most,
        ff_hot sample 10, CI run named in the README); the run of 30 samples at ss_cold
        with 70 C named in the README and in signoff/pending (trim_step_ss_70c).
+   * - N1
+     - An amplifier that drives the mirror's gate bus and holds IA at VC (or VOUT) makes IA
+       follow VC, and the mirror copies M C_IA d(VC)/dt back into VC, a negative
+       capacitance that leaves the centroid loop 13 to 58 deg at code 31. IA also becomes
+       an integrator whose crossover scales with light.
+     - serious
+     - Not applicable as built. The faster loop keeps the mirror diode-connected, so no
+       amplifier holds IA and IA keeps the diode's conductance at every light level. The
+       loop is made faster at VC and at the input instead (S1).
+     - ``loop_network`` at codes 0, 16 and 31, at half, once and twice the test light
+       (row ``stability_network``) and with 2.4 nA on every input (own row
+       ``stability_network_bright``).
+   * - S1
+     - The small-signal bandwidth was 4.03 kHz at ff_hot against the 10 kHz stretch goal.
+       Three poles sat within a decade: VC (5 pF and 0.55 pF of wiring against about
+       130 nS), the mirror gate at IA, and the input node. The step response first moved
+       the wrong way.
+     - minor
+     - VC's cap_cmim is 0.34 pF, with 0.27 pF of shielded wiring, so the centroid loop
+       crosses over near 15 kHz and the IA pole stays far enough above it in the brightest
+       field. Each input amplifier's tail is doubled to 240 nA, which puts the row loop
+       near 20 kHz at 1 nA. The supply stays under 5 uA.
+     - ``ac`` (row ``bandwidth``) at every corner and at the crossings of the record;
+       ``loop_network``, ``loop_input``, ``loop_buffer``, ``startup``, ``dark``, ``scale``,
+       ``settle``, ``noise`` and ``supply`` rerun on the new circuit.
+   * - S2
+     - Thirty mismatch samples at ss, 3.0 V, 70 C gave a largest trim step of 2.61 mV,
+       above 2.5 mV, with a trim range of +29.2/-27.3 mV, far above 15 mV.
+     - serious
+     - 48 fixed mirror units a side in place of 40, so M = (48 + c)/(80 - c), the LSB is
+       about 12 % finer and the range still exceeds 15 mV. The trim procedure's LEGS and
+       the model follow.
+     - ``trim`` over 10 samples at tt, ss_cold and ff_hot in CI; ``make montecarlo``
+       runs ``trim`` over 30 samples at ss_3v0_70c of records/crossings.toml beside the
+       100 at tt (doc/montecarlo.md).
+   * - S3
+     - A code change disturbed VOUT by up to 81 mV (16 to 9), 598 mV at the shifters'
+       release (0 to 16), and settled within 0.1 mV only after up to 696 us. VC's Metal2
+       track lay 0.22 um from IA and LEG4 in every mirror row (299 fF to IA, 162 fF to
+       LEG4).
+     - minor
+     - VC runs on Metal5 over the VSS rails with VSS beneath it, IA and the legs on Metal3
+       under VSS plates, which leaves 10 fF from VC to IA and 3 fF to all legs. The
+       smaller VC now takes the charge of each leg's own wiring as the leg moves between
+       the mirror's sides, so a change still disturbs VOUT by some hundred mV. The host
+       waits 1 ms after an update.
+     - Own row ``code_change`` (16 to 0, 0 to 31, 16 to 31 and the shifters' release from
+       0 to 16, within 0.5 mV, at most 1 ms at every corner) and the printed row
+       ``code_change_disturbance``; the crossings of the record.
+   * - S4
+     - The cap_cmim's centre lay 2.2 um below the array's, so row 14 was uncovered while
+       its point-symmetric partner row 1 was covered.
+     - minor
+     - The 15 x 15 um cap sits beside the array, level with its centre, and covers no unit.
+     - ``signoff/core.toml`` (DRC, LVS, row ``core_centroid``); tests/test_placement.py.
+   * - S5
+     - The string and the eight pair wells lay up to 75 um from the nearest substrate tap.
+     - minor
+     - One substrate tap ring runs round the string and the pair block, with a shared
+       column between them.
+     - ``signoff/core.toml`` (DRC and LVS of the drawn core).
+   * - S6
+     - The core's VDD pin was a 1 x 1 um Metal1 island joined to nothing.
+     - minor
+     - VDD is drawn as an n-well guard ring round the NMOS mirror array, and LVS matches the
+       port.
+     - ``signoff/core.toml`` (LVS); tests/test_layout.py (ports).
+   * - S7
+     - Nothing covered the core against light, while each tail's 462 um2 n-well junction
+       sits on a node of about 1 nA (10 pA on tail 7 moved the centroid by 0.035 mV).
+     - minor
+     - The whole core is covered on VSS with TopMetal2 stripes 4.4 um wide at 2.2 um
+       gaps, with TopMetal1 on VSS under every gap.
+     - ``signoff/core.toml`` (DRC of the covered core).
