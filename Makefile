@@ -105,6 +105,7 @@ check: layout rtl model logic synth test
 # RECORDS OUTSIDE CI
 # Runs too long for CI, kept in doc/ by their generators. A missed row or a failed run
 # is recorded, so each run's exit status is kept beside its output in place of stopping.
+# The crossings run JOBS corners at once, one run each, since a run has no samples.
 JOBS ?= 2
 REVISION = git rev-parse --short HEAD; git status --porcelain -- cells top benches trim signoff records
 
@@ -115,17 +116,21 @@ CROSSING_RECORD ?= doc/crossings.md
 crossings: layout rtl model
 	mkdir -p $(BUILD)/crossings
 	($(REVISION)) > $(BUILD)/crossings/revision.txt
-	@for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
+	@running=0; \
+	for corner in $(CROSSINGS); do \
+		if [ $$running -ge $(JOBS) ]; then wait -n || true; running=$$((running - 1)); fi; \
+		( for bench in $(CROSSING_BENCHES); do \
 			run=$(BUILD)/crossings/$${corner}_$$bench; \
 			rm -f $$run.status; \
 			echo "== $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0"; \
 			status=0; \
-			$(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
+			$(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
 				--out $$run > $$run.txt 2>&1 || status=$$?; \
 			echo $$status > $$run.status; \
-		done; \
-	done
+		done ) & \
+		running=$$((running + 1)); \
+	done; \
+	wait
 	$(PYTHON) records/crossings.py --build $(BUILD)/crossings --corners "$(CROSSINGS)" \
 		--benches "$(CROSSING_BENCHES)" --output $(CROSSING_RECORD)
 
