@@ -7,7 +7,8 @@ found L1 to L4 in runs of its benches. D1 is the drawn core, and T1 and T2 are f
 runs of the model, the logic and its flow. A review of the finished channel as its users
 pick it up (a fresh clone, the tester's trim, the model, the drawn core) found U1 to U5. N1
 comes from the review of the plan for a faster centroid loop, and S1 to S7 from the runs of the
-channel and its drawn core that preceded it.
+channel and its drawn core that preceded it. N2 to N4 concern the two-axis subaperture cell,
+which is not built yet.
 Each finding is kept here with the bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
@@ -312,3 +313,25 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
      - The whole core is covered on VSS with TopMetal2 stripes 4.4 um wide at 2.2 um
        gaps, with TopMetal1 on VSS under every gap.
      - ``signoff/core.toml`` (DRC of the covered core).
+   * - N2
+     - The pixel junction puts 1.6 to 1.8 pF of each line's 2 pF between a row and the
+       columns and only 0.1 to 0.4 pF to ground, so with today's input loop on both axes
+       the common mode has a damping of 0.18 to 0.37.
+     - serious
+     - Not built yet. Each input loop of the cell must be designed for its real ground
+       capacitance.
+     - None yet. The cell and this case stand in signoff/pending (shrike_cell,
+       review_N2).
+   * - N3
+     - On a supply ramp with 100 pA a line, the columns are left low with their mirrors
+       cut off and recover through photocurrent in about 1.8 ms.
+     - serious
+     - Not built yet. Every row and column is to be held at VREF through a switch during
+       power-up and released from the bias start-up.
+     - None yet (signoff/pending, review_N3).
+   * - N4
+     - The complementary column core moves VOUT by +nU_T ln M, so the trim procedure would
+       double a column offset instead of cancelling it.
+     - serious
+     - Not built yet. In shrike_core_col TRIMk high is to steer leg k to the diode side.
+     - None yet (signoff/pending, review_N4).

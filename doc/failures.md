@@ -384,3 +384,49 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   afterwards and prints a "retry:" line naming the point. A point flagged on every path fails
   the bench with each path's flags. Sample 4 now takes position 5.25 clean at gminfactor 3,
   with the figures of the flagged deck (error_mv 1.5515 mV).
+
+## Centroid loop at 4 kHz
+
+- Failure: the small-signal bandwidth was 4.03 kHz at ff_hot with the extracted core, against
+  the 10 kHz stretch goal, and the step response moved the wrong way for about 20 us.
+- Cause: three poles within a decade. VC carried 5 pF and 0.55 pF of wiring against about
+  130 nS of pair transconductance, the mirror gate at IA sat near 6 kHz, and the input node
+  near 11 kHz.
+- Fix: VC's cap_cmim is 0.34 pF and its wiring 0.27 pF, so the centroid loop crosses over
+  near 15 kHz, and each input amplifier's tail is doubled to 240 nA, which puts the row loop
+  near 20 kHz at 1 nA. The mirror stays diode-connected, so IA keeps a conductance that grows
+  with light and the brightest field still keeps 45 deg (own row `stability_network_bright`).
+  A run of `signoff sim signoff/shrike.toml ac --corner ff_hot` on the extracted core gives
+  13.9 kHz.
+
+## Trim step at 70 C
+
+- Failure: thirty mismatch samples at ss, 3.0 V, 70 C gave a largest trim step of 2.61 mV,
+  above 2.5 mV, with the range at +29.2/-27.3 mV.
+- Cause: the step is nU_T times the log of one leg unit's ratio, so it grows with absolute
+  temperature, and 40 fixed units left the nominal LSB near 1.6 mV at 70 C with unit
+  mismatch on top.
+- Fix: 48 fixed units a side, M = (48 + c)/(80 - c). The LSB is about 12 % finer and the
+  range still exceeds 15 mV each way. `make montecarlo` judges it over 30 samples at
+  ss_3v0_70c.
+
+## VC coupled to IA and the legs in the drawing
+
+- Failure: the extraction gave VC 299 fF to IA and 162 fF to LEG4, and a code change moved
+  VOUT by up to 81 mV.
+- Cause: VC's Metal2 track ran between IA and LEG4 at 0.22 um in all 14 mirror rows.
+- Fix: VC runs on Metal5 over the VSS rails with VSS below it, and IA and the legs run on
+  Metal3 under VSS plates. The extraction now gives 10 fF to IA and 3 fF to all legs.
+
+## Code change slower than its aim
+
+- Failure: with the small VC, a change from code 16 to 0 still moves VOUT by 344 mV and the
+  change from 0 to 31 settles within 0.5 mV after 258 us at ff_hot, above the 200 us aim
+  (`signoff sim signoff/shrike.toml code_change --corner ff_hot`, extracted core). The
+  row's 1 ms limit is met.
+- Cause: each leg's drain wiring (24 fF for leg 0 up to 237 fF for leg 4) swings by about
+  0.7 V between the diode side and VC when its switch moves, and that charge now meets
+  0.6 pF at VC in place of 5.5 pF.
+- Not fixed: an amplifier that holds IA at VREF would leave each leg a swing of only
+  VOUT - VREF, but it adds a loop whose crossover scales with light (design review N1), and
+  the code is loaded once after power-up, with a 1 ms wait.
