@@ -196,7 +196,7 @@ class Channel:
         sane state. Where ngspice flags it, it is repeated along each of the other gmin
         paths in turn, with a line that names the point, and refused only where every
         path is flagged. The deck's gmin factor is restored after a repeat."""
-        self.searched(point)
+        self.clean_op(point)
         vout, vref, high, low = (float(self.session.value(name)) for name in
                                  ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)"))
         found = state_problems([(vout - vref) * 1e3], [(high - low) * 1e3])
@@ -204,7 +204,7 @@ class Channel:
             raise SpiceError("false operating point: " + "; ".join(found))
         return [float(self.session.value(name)) for name in names]
 
-    def searched(self, point):
+    def clean_op(self, point):
         factors = (self.gmin_factor,) + tuple(factor for factor in RETRY_GMIN_FACTORS if factor != self.gmin_factor)
         found = []
         try:

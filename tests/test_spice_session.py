@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from spice_session import SpiceError, SpiceSession, find_spiceinit, op_flags  # noqa: E402
+from spice_session import FlaggedPoint, SpiceError, SpiceSession, find_spiceinit, flag_names, op_flags  # noqa: E402
 
 DIVIDER = """resistor divider
 V1 IN 0 3
@@ -90,6 +90,15 @@ def test_operating_point_flags(line):
              "No. of Data Rows : 1"]
     assert op_flags(clean) == []
     assert op_flags(clean[:1] + [line] + clean[1:]) == [line]
+
+
+def test_flags_are_named():
+    lines = ["Warning: singular matrix:  check node xchan.xopen.xbias.rx16",
+             "OSDI(debug) n.xchan.xopen.xcore.xrs9.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax"]
+    assert flag_names(lines) == ["singular matrix", "voltage beyond vmax"]
+    assert flag_names(["No. of Data Rows : 1"]) == []
+    flagged = FlaggedPoint(lines)
+    assert isinstance(flagged, SpiceError) and flagged.lines == lines
 
 
 def test_clean_operating_point_passes(session):

@@ -357,5 +357,7 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 - Fix: transfer, trim and scale are command benches on the channel session. Channel.op
   repeats a flagged point at gminfactor 3, then 1.5, then 5, restores the deck's factor
   afterwards and prints a "retry:" line naming the point. A point flagged on every path fails
-  the bench with each path's flags. Sample 4 now takes position 5.25 clean at gminfactor 3,
-  with the figures of the flagged deck (error_mv 1.5515 mV).
+  the bench with each path's flags. Sample 4 at tt now takes position 5.25 clean at
+  gminfactor 3, with the figures of the flagged deck (error_mv 1.5515 mV). Sample 1 at ff_hot
+  is flagged at 2 and at 3 on position 0.75 and is clean at 1.5, so one extra path is not
+  enough.
