@@ -327,7 +327,7 @@ Results). The start-up benches ramp VREF as min(1.2 V, VDD + 0.3 V).
   from the GDS, and the script of its plot
 - top/shrike_channel.spice joins the blocks
 - benches/ holds the ngspice decks, their shared includes and the command benches (transfer.py,
-  scale.py, trim.py, error.py, inject.py, model.py, logic.py, reload.py, flow.py)
+  scale.py, trim_codes.py, error.py, inject.py, model.py, logic.py, reload.py, flow.py)
 - rtl/ holds the controller and the trim register, their self-checking benches, the reset test
   and the d_cosim wrappers
 - model/ holds the Verilog-A model of the channel, which `make model` compiles with OpenVAF
