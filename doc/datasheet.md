@@ -296,10 +296,10 @@ The Verilog-A model model/shrike_channel.va takes its parameters from block simu
 corner (doc/model.md) and covers the sweeps that are too long for transistors (doc/sweeps.md).
 Against the transistors on the 29 positions of the transfer at code 16 it lies within
 0.13 mV at tt, 0.19 mV at ss_cold and 0.11 mV at ff_hot (row `model`, CI run above). With the
-tt parameters, the sweeps at code 16 give a worst error against the ideal moment of 1.49 mV
+tt parameters, the sweeps at code 16 give a worst error against the ideal moment of 1.50 mV
 over spot positions in steps of 1/64 of a pitch, 1.44 mV over Gaussian spots of sigma 0.3 to
 2 pitches, and 1.86 mV over backgrounds of 0 to 1 nA, each at the end of the range
-(`make sweeps`, commit 3b48a41, model). The trim centres this shape, as the error plot shows.
+(`make sweeps`, commit 0155ab2, model). The trim centres this shape, as the error plot shows.
 
 ## Layout
 
