@@ -103,22 +103,26 @@ order. The test also draws a copy patched to swap one A and one B half of pair 3
 
 ## Results
 
-Every figure below comes from the CI run (`make check`, which runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 1aac474, which took 18 minutes on 8 cores. The channel rows
-simulate the extracted shrike_core with the other blocks schematic, which the sign-off prints
-as "on the schematic". Each figure is the worst over the corners tt, ss_cold and ff_hot, and
-over the 10 fixed mismatch samples where a row has them. The rows after the locked ones are
-the project's own, from the design reviews. Both configurations gave SIGNOFF PASS in that run, and
-only the stretch bandwidth, which gates nothing, is missed. doc/datasheet.md gives the same figures with their margins.
+Every figure below comes from the CI run (`.ci/run`, whose `make check` runs `signoff run` on
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit f202b03 with an empty
+HOME. It used 232 CPU-minutes (13833 s user and 67 s system, as `/usr/bin/time -v` printed
+them) and took 59 minutes on 8 cores, while the records' runs of `make montecarlo` and
+`make crossings` shared the machine. That CPU time is above the 180 CPU-minutes that CI is
+meant to stay within, and signoff/pending lists it. The channel rows simulate the extracted
+shrike_core with the other blocks schematic, which the sign-off prints as "on the schematic".
+Each figure is the worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed
+mismatch samples where a row has them. The rows after the locked ones are the project's own,
+from the design reviews. Both configurations gave SIGNOFF PASS in that run, and every row,
+the stretch goals included, is met. doc/datasheet.md gives the same figures with their margins.
 
 The drawn core alone (signoff/core.toml, extracted layout):
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | DRC errors, KLayout deck of the PDK | 0 | 0 | | met |
-| LVS against cells/shrike_core.spice | match | match, 153 devices and 25 ports | | met |
-| core alone at code 16, largest centroid error over spot positions 0, 2.25, 3.5 and 7 (tanh compression 1.70 mV plus half a trim step 0.90 mV) | at most 2.6 mV | 1.44 mV | ss_cold | met on the extracted core |
-| area of the bounding box | none | 21,620 um2 | | 146 x 149 um |
+| LVS against cells/shrike_core.spice | match | match, 169 devices and 25 ports | | met |
+| core alone at code 16, largest centroid error over spot positions 0, 2.25, 3.5 and 7 (tanh compression 1.70 mV plus half a trim step 0.90 mV) | at most 2.6 mV | 1.45 mV | ss_cold | met on the extracted core |
+| area of the bounding box | none | 24,598 um2 | | 148 x 166 um |
 
 The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 
@@ -126,56 +130,60 @@ The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 |---|---|---|---|---|
 | centroid transfer error, offset removed, typical | at most 4 mV | 0.990 mV | tt | met |
 | centroid transfer error, offset removed, every corner | at most 4 mV | 1.14 mV | ss_cold | met |
-| centroid error against the ideal first moment, every spot position, after trim, across mismatch seeds | at most 4 mV | 2.74 mV | ss_cold sample 10 | met |
-| stretch: error after trim at most 3 mV | at most 3 mV | 2.74 mV | ss_cold sample 10 | met (stretch) |
-| trim range above the untrimmed code | at least 15 mV | 23.4 mV | ss_cold | met |
-| trim range below the untrimmed code | at least 15 mV | 21.8 mV | ss_cold | met |
-| largest output step between neighbouring trim codes | at most 2.5 mV | 1.89 mV | ff_hot | met |
+| centroid error against the ideal first moment, every spot position, after trim, across mismatch seeds | at most 4 mV | 2.73 mV | ss_cold sample 3 | met |
+| stretch: error after trim at most 3 mV | at most 3 mV | 2.73 mV | ss_cold sample 3 | met (stretch) |
+| trim range above the untrimmed code | at least 15 mV | 20.3 mV | ss_cold | met |
+| trim range below the untrimmed code | at least 15 mV | 19.0 mV | ss_cold | met |
+| largest output step between neighbouring trim codes | at most 2.5 mV | 1.62 mV | ff_hot | met |
 | 1 where the output moves one way at every code step | at least 1 | 1 | every corner | met |
-| untrimmed offset, printed | no limit | -1.14 to -0.05 mV | tt, 10 samples | measured (stretch) |
-| centroid shift when all currents are scaled by 0.5 and by 2 | at most 2 mV | 0.272 mV | ss_cold | met |
-| settling to 5% of the step after an end-to-end spot jump, 200 pA background | at most 200 us | 144 us | ff_hot | met |
-| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting, against its position | at most 5 mV | 1.38 mV | ff_hot | met |
-| supply current, typical, 3.3 V, 27 C | at most 6 uA | 3.69 uA | tt | met |
-| stretch: small-signal bandwidth, 1 nA spot over 200 pA background | at least 10 kHz | 4.03 kHz | ff_hot | missed (stretch) |
-| phase margin of the regulated input mirror's loop, 0.1 to 2.4 nA per input | at least 45 deg | 68.3 deg | ss_cold | met |
-| phase margin of the centroid loop through the error node and the buffer, at every light level | at least 45 deg | 75.0 deg | ff_hot | met |
-| phase margin of the Miller buffer as a follower into 10 pF | at least 60 deg | 73.7 deg | ff_hot | met |
+| untrimmed offset, printed | no limit | -1.37 to +0.22 mV | tt, 10 samples | measured (stretch) |
+| centroid shift when all currents are scaled by 0.5 and by 2 | at most 2 mV | 0.274 mV | ss_cold | met |
+| settling to 5% of the step after an end-to-end spot jump, 200 pA background | at most 200 us | 82 us | tt | met |
+| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting, against its position | at most 5 mV | 1.26 mV | ff_hot | met |
+| supply current, typical, 3.3 V, 27 C | at most 6 uA | 4.61 uA | tt | met |
+| stretch: small-signal bandwidth, 1 nA spot over 200 pA background | at least 10 kHz | 13.9 kHz | ff_hot | met (stretch) |
+| phase margin of the regulated input mirror's loop, 0.1 to 2.4 nA per input | at least 45 deg | 54.8 deg | ff_hot | met |
+| phase margin of the centroid loop through the error node and the buffer, at every light level, codes 0, 16 and 31 | at least 45 deg | 71.1 deg | ss_cold | met |
+| phase margin of the Miller buffer as a follower into 10 pF | at least 60 deg | 71.8 deg | ff_hot | met |
 | phase margin of the amplifier that sets the string current from VREF | at least 45 deg | 62.0 deg | tt | met |
-| from the end of a supply ramp until the output holds within 2 mV of its final value, 1 nA spot over 200 pA | at most 1000 us | 365 us | ff_hot tramp=1e-05 | met |
-| Verilog-A model against transistors on the centroid transfer | at most 1.5 mV | 0.185 mV | ss_cold | met |
+| from the end of a supply ramp until the output holds within 2 mV of its final value, 1 nA spot over 200 pA | at most 1000 us | 270 us | ff_hot tramp=1e-05 | met |
+| Verilog-A model against transistors on the centroid transfer | at most 1.5 mV | 0.187 mV | ss_cold | met |
 | self-checking bench failures | at most 0 | 0 | tt | met |
 | outputs unknown after reset | at most 0 | 0 | tt | met |
 | worst setup slack, slow and fast corners | at least 0 ns | 5997 ns | tt (slow library) | met |
 | worst hold slack, slow and fast corners | at least 0 ns | 0.0912 ns | tt (fast library) | met |
 | routing, DRC and antenna violations | at most 0 | 0 | tt | met |
-| every row against VREF 2 ms after an all-dark power-up (dark-row pull-down) | at most 50 mV | 20.6 mV | ff_hot | met |
-| each row's peak above its set point after a supply ramp (input clamp and pull-down) | at most 20 mV | 0.900 mV | ff_hot tramp=0.001 | met |
+| every row against VREF 2 ms after an all-dark power-up (dark-row pull-down) | at most 50 mV | 12.6 mV | ff_hot | met |
+| each row's peak above its set point after a supply ramp (input clamp and pull-down) | at most 20 mV | 1.39 mV | ff_hot tramp=1e-05 | met |
 | start-up after a 3 ms supply ramp, which the output already follows at the ramp's end | at most 1000 us | 0 us | every corner | met |
 | current from VREF through 1 kOhm, VDD and VDDD at 0 V, beyond the rating | no limit | 281 to 370 uA | ff_hot highest | measured (stretch) |
 | current from a stiff 1.2 V VREF, VDD and VDDD at 0 V, beyond the rating | no limit | 1636 to 2169 uA | ff_hot highest | measured (stretch) |
 | 20-80 % output transition of a tester input receiver into a buffer input and 20 fF | at most 2.5 ns | 0.473 ns | ss_cold | met |
 | output edges of a tester input receiver per input edge | exactly 1 | 1 | every corner | met |
-| integrated output noise from 1 Hz to 1 MHz, estimate from .noise | no limit | 111 uV | tt | measured (stretch) |
-| largest trim step over fixed mismatch seeds, every corner | at most 2.5 mV | 2.42 mV | ff_hot sample 10 | met |
+| integrated output noise from 1 Hz to 1 MHz, estimate from .noise | no limit | 205 uV | tt | measured (stretch) |
+| phase margin of the centroid loop with 2.4 nA on every input, codes 0, 16 and 31 | at least 45 deg | 52.5 deg | ss_cold | met |
+| largest trim step over fixed mismatch seeds, every corner | at most 2.5 mV | 1.84 mV | ff_hot sample 6 | met |
 | trim monotonic over fixed mismatch seeds, every corner | at least 1 | 1 | every corner and sample | met |
-| output after a power-up and a reload of the code through the logic block, against the same code applied directly | at most 0.3 mV | 0.000467 mV | tt | met |
+| output after a power-up and a reload of the code through the logic block, against the same code applied directly | at most 0.3 mV | 0.00079 mV | tt | met |
+| time from a code change (16 to 0, 0 to 31, 16 to 31, and 0 to 16 at the shifters' release) until the output is within 0.5 mV of its final value | at most 1000 us | 291 us | ff_hot (release) | met |
+| largest output disturbance during those code changes, printed | no limit | 631 mV | ff_hot (release) | measured (stretch) |
 
 The flow's violations count routing DRC, antenna, and max slew, capacitance and fanout. The
 KLayout deck of the routed logic block also fails 15 density and coverage rules, which judge
 the filled chip, and the flow bench prints them apart as `density_rules`.
 
 All four planted faults were caught in that run: the buffer's Miller capacitor 100 times too
-small fails the buffer's phase margin (1.4 deg), a trim leg drawn onto the wrong drain track
-fails LVS of the core, an input amplifier tail ten times too wide fails the supply row at 11.9 uA (in a run of the
-model bench on a patched copy at tt it also moved the extracted loop gain a0 from 6.3 to 43), and the trim register
-reset by the controller's reset fails the logic bench with 10 failures. In the same run the pytest tests
-applied the placement fault (one A and one B half of pair 3 swapped) to a copy of the layout
-script and found 0.49 mV on that pair, which LVS does not see.
+small fails the buffer's phase margin (1.2 deg), a trim leg drawn onto the wrong drain track
+fails LVS of the core, an input amplifier tail ten times too wide fails the supply row at
+20.9 uA, and the trim register reset by the controller's reset fails the logic bench with 10
+failures. In the same run the pytest tests applied the placement fault (one A and one B half
+of pair 3 swapped) to a copy of the layout script and found 0.49 mV on that pair, which LVS
+does not see.
 
-The stretch bandwidth is missed. The centroid loop crosses over near 4 kHz at this light,
-set by the 5 pF at VC against the pairs' transconductance, and the extraction adds 0.55 pF
-on VC. The error after trim meets the stretch goal of 3 mV.
+The code change meets its 1 ms row but not the 200 us that we aim at. The change from 0 to 31
+settles in 258 us and the release of the shifters in 291 us at ff_hot, because each trim
+leg's drain wiring swings by about 0.7 V between the mirror's sides and shares its charge
+with the 0.6 pF at VC (doc/failures.md).
 
 The plot below is the transfer error at tt after the mean offset is taken out, from
 `make sim` on the same circuits (extracted core). The datasheet's curves come from

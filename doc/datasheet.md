@@ -90,7 +90,7 @@ given under Electrical characteristics.
 ## Electrical characteristics
 
 Every figure in this section comes from the CI run (`make check`, which runs `signoff run`
-on signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 1aac474, where both gave SIGNOFF PASS. The channel's
+on signoff/core.toml and signoff/shrike.toml) on a clean clone of commit f202b03, where both gave SIGNOFF PASS. The channel's
 rows simulate the extracted shrike_core with the other analog blocks schematic, which the
 sign-off prints as "on the schematic". Each figure is the worst over the corners tt, ss_cold and
 ff_hot (3.0 V, 0 C, wcs passives and 3.6 V, 70 C, bcs passives), and over 10 fixed mismatch
@@ -100,47 +100,50 @@ samples where the row has them. The margin is the distance to the limit.
 
 | parameter | limit | result | margin | worst at | from |
 |---|---|---|---|---|---|
-| centroid error against the ideal first moment after trim, every spot position, 10 mismatch samples | at most 4 mV | 2.74 mV | 1.26 mV | ss_cold, sample 10 | extracted core |
-| the same, stretch goal | at most 3 mV | 2.74 mV | 0.26 mV | ss_cold, sample 10 | extracted core |
+| centroid error against the ideal first moment after trim, every spot position, 10 mismatch samples | at most 4 mV | 2.73 mV | 1.27 mV | ss_cold, sample 3 | extracted core |
+| the same, stretch goal | at most 3 mV | 2.73 mV | 0.27 mV | ss_cold, sample 3 | extracted core |
 | transfer error with the mean offset removed, code 16, typical | at most 4 mV | 0.99 mV | 3.01 mV | tt | extracted core |
 | transfer error with the mean offset removed, code 16, every corner | at most 4 mV | 1.14 mV | 2.86 mV | ss_cold | extracted core |
-| untrimmed offset, 10 mismatch samples | printed | -1.14 to -0.05 mV | | tt | extracted core |
+| untrimmed offset, 10 mismatch samples | printed | -1.37 to +0.22 mV | | tt | extracted core |
 | centroid shift with every current scaled by 0.5 and by 2 | at most 2 mV | 0.27 mV | 1.73 mV | ss_cold | extracted core |
-| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting | within 5 mV | 1.38 mV | 3.62 mV | ff_hot | extracted core, RTL in co-simulation |
+| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting | within 5 mV | 1.26 mV | 3.74 mV | ff_hot | extracted core, RTL in co-simulation |
 | model against transistors on the transfer, 29 positions, code 16 | within 1.5 mV | 0.19 mV | 1.31 mV | ss_cold | model and extracted core |
 
 ### Trim
 
 | parameter | limit | result | margin | worst at | from |
 |---|---|---|---|---|---|
-| trim range above the untrimmed code | at least 15 mV | 23.4 mV | 8.4 mV | ss_cold | extracted core |
-| trim range below the untrimmed code | at least 15 mV | 21.8 mV | 6.8 mV | ss_cold | extracted core |
-| largest step between neighbouring codes | at most 2.5 mV | 1.89 mV | 0.61 mV | ff_hot | extracted core |
-| largest step, 10 mismatch samples at each corner | at most 2.5 mV | 2.42 mV | 0.08 mV | ff_hot, sample 10 | extracted core |
+| trim range above the untrimmed code | at least 15 mV | 20.3 mV | 5.3 mV | ss_cold | extracted core |
+| trim range below the untrimmed code | at least 15 mV | 19.0 mV | 4.0 mV | ss_cold | extracted core |
+| largest step between neighbouring codes | at most 2.5 mV | 1.62 mV | 0.88 mV | ff_hot | extracted core |
+| largest step, 10 mismatch samples at each corner | at most 2.5 mV | 1.84 mV | 0.66 mV | ff_hot, sample 6 | extracted core |
 | monotonic, nominal die and 10 mismatch samples | monotonic | monotonic | | every corner and sample | extracted core |
-| output after power-up and a reload through the logic, against the code applied directly | within 0.3 mV | 0.0005 mV | 0.30 mV | tt | extracted core, RTL in co-simulation |
+| output after power-up and a reload through the logic, against the code applied directly | within 0.3 mV | 0.0008 mV | 0.30 mV | tt | extracted core, RTL in co-simulation |
 
 ### Dynamics and supply
 
 | parameter | limit | result | margin | worst at | from |
 |---|---|---|---|---|---|
-| settling to 5% after an end-to-end spot jump, 200 pA background | at most 200 us | 144 us | 56 us | ff_hot | extracted core |
-| small-signal bandwidth, 1 nA spot over 200 pA (stretch goal) | at least 10 kHz | 4.03 kHz | missed by 5.97 kHz | ff_hot | extracted core |
-| supply current, tt, 3.3 V, 27 C | at most 6 uA | 3.69 uA | 2.31 uA | tt | extracted core |
-| output noise, 1 Hz to 1 MHz (estimate from .noise) | printed | 111 uV rms | | tt | extracted core |
+| settling to 5% after an end-to-end spot jump, 200 pA background | at most 200 us | 82 us | 118 us | tt | extracted core |
+| settling within 0.5 mV after a code change (16 to 0, 0 to 31, 16 to 31) or the shifters' release (0 to 16) | at most 1000 us | 291 us | 709 us | ff_hot, release | extracted core |
+| largest output disturbance during those code changes | printed | 631 mV | | ff_hot, release | extracted core |
+| small-signal bandwidth, 1 nA spot over 200 pA (stretch goal) | at least 10 kHz | 13.9 kHz | 3.9 kHz | ff_hot | extracted core |
+| supply current, tt, 3.3 V, 27 C | at most 6 uA | 4.61 uA | 1.39 uA | tt | extracted core |
+| output noise, 1 Hz to 1 MHz (estimate from .noise) | printed | 205 uV rms | | tt | extracted core |
 
 ### Stability and start-up
 
 | parameter | limit | result | margin | worst at | from |
 |---|---|---|---|---|---|
-| phase margin of the input mirror's loop, 0.1 to 2.4 nA | at least 45 deg | 68.3 deg | 23.3 deg | ss_cold | extracted core |
-| phase margin of the centroid loop, every light level | at least 45 deg | 75.0 deg | 30.0 deg | ff_hot | extracted core |
-| phase margin of the buffer as a follower into 10 pF | at least 60 deg | 73.7 deg | 13.7 deg | ff_hot | extracted core |
+| phase margin of the input mirror's loop, 0.1 to 2.4 nA | at least 45 deg | 54.8 deg | 9.8 deg | ff_hot | extracted core |
+| phase margin of the centroid loop, half to twice the test light, codes 0, 16 and 31 | at least 45 deg | 71.1 deg | 26.1 deg | ss_cold | extracted core |
+| phase margin of the centroid loop, 2.4 nA on every input, codes 0, 16 and 31 | at least 45 deg | 52.5 deg | 7.5 deg | ss_cold | extracted core |
+| phase margin of the buffer as a follower into 10 pF | at least 60 deg | 71.8 deg | 11.8 deg | ff_hot | extracted core |
 | phase margin of the string-current amplifier | at least 45 deg | 62.0 deg | 17.0 deg | tt | extracted core |
-| start-up after 10 us and 1 ms supply ramps, output within 2 mV of its final value | at most 1000 us | 365 us | 635 us | ff_hot, 10 us ramp | extracted core |
+| start-up after 10 us and 1 ms supply ramps, output within 2 mV of its final value | at most 1000 us | 270 us | 730 us | ff_hot, 10 us ramp | extracted core |
 | start-up after a 3 ms ramp | at most 1000 us | 0 us | 1000 us | every corner | extracted core |
-| each row's peak above its set point after a supply ramp | at most 20 mV | 0.90 mV | 19.1 mV | ff_hot, 1 ms ramp | extracted core |
-| every row against VREF 2 ms after an all-dark power-up | within 50 mV | 20.6 mV | 29.4 mV | ff_hot | extracted core |
+| each row's peak above its set point after a supply ramp | at most 20 mV | 1.39 mV | 18.6 mV | ff_hot, 10 us ramp | extracted core |
+| every row against VREF 2 ms after an all-dark power-up | within 50 mV | 12.6 mV | 37.4 mV | ff_hot | extracted core |
 
 ### Logic
 
@@ -155,12 +158,12 @@ samples where the row has them. The margin is the distance to the limit.
 | receiver output edges per input edge, 5 ns edges and noisy 2 us ramps | exactly 1 | 1 | | every corner | schematic |
 
 The drawn core alone (signoff/core.toml) has zero DRC errors in the PDK's KLayout deck, matches
-its schematic in LVS (153 devices, 25 ports), and keeps its own row, the centroid error of the
-core alone at code 16, at 1.44 mV against 2.6 mV at ss_cold. The KLayout deck of the routed
+its schematic in LVS (169 devices, 25 ports), and keeps its own row, the centroid error of the
+core alone at code 16, at 1.45 mV against 2.6 mV at ss_cold. The KLayout deck of the routed
 logic block fails 15 density and coverage rules, which judge the filled chip and are printed
 apart from the violations. The four planted faults were caught in the same run. The buffer's
-Miller capacitor 100 times too small gives 1.4 deg of buffer margin, a trim leg drawn onto the
-wrong track fails LVS, an input amplifier tail ten times too wide draws 11.9 uA of supply, and
+Miller capacitor 100 times too small gives 1.2 deg of buffer margin, a trim leg drawn onto the
+wrong track fails LVS, an input amplifier tail ten times too wide draws 20.9 uA of supply, and
 the trim register reset by the controller's reset gives 10 logic bench failures.
 
 Beyond the rating, the bench `vref_first` measures 281 to 370 uA from VREF through 1 kOhm
@@ -216,10 +219,20 @@ give code 0 (M = 48/80) to the mirror. The host must load the code after every p
 4. Wait 1 ms before the first reading.
 
 A code change or the release of the shifters disturbs VOUT for a while, because each trim
-leg's drain swings between the mirror's two sides and its wiring capacitance shares charge
-with VC. A change from code 16 to 9 moves VOUT by up to 81 mV for a moment and settles within
-0.1 mV after 205 to 352 us, and the change from code 0 to 16 when the shifters come up
-reaches 598 mV and takes 696 us at ff_hot.
+leg's drain wiring (24 fF for leg 0 up to 237 fF for leg 4) swings by about 0.7 V between the
+mirror's two sides and shares its charge with the 0.6 pF at VC. The bench `code_change` times
+each change until VOUT lies within 0.5 mV of its final value, with a 1 nA spot at position
+2.25 over 200 pA:
+
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 16 to 0 | 133 us, 249 mV | 121 us, 219 mV | 166 us, 344 mV |
+| 0 to 31 | 145 us, 194 mV | 125 us, 148 mV | 258 us, 354 mV |
+| 16 to 31 | 132 us, 130 mV | 100 us, 68 mV | 158 us, 167 mV |
+| 0 to 16 as the shifters come up | 223 us, 452 mV | 130 us, 152 mV | 291 us, 631 mV |
+
+Each entry gives the settling time and the largest distance of VOUT from its final value, from
+the CI run above (extracted core). Every change settles well inside the 1 ms wait.
 
 The bench `reload` runs this sequence on the transistor channel at every corner, with the
 logic block in co-simulation and a 1 nA spot over 200 pA on the rows. While VDDD is down the pins read code 0 and VOUT sits 16.7 to 22.0 mV above
@@ -263,9 +276,10 @@ noiseless, so the figure holds the channel's own noise and leaves out the photoc
 noise. The rppd resistors do make thermal noise in this analysis: a test in tests/ gives one
 string unit the same output noise as an ideal resistor of its value.
 
-The integrated output noise from 1 Hz to 1 MHz is 111 uV rms. The spectral density is
-0.83 uV/sqrt(Hz) at 10 Hz and 0.69 uV/sqrt(Hz) at 1 kHz, and the centroid loop cuts it off
-above about 4 kHz. It is small against the 4 mV limit on the centroid error.
+The integrated output noise from 1 Hz to 1 MHz is 205 uV rms (CI run above). The spectral
+density is 0.82 uV/sqrt(Hz) at 10 Hz and 0.69 uV/sqrt(Hz) at 1 kHz, and the centroid loop cuts
+it off above about 15 kHz, so the faster loop passes more of it than the 4 kHz loop
+did. It is small against the 4 mV limit on the centroid error.
 
 ## Mismatch and crossing corners
 
