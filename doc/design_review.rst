@@ -236,9 +236,9 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
      - Own rows ``trim_step_samples`` and ``trim_monotonic_samples`` run at all three
        corners. The crossing at ss, 3.0 V, 70 C is not a corner of CI. The mirror's
        finer LSB (S2) is judged there by ``make montecarlo``.
-     - ``trim`` over 10 fixed mismatch seeds at tt, ss_cold and ff_hot (2.42 mV at most,
-       ff_hot sample 10, CI run named in the README); the run of 30 samples at ss_cold
-       with 70 C named in the README and in signoff/pending (trim_step_ss_70c).
+     - ``trim`` over 10 fixed mismatch seeds at tt, ss_cold and ff_hot (1.84 mV at most,
+       ff_hot sample 6, CI run named in the README); ``trim`` over 30 samples at
+       ss_3v0_70c in doc/montecarlo.md (1.94 mV at most, commit 4b64e5a).
    * - N1
      - An amplifier that drives the mirror's gate bus and holds IA at VC (or VOUT) makes IA
        follow VC, and the mirror copies M C_IA d(VC)/dt back into VC, a negative
@@ -273,7 +273,7 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
        the model follow.
      - ``trim`` over 10 samples at tt, ss_cold and ff_hot in CI; ``make montecarlo``
        runs ``trim`` over 30 samples at ss_3v0_70c of records/crossings.toml beside the
-       100 at tt (doc/montecarlo.md).
+       100 at tt (doc/montecarlo.md, commit 4b64e5a, largest step 1.94 mV and 2.05 mV).
    * - S3
      - A code change disturbed VOUT by up to 81 mV (16 to 9), 598 mV at the shifters'
        release (0 to 16), and settled within 0.1 mV only after up to 696 us. VC's Metal2

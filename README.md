@@ -246,27 +246,24 @@ commit and netlist they come from.
   doc/sweeps.md.
 - `make montecarlo` runs `error` over 100 fixed-seed samples at tt and 30 at ss_cold and
   ff_hot, and `trim` over 100 at tt and 30 at the crossing ss_3v0_70c (records/crossings.toml),
-  and writes doc/montecarlo.md. It takes about 80 minutes on 4 cores (`JOBS=4`).
+  and writes doc/montecarlo.md. It took 2 hours 24 minutes with `JOBS=5` on a machine that
+  also ran CI and the crossings.
   doc/montecarlo_schematic.md is the same record of the channel before the core was drawn.
 
-The Monte Carlo record, with the extracted core, holds every sample within 4 mV and within the
-3 mV stretch goal after trim: the worst error is 2.59 mV at tt (sample 10 of 100), 2.74 mV at
-ss_cold and 2.52 mV at ff_hot (sample 10 of 30 at each), with a mean of 1.53 to 1.79 mV and a
-sigma of 0.40 to 0.46 mV. The untrimmed offset is -0.44 mV on average with a sigma of
-0.40 mV, and the largest trim step over 100 samples at tt is 2.38 mV (sample 68), monotonic
-in every sample.
+The Monte Carlo record (commit 4b64e5a, extracted core) holds every sample within 4 mV and
+within the 3 mV stretch goal after trim. The worst error is 2.75 mV at tt (sample 41 of 100),
+2.73 mV at ss_cold and 2.54 mV at ff_hot (sample 3 of 30 at each), with a mean of 1.51 to
+1.70 mV and a sigma of 0.41 to 0.44 mV. The untrimmed offset is -0.42 mV on average at tt
+with a sigma of 0.37 mV. The largest trim step is 2.05 mV over 100 samples at tt (sample 72)
+and 1.94 mV over 30 samples at ss, 3.0 V, 70 C (sample 22), monotonic in every sample. The
+rows trim_step_samples and trim_monotonic_samples run at all three corners of CI.
 
-The crossing record holds every binding row at all eight crossings, with the extracted core.
-The worst figures there are an input-loop margin of 66.7 deg and a string-amplifier margin of
-59.6 deg (ss, bcs passives, 3.0 V, 0 C), settling in 164 us and an injection error of
-1.74 mV (ff, wcs passives, 3.6 V, 70 C), and a supply current of 4.14 uA (ss, bcs passives).
-The stretch bandwidth is missed at every crossing (3.47 to 5.05 kHz).
-
-Outside both records, `trim` over 30 mismatch samples at ss, 3.0 V, 70 C, a crossing and not a
-corner of CI, gives a largest step of 2.61 mV at sample 13 with the extracted core, above
-2.5 mV in 1 of 30 samples (`signoff sim signoff/shrike.toml trim --corner ss_cold --at
-temp=70 --samples 30`, commit 49a231c). It stands in signoff/pending as trim_step_ss_70c.
-The rows trim_step_samples and trim_monotonic_samples run at all three corners of CI.
+The crossing record (commit 0a61c0e, extracted core) holds every row at all eight crossings,
+the stretch bandwidth too (12.8 to 18.1 kHz). The worst figures there are an input-loop
+margin of 52.4 deg, a string-amplifier margin of 59.6 deg and a start-up of 357 us (ss, bcs
+passives, 3.0 V, 0 C), and a bright-field centroid-loop margin of 51.4 deg, settling in
+103 us, a code change settling in 301 us and an injection error of 1.44 mV (ff, wcs
+passives, 3.6 V, 70 C). doc/datasheet.md takes these where they are worse than CI.
 
 ## Sign-off
 

@@ -94,7 +94,9 @@ on signoff/core.toml and signoff/shrike.toml) on a clean clone of commit f202b03
 rows simulate the extracted shrike_core with the other analog blocks schematic, which the
 sign-off prints as "on the schematic". Each figure is the worst over the corners tt, ss_cold and
 ff_hot (3.0 V, 0 C, wcs passives and 3.6 V, 70 C, bcs passives), and over 10 fixed mismatch
-samples where the row has them. The margin is the distance to the limit.
+samples where the row has them. The margin is the distance to the limit. Where the crossing
+record doc/crossings.md (`make crossings`, commit 0a61c0e, extracted core, no mismatch) is
+worse than CI, the row gives the crossing's figure and says so.
 
 ### Centroid
 
@@ -103,19 +105,19 @@ samples where the row has them. The margin is the distance to the limit.
 | centroid error against the ideal first moment after trim, every spot position, 10 mismatch samples | at most 4 mV | 2.73 mV | 1.27 mV | ss_cold, sample 3 | extracted core |
 | the same, stretch goal | at most 3 mV | 2.73 mV | 0.27 mV | ss_cold, sample 3 | extracted core |
 | transfer error with the mean offset removed, code 16, typical | at most 4 mV | 0.99 mV | 3.01 mV | tt | extracted core |
-| transfer error with the mean offset removed, code 16, every corner | at most 4 mV | 1.14 mV | 2.86 mV | ss_cold | extracted core |
+| transfer error with the mean offset removed, code 16, every corner | at most 4 mV | 1.23 mV | 2.77 mV | ff, 3.6 V, 0 C (crossings record) | extracted core |
 | untrimmed offset, 10 mismatch samples | printed | -1.37 to +0.22 mV | | tt | extracted core |
 | centroid shift with every current scaled by 0.5 and by 2 | at most 2 mV | 0.27 mV | 1.73 mV | ss_cold | extracted core |
-| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting | within 5 mV | 1.26 mV | 3.74 mV | ff_hot | extracted core, RTL in co-simulation |
+| output at the end of each 1 ms injection step, dark inputs, after trim, controller acting | within 5 mV | 1.44 mV | 3.56 mV | ff, wcs, 3.6 V, 70 C (crossings record) | extracted core, RTL in co-simulation |
 | model against transistors on the transfer, 29 positions, code 16 | within 1.5 mV | 0.19 mV | 1.31 mV | ss_cold | model and extracted core |
 
 ### Trim
 
 | parameter | limit | result | margin | worst at | from |
 |---|---|---|---|---|---|
-| trim range above the untrimmed code | at least 15 mV | 20.3 mV | 5.3 mV | ss_cold | extracted core |
-| trim range below the untrimmed code | at least 15 mV | 19.0 mV | 4.0 mV | ss_cold | extracted core |
-| largest step between neighbouring codes | at most 2.5 mV | 1.62 mV | 0.88 mV | ff_hot | extracted core |
+| trim range above the untrimmed code | at least 15 mV | 20.0 mV | 5.0 mV | ff, 3.6 V, 0 C (crossings record) | extracted core |
+| trim range below the untrimmed code | at least 15 mV | 18.7 mV | 3.7 mV | ff, 3.6 V, 0 C (crossings record) | extracted core |
+| largest step between neighbouring codes | at most 2.5 mV | 1.65 mV | 0.85 mV | ss, 3.0 V, 70 C (crossings record) | extracted core |
 | largest step, 10 mismatch samples at each corner | at most 2.5 mV | 1.84 mV | 0.66 mV | ff_hot, sample 6 | extracted core |
 | monotonic, nominal die and 10 mismatch samples | monotonic | monotonic | | every corner and sample | extracted core |
 | output after power-up and a reload through the logic, against the code applied directly | within 0.3 mV | 0.0008 mV | 0.30 mV | tt | extracted core, RTL in co-simulation |
@@ -124,10 +126,10 @@ samples where the row has them. The margin is the distance to the limit.
 
 | parameter | limit | result | margin | worst at | from |
 |---|---|---|---|---|---|
-| settling to 5% after an end-to-end spot jump, 200 pA background | at most 200 us | 82 us | 118 us | tt | extracted core |
-| settling within 0.5 mV after a code change (16 to 0, 0 to 31, 16 to 31) or the shifters' release (0 to 16) | at most 1000 us | 291 us | 709 us | ff_hot, release | extracted core |
+| settling to 5% after an end-to-end spot jump, 200 pA background | at most 200 us | 103 us | 97 us | ff, wcs, 3.6 V, 70 C (crossings record) | extracted core |
+| settling within 0.5 mV after a code change (16 to 0, 0 to 31, 16 to 31) or the shifters' release (0 to 16) | at most 1000 us | 301 us | 699 us | ff, wcs, 3.6 V, 70 C (crossings record) | extracted core |
 | largest output disturbance during those code changes | printed | 631 mV | | ff_hot, release | extracted core |
-| small-signal bandwidth, 1 nA spot over 200 pA (stretch goal) | at least 10 kHz | 13.9 kHz | 3.9 kHz | ff_hot | extracted core |
+| small-signal bandwidth, 1 nA spot over 200 pA (stretch goal) | at least 10 kHz | 12.8 kHz | 2.8 kHz | ff, wcs, 3.6 V, 70 C (crossings record) | extracted core |
 | supply current, tt, 3.3 V, 27 C | at most 6 uA | 4.61 uA | 1.39 uA | tt | extracted core |
 | output noise, 1 Hz to 1 MHz (estimate from .noise) | printed | 205 uV rms | | tt | extracted core |
 
@@ -135,14 +137,14 @@ samples where the row has them. The margin is the distance to the limit.
 
 | parameter | limit | result | margin | worst at | from |
 |---|---|---|---|---|---|
-| phase margin of the input mirror's loop, 0.1 to 2.4 nA | at least 45 deg | 54.8 deg | 9.8 deg | ff_hot | extracted core |
-| phase margin of the centroid loop, half to twice the test light, codes 0, 16 and 31 | at least 45 deg | 71.1 deg | 26.1 deg | ss_cold | extracted core |
-| phase margin of the centroid loop, 2.4 nA on every input, codes 0, 16 and 31 | at least 45 deg | 52.5 deg | 7.5 deg | ss_cold | extracted core |
+| phase margin of the input mirror's loop, 0.1 to 2.4 nA | at least 45 deg | 52.4 deg | 7.4 deg | ss, bcs, 3.0 V, 0 C (crossings record) | extracted core |
+| phase margin of the centroid loop, half to twice the test light, codes 0, 16 and 31 | at least 45 deg | 70.9 deg | 25.9 deg | ff, wcs, 3.6 V, 70 C (crossings record) | extracted core |
+| phase margin of the centroid loop, 2.4 nA on every input, codes 0, 16 and 31 | at least 45 deg | 51.4 deg | 6.4 deg | ff, wcs, 3.6 V, 70 C (crossings record) | extracted core |
 | phase margin of the buffer as a follower into 10 pF | at least 60 deg | 71.8 deg | 11.8 deg | ff_hot | extracted core |
-| phase margin of the string-current amplifier | at least 45 deg | 62.0 deg | 17.0 deg | tt | extracted core |
-| start-up after 10 us and 1 ms supply ramps, output within 2 mV of its final value | at most 1000 us | 270 us | 730 us | ff_hot, 10 us ramp | extracted core |
+| phase margin of the string-current amplifier | at least 45 deg | 59.6 deg | 14.6 deg | ss, bcs, 3.0 V, 0 C (crossings record) | extracted core |
+| start-up after 10 us and 1 ms supply ramps, output within 2 mV of its final value | at most 1000 us | 357 us | 643 us | ss, bcs, 3.0 V, 0 C (crossings record) | extracted core |
 | start-up after a 3 ms ramp | at most 1000 us | 0 us | 1000 us | every corner | extracted core |
-| each row's peak above its set point after a supply ramp | at most 20 mV | 1.39 mV | 18.6 mV | ff_hot, 10 us ramp | extracted core |
+| each row's peak above its set point after a supply ramp | at most 20 mV | 1.44 mV | 18.6 mV | ss, bcs, 3.0 V, 0 C (crossings record) | extracted core |
 | every row against VREF 2 ms after an all-dark power-up | within 50 mV | 12.6 mV | 37.4 mV | ff_hot | extracted core |
 
 ### Logic
@@ -278,8 +280,7 @@ string unit the same output noise as an ideal resistor of its value.
 
 The integrated output noise from 1 Hz to 1 MHz is 205 uV rms (CI run above). The spectral
 density is 0.82 uV/sqrt(Hz) at 10 Hz and 0.69 uV/sqrt(Hz) at 1 kHz, and the centroid loop cuts
-it off above about 15 kHz, so the faster loop passes more of it than the 4 kHz loop
-did. It is small against the 4 mV limit on the centroid error.
+it off above about 15 kHz. It is small against the 4 mV limit on the centroid error.
 
 ## Mismatch and crossing corners
 
@@ -287,22 +288,24 @@ These records run outside CI and name their own commit.
 
 ![montecarlo](montecarlo.png)
 
-The record doc/montecarlo.md (`make montecarlo`, commit cef59ba, extracted core) ran the
+The record doc/montecarlo.md (`make montecarlo`, commit 4b64e5a, extracted core) ran the
 `error` bench over 100 fixed-seed mismatch samples at tt and 30 at ss_cold and ff_hot. Every
 sample lies within 4 mV and within the 3 mV stretch goal after trim. The worst error is
-2.59 mV at tt, 2.74 mV at ss_cold and 2.52 mV at ff_hot, with a mean of 1.53 to 1.79 mV and a
-sigma of 0.40 to 0.46 mV. Over 100 samples of `trim` at tt the largest step is 2.38 mV, and
-every sample is monotonic.
+2.75 mV at tt, 2.73 mV at ss_cold and 2.54 mV at ff_hot, with a mean of 1.51 to 1.70 mV and a
+sigma of 0.41 to 0.44 mV. The tt worst of this record lies above the 2.73 mV of the 10 samples
+in CI. Over 100 samples of `trim` at tt the largest step is 2.05 mV, over 30 samples at ss,
+3.0 V, 70 C it is 1.94 mV, and every sample is monotonic.
 
 ![crossings](crossings.png)
 
-The record doc/crossings.md (`make crossings`, commit 0e084e1, extracted core) ran every
+The record doc/crossings.md (`make crossings`, commit 0a61c0e, extracted core) ran every
 block's shortest bench once at the eight crossings of process, passives, supply and
-temperature. Every binding row holds at every crossing. The plot gives the main figures
-against their limits. The tightest are settling in 164 us and an injection error of 1.74 mV
-at ff, wcs passives, 3.6 V, 70 C, and an input-loop margin of 66.7 deg at ss, bcs passives,
-3.0 V, 0 C. The receiver's crossings are in doc/crossings_receiver.md (commit 2fc8a37), with
-output edges of at most 0.47 ns and one clean edge at every crossing.
+temperature. Every row holds at every crossing, the stretch bandwidth too (12.8 to 18.1 kHz).
+The plot gives the main figures against their limits. The tightest are an input-loop margin
+of 52.4 deg and a start-up of 357 us at ss, bcs passives, 3.0 V, 0 C, and a bright-field
+centroid-loop margin of 51.4 deg, settling in 103 us and an injection error of 1.44 mV at ff,
+wcs passives, 3.6 V, 70 C. The receiver's crossings are in doc/crossings_receiver.md (commit
+2fc8a37), with output edges of at most 0.47 ns and one clean edge at every crossing.
 
 ## Model
 

@@ -409,8 +409,8 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   temperature, and 40 fixed units left the nominal LSB near 1.6 mV at 70 C with unit
   mismatch on top.
 - Fix: 48 fixed units a side, M = (48 + c)/(80 - c). The LSB is about 12 % finer and the
-  range still exceeds 15 mV each way. `make montecarlo` judges it over 30 samples at
-  ss_3v0_70c.
+  range still exceeds 15 mV each way. Over 30 samples at ss_3v0_70c the largest step is now
+  1.94 mV (doc/montecarlo.md, commit 4b64e5a, extracted core).
 
 ## VC coupled to IA and the legs in the drawing
 
