@@ -104,11 +104,11 @@ order. The test also draws a copy patched to swap one A and one B half of pair 3
 ## Results
 
 Every figure below comes from the CI run (`.ci/run`, whose `make check` runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit f202b03 with an empty
-HOME. It used 232 CPU-minutes (13833 s user and 67 s system, as `/usr/bin/time -v` printed
-them) and took 59 minutes on 8 cores, while the records' runs of `make montecarlo` and
-`make crossings` shared the machine. That CPU time is above the 180 CPU-minutes that CI is
-meant to stay within, and signoff/pending lists it. The channel rows simulate the extracted
+signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 59bcf40 with an empty
+HOME, on an otherwise idle machine. It took 28.5 minutes on 8 cores and used 196 CPU-minutes
+(11682 s user and 59 s system, as `/usr/bin/time -v` printed them), which is above the 180
+CPU-minutes that CI is meant to stay within, and signoff/pending lists it. An earlier clean-clone
+run of f202b03, whose circuits and benches are the same, gave the same figures. The channel rows simulate the extracted
 shrike_core with the other blocks schematic, which the sign-off prints as "on the schematic".
 Each figure is the worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed
 mismatch samples where a row has them. The rows after the locked ones are the project's own,

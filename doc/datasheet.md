@@ -90,7 +90,7 @@ given under Electrical characteristics.
 ## Electrical characteristics
 
 Every figure in this section comes from the CI run (`make check`, which runs `signoff run`
-on signoff/core.toml and signoff/shrike.toml) on a clean clone of commit f202b03, where both gave SIGNOFF PASS. The channel's
+on signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 59bcf40, where both gave SIGNOFF PASS. The channel's
 rows simulate the extracted shrike_core with the other analog blocks schematic, which the
 sign-off prints as "on the schematic". Each figure is the worst over the corners tt, ss_cold and
 ff_hot (3.0 V, 0 C, wcs passives and 3.6 V, 70 C, bcs passives), and over 10 fixed mismatch
