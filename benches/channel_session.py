@@ -34,6 +34,9 @@ NODESETS = ROOT / "benches" / "nodeset.inc"
 DEFAULT_GMIN_FACTOR = "10"
 RETRY_GMIN_FACTORS = ("3", "1.5", "5")
 
+# Vectors that Channel.op reads to judge the state, so a bench's save list must hold them.
+STATE = ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)")
+
 CHANNEL = """
 Xchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 {trim}0 {trim}1 {trim}2 {trim}3 {trim}4 shrike_channel
@@ -197,8 +200,7 @@ class Channel:
         paths in turn, with a line that names the point, and refused only where every
         path is flagged. The deck's gmin factor is restored after a repeat."""
         self.clean_op(point)
-        vout, vref, high, low = (float(self.session.value(name)) for name in
-                                 ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)"))
+        vout, vref, high, low = (float(self.session.value(name)) for name in STATE)
         found = state_problems([(vout - vref) * 1e3], [(high - low) * 1e3])
         if found:
             raise SpiceError("false operating point: " + "; ".join(found))

@@ -3,12 +3,11 @@
 
 import numpy as np
 
-from channel_session import ROOT, SPOT, Channel, condition, report
+from channel_session import ROOT, SPOT, STATE, Channel, condition, report
 from spice_session import SpiceError
 
 POSITIONS = np.arange(29) / 4
 LIGHTS = (1, 0.5, 2)
-SAVED = ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)")
 
 # The transfer's spot, scaled by LIGHT, no row injected.
 STIMULUS = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT}/benches/idle_inject.inc"
@@ -21,7 +20,7 @@ def main():
     outputs = {}
     for light in LIGHTS:
         channel.set(light=light)
-        channel.session.command("save " + " ".join(SAVED))
+        channel.session.command("save " + " ".join(STATE))
         found = []
         for position in POSITIONS:
             channel.session.command(f"alter vpos dc = {position:g}")

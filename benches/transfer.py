@@ -3,12 +3,11 @@
 
 import numpy as np
 
-from channel_session import ROOT, SPOT, Channel, condition, report
+from channel_session import ROOT, SPOT, STATE, Channel, condition, report
 from error import ideal_moment
 from spice_session import SpiceError
 
 POSITIONS = np.arange(29) / 4
-SAVED = ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)")
 
 # The spot at full light, no row injected.
 STIMULUS = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT}/benches/idle_inject.inc"
@@ -16,14 +15,14 @@ STIMULUS = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT
 
 def main():
     channel = Channel(STIMULUS, condition(), nodesets=True)
-    channel.session.command("save " + " ".join(SAVED))
+    channel.session.command("save " + " ".join(STATE))
 
     # one operating point a position, because the first point of a dc sweep takes a
     # plain Newton step, which runs into a singular matrix on some dies
     points = []
     for position in POSITIONS:
         channel.session.command(f"alter vpos dc = {position:g}")
-        points.append(channel.op(*SAVED, point=f"position {position:.2f}"))
+        points.append(channel.op(*STATE, point=f"position {position:.2f}"))
     vout, vref, high, low = np.array(points).T
     channel.close()
 

@@ -3,11 +3,10 @@
 
 import numpy as np
 
-from channel_session import ROOT, Channel, condition, report
+from channel_session import ROOT, STATE, Channel, condition, report
 from spice_session import SpiceError
 
 CODES = range(32)
-SAVED = ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)")
 
 # PHOTODIODES
 # 1 nA spot split over inputs 3 and 4, 200 pA on every row.
@@ -18,7 +17,7 @@ STIMULUS = "\n".join(
 
 def main():
     channel = Channel(STIMULUS, condition(), nodesets=True)
-    channel.session.command("save " + " ".join(SAVED))
+    channel.session.command("save " + " ".join(STATE))
 
     # The code is stepped through Vcode, so no reset falls between the points. In a dc
     # sweep each code step flips trim switches at once, which runs into a singular
