@@ -17,29 +17,32 @@ from inject import readings, step_ends, step_errors_mv  # noqa: E402
 from model import model_line  # noqa: E402
 from model_parameters import code_ratio, parameters, thermal_voltage  # noqa: E402
 from spice_session import SpiceSession  # noqa: E402
-from tester import (ROOT, clock, code_of, compile_logic, icarus_figure, logic_block, pwl, run_icarus,  # noqa: E402
-                    serial_load, sources)
+from tester import (ROOT, clock, code_of, compile_logic, icarus_figure, logic_block, pwl,  # noqa: E402
+                    run_icarus, serial_load, shift_edges, sources, word_bits)
 import trim  # noqa: E402
 
 HOLD = 1e-3
 TOLERANCE_MV = 5
 
 # HOST SESSION
-# Clock edges rise every 10 us from 10 us. Both resets are released at 45 us, code 9 is
-# loaded, the controller is reset at 0.5 ms and started at 1 ms, so its eight 1 ms steps
-# run with the loaded code. The trim reset is pulsed after the sequence, then code 22
-# is loaded.
+# Clock edges rise every 10 us from 10 us. Both resets are released at 45 us, codes
+# (x, y) = (24, 9) are loaded, the controller is reset at 0.5 ms and started at 1 ms, so
+# its eight 1 ms steps run with the loaded codes. The model channel takes trim_y, the row
+# axis. The trim reset is pulsed after the sequence, then (5, 22) is loaded, and then
+# (13, 30), which reads (5, 22) back from trim_out as it shifts in.
 FIRST_RISE = 10e-6
 RESET_RELEASE = 45e-6
-FIRST_CODE = 9
-SECOND_CODE = 22
+FIRST_CODES = (24, 9)
+SECOND_CODES = (5, 22)
+THIRD_CODES = (13, 30)
 FIRST_LOAD_CYCLE = 10
 RST_PULSE = (0.495e-3, 0.515e-3)
 START_PULSE = (0.995e-3, 1.015e-3)
 SEQUENCE = (1.0e-3, 9.0e-3)
 TRIM_RST_PULSE = (9.295e-3, 9.315e-3)
 SECOND_LOAD_CYCLE = 940
-STOP = 9.6e-3
+THIRD_LOAD_CYCLE = 955
+STOP = 9.75e-3
 
 ROWS = "\n".join(f"Crow{n} ROW{n} 0 2p" for n in range(8))
 MODEL = """
@@ -49,44 +52,63 @@ Vref REFSRC 0 1.2
 Rref REFSRC VREF 1k
 Cload VOUT 0 10p
 Nchan VDD 0 VDDD VREF VOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
-+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_model
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIMY0 TRIMY1 TRIMY2 TRIMY3 TRIMY4 shrike_model
 Xlogic CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
-+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shrike_logic_cosim
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE
++ TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMY0 TRIMY1 TRIMY2 TRIMY3 TRIMY4 TRIMOUT shrike_logic_cosim
 Cbusy BUSY 0 20f
 Cdone DONE 0 20f
+Ctrimout TRIMOUT 0 20f
 """
-SAVED = ["vout", "vref", "done"] + [f"inj{n}" for n in range(8)] + [f"trim{n}" for n in range(5)]
+AXES = ("x", "y")
+SAVED = (["vout", "vref", "done", "trimout"] + [f"inj{n}" for n in range(8)]
+         + [f"trim{axis}{n}" for axis in AXES for n in range(5)])
 
 
 def host():
-    """Tester sources at VDDD levels with 5 ns edges through 100 Ohm."""
-    first = serial_load(FIRST_CODE, FIRST_RISE, FIRST_LOAD_CYCLE)
-    second = serial_load(SECOND_CODE, FIRST_RISE, SECOND_LOAD_CYCLE)
+    """Tester sources at VDDD levels with 5 ns edges through 100 Ohm. Returns the text,
+    the checks of the trim pins (what, when, (x, y) expected) and the readbacks of
+    trim_out (what, the shifting edges, the bits expected in order)."""
+    first = serial_load(*FIRST_CODES, FIRST_RISE, FIRST_LOAD_CYCLE)
+    second = serial_load(*SECOND_CODES, FIRST_RISE, SECOND_LOAD_CYCLE)
+    third = serial_load(*THIRD_CODES, FIRST_RISE, THIRD_LOAD_CYCLE)
     text = sources({
         "clk": clock(FIRST_RISE),
         "rstn": pwl([(RESET_RELEASE, 1), (RST_PULSE[0], 0), (RST_PULSE[1], 1)]),
         "start": pwl([(START_PULSE[0], 1), (START_PULSE[1], 0)]),
         "trimrstn": pwl([(RESET_RELEASE, 1), (TRIM_RST_PULSE[0], 0), (TRIM_RST_PULSE[1], 1)]),
-        "trimshift": pwl(first[0] + second[0]),
-        "trimdata": pwl(first[1] + second[1]),
-        "trimupdate": pwl(first[2] + second[2]),
+        "trimshift": pwl(first[0] + second[0] + third[0]),
+        "trimdata": pwl(first[1] + second[1] + third[1]),
+        "trimupdate": pwl(first[2] + second[2] + third[2]),
     })
 
-    # each check of the TRIM pins: what, when, and the code expected
-    checks = [("after power-up reset", RESET_RELEASE + 30e-6, trim.RESET_CODE),
-              (f"after loading {FIRST_CODE}", first[3] + 20e-6, FIRST_CODE),
-              ("after the trim reset", TRIM_RST_PULSE[1] + 20e-6, trim.RESET_CODE),
-              (f"after loading {SECOND_CODE}", second[3] + 20e-6, SECOND_CODE)]
-    return text, checks
+    reset = (trim.RESET_CODE, trim.RESET_CODE)
+    checks = [("after power-up reset", RESET_RELEASE + 30e-6, reset),
+              (f"after loading {codes_text(FIRST_CODES)}", first[3] + 20e-6, FIRST_CODES),
+              ("after the trim reset", TRIM_RST_PULSE[1] + 20e-6, reset),
+              (f"after loading {codes_text(SECOND_CODES)}", second[3] + 20e-6, SECOND_CODES),
+              (f"after loading {codes_text(THIRD_CODES)}", third[3] + 20e-6, THIRD_CODES)]
+
+    # the old word leaves trim_out as the new one shifts in: the reset word after power-up
+    # and after the trim reset, then the second load's word
+    readbacks = [(f"trim_out while {codes_text(codes)} shifts in", shift_edges(FIRST_RISE, cycle), word_bits(*old))
+                 for codes, cycle, old in ((FIRST_CODES, FIRST_LOAD_CYCLE, reset),
+                                           (SECOND_CODES, SECOND_LOAD_CYCLE, reset),
+                                           (THIRD_CODES, THIRD_LOAD_CYCLE, SECOND_CODES))]
+    return text, checks, readbacks
 
 
-def held_code(waves, start, stop, vddd):
-    """The code on the TRIM pins if it holds one value at every point from start to
-    stop, else None."""
+def codes_text(codes):
+    return f"x={codes[0]} y={codes[1]}"
+
+
+def held_code(waves, start, stop, vddd, axis="y"):
+    """The code on one axis's trim pins if it holds one value at every point from start
+    to stop, else None."""
     inside = (waves["time"] >= start) & (waves["time"] <= stop)
     code = 0
     for bit in range(5):
-        level = waves[f"trim{bit}"][inside]
+        level = waves[f"trim{axis}{bit}"][inside]
         if level.max() < 0.2 * vddd:
             continue
         if level.min() > 0.8 * vddd:
@@ -94,6 +116,20 @@ def held_code(waves, start, stop, vddd):
             continue
         return None
     return code
+
+
+def serial_out(waves, edges, vddd):
+    """trim_out 1 us before each shifting edge, as bits; a level between 20 % and 80 % of
+    VDDD is None."""
+    found = []
+    for edge in edges:
+        level = float(np.interp(edge - 1e-6, waves["time"], waves["trimout"]))
+        found.append(1 if level > 0.8 * vddd else 0 if level < 0.2 * vddd else None)
+    return found
+
+
+def bits_text(bits):
+    return "".join("?" if bit is None else str(bit) for bit in bits)
 
 
 def one_hot_faults(waves, vddd):
@@ -145,7 +181,7 @@ def model_session(count, corner):
         report(f"model_{name}", value)
     vdd, vddd, temp = corner["vdd"], corner["vddd"], corner["temp"]
     model = compile_model()
-    tester, checks = host()
+    tester, checks, readbacks = host()
     deck = "\n".join(["shrike-spot logic block on the channel model", f".include {corner['header']}",
                       logic_block(), ROWS, model_line(values), MODEL, tester, ".end"])
     pathlib.Path("logic.sp").write_text(deck)
@@ -163,20 +199,27 @@ def model_session(count, corner):
 
     # TRIM PINS
     for what, moment, wanted in checks:
-        levels = [float(np.interp(moment, waves["time"], waves[f"trim{bit}"])) for bit in range(5)]
-        try:
-            found = code_of(levels, vddd)
-        except ValueError as error:
-            count.check(False, f"TRIM pins {what} at {moment * 1e3:.3f} ms: {error}")
-            continue
-        count.check(found == wanted,
-                    f"TRIM pins {what} at {moment * 1e3:.3f} ms give code {found}, expected {wanted}")
+        for axis, code in zip(AXES, wanted):
+            levels = [float(np.interp(moment, waves["time"], waves[f"trim{axis}{bit}"])) for bit in range(5)]
+            try:
+                found = code_of(levels, vddd)
+            except ValueError as error:
+                count.check(False, f"trim_{axis} pins {what} at {moment * 1e3:.3f} ms: {error}")
+                continue
+            count.check(found == code,
+                        f"trim_{axis} pins {what} at {moment * 1e3:.3f} ms give code {found}, expected {code}")
 
-    # R8: the loaded code through the controller's reset and the whole sequence
-    held = held_code(waves, checks[1][1], TRIM_RST_PULSE[0] - 2e-6, vddd)
-    found = "no single code" if held is None else f"code {held}"
-    count.check(held == FIRST_CODE, f"TRIM pins from the load through the controller reset and the sequence "
-                f"hold {found}, expected {FIRST_CODE}")
+    # SERIAL OUTPUT
+    for what, edges, wanted in readbacks:
+        found = serial_out(waves, edges, vddd)
+        count.check(found == wanted, f"{what} gives {bits_text(found)}, expected {bits_text(wanted)}")
+
+    # R8: the loaded codes through the controller's reset and the whole sequence
+    for axis, wanted in zip(AXES, FIRST_CODES):
+        held = held_code(waves, checks[1][1], TRIM_RST_PULSE[0] - 2e-6, vddd, axis)
+        found = "no single code" if held is None else f"code {held}"
+        count.check(held == wanted, f"trim_{axis} pins from the load through the controller reset and the "
+                    f"sequence hold {found}, expected {wanted}")
 
     # INJECTION STEPS
     faults = one_hot_faults(waves, vddd)
@@ -192,8 +235,9 @@ def model_session(count, corner):
     count.check(done > 0.8 * vddd, f"DONE at {done:.3f} V after the last step")
 
     vout, vref = readings(ends, waves)
-    expected_mv = model_offset_mv(values, FIRST_CODE, temp)
-    print(f"model output at code {FIRST_CODE} against the lit input's position: {expected_mv:+.2f} mV", flush=True)
+    expected_mv = model_offset_mv(values, FIRST_CODES[1], temp)
+    print(f"model output at code {FIRST_CODES[1]} against the lit input's position: {expected_mv:+.2f} mV",
+          flush=True)
     for n, error in enumerate(step_errors_mv(vout, vref)):
         count.check(abs(error - expected_mv) <= TOLERANCE_MV,
                     f"step {n}: VOUT {error - expected_mv:+.2f} mV from its position shifted by the trim")

@@ -1,5 +1,6 @@
 .subckt shrike_logic_cosim CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
-+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE
++ TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMY0 TRIMY1 TRIMY2 TRIMY3 TRIMY4 TRIMOUT
 
 * INPUTS
 * Both thresholds sit at VDDD/2. A band between in_low and in_high reads as unknown,
@@ -10,20 +11,22 @@ Ain [CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE]
 
 * LOGIC
 * One vector each way, in = {trim_update, trim_data, trim_shift, trim_rst_n, start,
-* rst_n, clk} and out = {trim, done, busy, inj}, listed from the top bit down. Icarus
-* can start only once in a process, so the first analysis of a circuit holding this
-* block (an op too) uses it up, and a later one finds the outputs stuck at 0.
+* rst_n, clk} and out = {trim_out, trim_y, trim_x, done, busy, inj}, listed from the
+* top bit down. Icarus can start only once in a process, so the first analysis of a
+* circuit holding this block (an op too) uses it up, and a later one finds the outputs
+* stuck at 0.
 Alogic [dupdate ddata dshift dtrimrstn dstart drstn dclk]
-+ [dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ddone dbusy dinj7 dinj6 dinj5 dinj4 dinj3 dinj2 dinj1 dinj0] logic_rtl
++ [dtrimout dtrimy4 dtrimy3 dtrimy2 dtrimy1 dtrimy0 dtrimx4 dtrimx3 dtrimx2 dtrimx1 dtrimx0
++ ddone dbusy dinj7 dinj6 dinj5 dinj4 dinj3 dinj2 dinj1 dinj0] logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/shrike_logic_cosim.vvp"]
 
 * OUTPUTS
 * Logic levels from the logic supply parameter, 100 Ohm each.
 Aout [dinj0 dinj1 dinj2 dinj3 dinj4 dinj5 dinj6 dinj7 dbusy ddone
-+ dtrim0 dtrim1 dtrim2 dtrim3 dtrim4]
++ dtrimx0 dtrimx1 dtrimx2 dtrimx3 dtrimx4 dtrimy0 dtrimy1 dtrimy2 dtrimy3 dtrimy4 dtrimout]
 + [oinj0 oinj1 oinj2 oinj3 oinj4 oinj5 oinj6 oinj7 obusy odone
-+ otrim0 otrim1 otrim2 otrim3 otrim4] logic_out
++ otrimx0 otrimx1 otrimx2 otrimx3 otrimx4 otrimy0 otrimy1 otrimy2 otrimy3 otrimy4 otrimout] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
 Rinj0 oinj0 INJ0 100
 Rinj1 oinj1 INJ1 100
@@ -35,20 +38,28 @@ Rinj6 oinj6 INJ6 100
 Rinj7 oinj7 INJ7 100
 Rbusy obusy BUSY 100
 Rdone odone DONE 100
-Rtrim0 otrim0 TRIM0 100
-Rtrim1 otrim1 TRIM1 100
-Rtrim2 otrim2 TRIM2 100
-Rtrim3 otrim3 TRIM3 100
-Rtrim4 otrim4 TRIM4 100
+Rtrimx0 otrimx0 TRIMX0 100
+Rtrimx1 otrimx1 TRIMX1 100
+Rtrimx2 otrimx2 TRIMX2 100
+Rtrimx3 otrimx3 TRIMX3 100
+Rtrimx4 otrimx4 TRIMX4 100
+Rtrimy0 otrimy0 TRIMY0 100
+Rtrimy1 otrimy1 TRIMY1 100
+Rtrimy2 otrimy2 TRIMY2 100
+Rtrimy3 otrimy3 TRIMY3 100
+Rtrimy4 otrimy4 TRIMY4 100
+Rtrimout otrimout TRIMOUT 100
 .ends shrike_logic_cosim
 
 * LOGIC ON ITS SUPPLY
 * Each output of the logic leaves through two inverters on VDDD, so a pin stays near
 * 0 V while VDDD is down, as on the chip, whatever the register holds.
 .subckt shrike_logic_supplied VDDD CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
-+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE
++ TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMY0 TRIMY1 TRIMY2 TRIMY3 TRIMY4 TRIMOUT
 Xlogic CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
-+ cinj0 cinj1 cinj2 cinj3 cinj4 cinj5 cinj6 cinj7 cbusy cdone ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 shrike_logic_cosim
++ cinj0 cinj1 cinj2 cinj3 cinj4 cinj5 cinj6 cinj7 cbusy cdone
++ ctrimx0 ctrimx1 ctrimx2 ctrimx3 ctrimx4 ctrimy0 ctrimy1 ctrimy2 ctrimy3 ctrimy4 ctrimout shrike_logic_cosim
 Xdinj0 VDDD cinj0 binj0 shrike_logic_driver
 Xdinj1 VDDD cinj1 binj1 shrike_logic_driver
 Xdinj2 VDDD cinj2 binj2 shrike_logic_driver
@@ -59,11 +70,17 @@ Xdinj6 VDDD cinj6 binj6 shrike_logic_driver
 Xdinj7 VDDD cinj7 binj7 shrike_logic_driver
 Xdbusy VDDD cbusy bbusy shrike_logic_driver
 Xddone VDDD cdone bdone shrike_logic_driver
-Xdtrim0 VDDD ctrim0 btrim0 shrike_logic_driver
-Xdtrim1 VDDD ctrim1 btrim1 shrike_logic_driver
-Xdtrim2 VDDD ctrim2 btrim2 shrike_logic_driver
-Xdtrim3 VDDD ctrim3 btrim3 shrike_logic_driver
-Xdtrim4 VDDD ctrim4 btrim4 shrike_logic_driver
+Xdtrimx0 VDDD ctrimx0 btrimx0 shrike_logic_driver
+Xdtrimx1 VDDD ctrimx1 btrimx1 shrike_logic_driver
+Xdtrimx2 VDDD ctrimx2 btrimx2 shrike_logic_driver
+Xdtrimx3 VDDD ctrimx3 btrimx3 shrike_logic_driver
+Xdtrimx4 VDDD ctrimx4 btrimx4 shrike_logic_driver
+Xdtrimy0 VDDD ctrimy0 btrimy0 shrike_logic_driver
+Xdtrimy1 VDDD ctrimy1 btrimy1 shrike_logic_driver
+Xdtrimy2 VDDD ctrimy2 btrimy2 shrike_logic_driver
+Xdtrimy3 VDDD ctrimy3 btrimy3 shrike_logic_driver
+Xdtrimy4 VDDD ctrimy4 btrimy4 shrike_logic_driver
+Xdtrimout VDDD ctrimout btrimout shrike_logic_driver
 Rinj0 binj0 INJ0 100
 Rinj1 binj1 INJ1 100
 Rinj2 binj2 INJ2 100
@@ -74,11 +91,17 @@ Rinj6 binj6 INJ6 100
 Rinj7 binj7 INJ7 100
 Rbusy bbusy BUSY 100
 Rdone bdone DONE 100
-Rtrim0 btrim0 TRIM0 100
-Rtrim1 btrim1 TRIM1 100
-Rtrim2 btrim2 TRIM2 100
-Rtrim3 btrim3 TRIM3 100
-Rtrim4 btrim4 TRIM4 100
+Rtrimx0 btrimx0 TRIMX0 100
+Rtrimx1 btrimx1 TRIMX1 100
+Rtrimx2 btrimx2 TRIMX2 100
+Rtrimx3 btrimx3 TRIMX3 100
+Rtrimx4 btrimx4 TRIMX4 100
+Rtrimy0 btrimy0 TRIMY0 100
+Rtrimy1 btrimy1 TRIMY1 100
+Rtrimy2 btrimy2 TRIMY2 100
+Rtrimy3 btrimy3 TRIMY3 100
+Rtrimy4 btrimy4 TRIMY4 100
+Rtrimout btrimout TRIMOUT 100
 .ends shrike_logic_supplied
 
 * OUTPUT DRIVER

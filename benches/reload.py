@@ -19,15 +19,16 @@ DIRECT_STOP = 1.5e-3
 
 # POWER-UP AND RELOAD
 # VDD and VREF ramp over 100 us from 10 us, VDDD only at 1 ms. Both resets are held low
-# from power-up until two clocks after VDDD is up. The host shifts the chosen code in
-# for an update at 2.05 ms. A die trimmed at the reset code would show nothing of the
-# serial path, so a check code with mixed bits is loaded after it, for an update at
-# 3.05 ms. Each phase is read at its end.
+# from power-up until two clocks after VDDD is up. The host shifts the 10-bit word in
+# for an update at 2.05 ms, with the chosen code on trim_y, which drives the channel, and
+# a check code with mixed bits on trim_x. A die trimmed at the reset code would show
+# nothing of the serial path, so the two codes are then loaded the other way round, for
+# an update at 3.05 ms. Each phase is read at its end.
 VDDD_UP = 1.0e-3
 FIRST_RISE = 1.02e-3
 RESET_RELEASE = 1.035e-3
-RELOAD_CYCLE = 98
-CHECK_CYCLE = 198
+RELOAD_CYCLE = 93
+CHECK_CYCLE = 193
 CHECK_CODES = (9, 22)
 STOP = 4.0e-3
 READ_VDDD_DOWN = 0.99e-3
@@ -45,12 +46,13 @@ Rref REFSRC VREF 1k
 """
 
 LOGIC_PINS = ("Xlogic VDDD CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE\n"
-              "+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE HTRIM0 HTRIM1 HTRIM2 HTRIM3 HTRIM4\n"
+              "+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE\n"
+              "+ HTRIMX0 HTRIMX1 HTRIMX2 HTRIMX3 HTRIMX4 HTRIMY0 HTRIMY1 HTRIMY2 HTRIMY3 HTRIMY4 TRIMOUT\n"
               "+ shrike_logic_supplied\n"
-              "Cbusy BUSY 0 20f\nCdone DONE 0 20f\n")
+              "Cbusy BUSY 0 20f\nCdone DONE 0 20f\nCtrimout TRIMOUT 0 20f\n")
 
-SAVED = (["vout", "vref"] + [f"htrim{n}" for n in range(5)] + [f"xchan.xopen.trimh{n}" for n in range(5)]
-         + [f"inj{n}" for n in range(8)])
+SAVED = (["vout", "vref"] + [f"htrim{axis}{n}" for axis in "xy" for n in range(5)]
+         + [f"xchan.xopen.trimh{n}" for n in range(5)] + [f"inj{n}" for n in range(8)])
 
 
 def check_code(code):
@@ -60,9 +62,10 @@ def check_code(code):
 
 def host(code, second):
     """Tester sources at VDDD levels through 100 Ohm: clock, resets, start, and the serial
-    loads of code and then of second. Returns the text and the two update edges."""
-    first = serial_load(code, FIRST_RISE, RELOAD_CYCLE)
-    then = serial_load(second, FIRST_RISE, CHECK_CYCLE)
+    loads of (x, y) = (second, code) and then (code, second). Returns the text and the two
+    update edges."""
+    first = serial_load(second, code, FIRST_RISE, RELOAD_CYCLE)
+    then = serial_load(code, second, FIRST_RISE, CHECK_CYCLE)
     text = sources({
         "clk": clock(FIRST_RISE),
         "rstn": pwl([(RESET_RELEASE, 1)]),
@@ -91,13 +94,13 @@ def settling(time, wave_mv, start, final_mv, band_mv=SETTLED_MV):
 
 
 def phase(waves, moment, vdd, vddd):
-    """Output against VREF (mV), the code on the logic's pins and the code from the
-    shifters, at one moment."""
+    """Output against VREF (mV), the codes on the logic's trim_x and trim_y pins and the
+    code from the shifters, at one moment."""
     time = waves["time"]
     vout = (at(time, waves["vout"], moment) - at(time, waves["vref"], moment)) * 1e3
-    pins = [at(time, waves[f"htrim{n}"], moment) for n in range(5)]
+    pins = [code_of([at(time, waves[f"htrim{axis}{n}"], moment) for n in range(5)], vddd) for axis in "xy"]
     shifted = [at(time, waves[f"xchan.xopen.trimh{n}"], moment) for n in range(5)]
-    return vout, code_of(pins, vddd), code_of(shifted, vdd)
+    return vout, pins, code_of(shifted, vdd)
 
 
 def direct(channel, code):
@@ -135,7 +138,7 @@ def main():
     # power-up and reload through the logic block on a second load of the same die
     tester, updates = host(code, second)
     channel.load(LIT_SPOT.replace(".param light=0", ".param light=1") + SUPPLIES + tester, "reload",
-                 supplies=False, trim_pins="HTRIM", logic=logic_block() + LOGIC_PINS)
+                 supplies=False, trim_pins="HTRIMY", logic=logic_block() + LOGIC_PINS)
     if channel.draws() != draws:
         raise SystemExit(f"the second load drew another mismatch sample: {draws} against {channel.draws()}")
     channel.session.command("save " + " ".join(SAVED))
@@ -146,21 +149,25 @@ def main():
     output_mv = (waves["vout"] - waves["vref"]) * 1e3
 
     # READINGS
-    expected = [("VDDD down", READ_VDDD_DOWN, 0, None), ("after trim_rst_n", READ_RESET, RESET_CODE, VDDD_UP),
-                ("after the reload", READ_RELOAD, code, updates[0]),
-                ("after the check code", READ_CHECK, second, updates[1])]
+    expected = [("VDDD down", READ_VDDD_DOWN, (0, 0), None),
+                ("after trim_rst_n", READ_RESET, (RESET_CODE, RESET_CODE), VDDD_UP),
+                ("after the reload", READ_RELOAD, (second, code), updates[0]),
+                ("after the check code", READ_CHECK, (code, second), updates[1])]
     readings = []
     for what, moment, wanted, change in expected:
         vout_mv, pins, shifted = phase(waves, moment, vdd, vddd)
-        text = (f"{what} at {moment * 1e3:.2f} ms: logic pins code {pins}, shifters code {shifted}, "
-                f"VOUT {vout_mv:+.3f} mV from VREF")
+        text = (f"{what} at {moment * 1e3:.2f} ms: logic pins trim_x {pins[0]} trim_y {pins[1]}, "
+                f"shifters code {shifted}, VOUT {vout_mv:+.3f} mV from VREF")
         if change is not None:
             excursion, settle = settling(time[time < moment], output_mv[time < moment], change, vout_mv)
             text += (f"; after the change at {change * 1e3:.3f} ms it strays up to {excursion:.1f} mV "
                      f"and holds within {SETTLED_MV} mV from {settle * 1e6:.0f} us on")
         print(text, flush=True)
-        if shifted != wanted:
-            raise SystemExit(f"{what}: the shifters give code {shifted}, not {wanted}")
+        if tuple(pins) != wanted:
+            raise SystemExit(f"{what}: the logic pins give trim_x {pins[0]} and trim_y {pins[1]}, "
+                             f"not {wanted[0]} and {wanted[1]}")
+        if shifted != wanted[1]:
+            raise SystemExit(f"{what}: the shifters give code {shifted}, not trim_y {wanted[1]}")
         drift = vout_mv - at(time, output_mv, moment - SETTLE_WINDOW)
         if change is not None and abs(drift) > SETTLED_MV:
             raise SystemExit(f"{what}: the output still moves {drift:+.3f} mV in its last "

@@ -8,6 +8,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LOGIC_SOURCES = ["rtl/shrike_ctrl.sv", "rtl/shrike_trim.sv", "rtl/shrike_logic.sv"]
 CODES = 32
+CODE_BITS = 5
+WORD_BITS = 2 * CODE_BITS  # {trim_x, trim_y}
 
 # TESTER TIMING
 # 100 kHz clock with 5 ns edges. Every other tester signal changes on a falling clock
@@ -47,24 +49,47 @@ def sources(levels):
     return "\n".join(lines)
 
 
-def serial_load(code, first_rise, start_cycle):
-    """Changes of trim_shift, trim_data and trim_update that load code, most significant
-    bit first, starting at the falling edge before rising edge start_cycle of a clock whose
-    first rising edge is first_rise. Returns the three change lists and the time of the
-    rising edge that takes the update."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
-        raise ValueError(f"trim code must be an integer 0 to {CODES - 1}, not {code!r}")
+def serial_bits(bits, first_rise, start_cycle):
+    """Changes of trim_shift, trim_data and trim_update that shift bits in, in the order
+    given, starting at the falling edge before rising edge start_cycle of a clock whose
+    first rising edge is first_rise, then update. Returns the three change lists and the
+    time of the rising edge that takes the update."""
     if isinstance(start_cycle, bool) or not isinstance(start_cycle, int) or start_cycle < 1:
         raise ValueError(f"start cycle must be a positive integer, not {start_cycle!r}")
+    bits = list(bits)
+    if not bits or any(isinstance(bit, bool) or not isinstance(bit, int) or bit not in (0, 1) for bit in bits):
+        raise ValueError(f"bits must be a list of 0 and 1, not {bits!r}")
 
     def falling(cycle):
         return first_rise + (cycle - 0.5) * PERIOD
 
-    bits = [(code >> (4 - k)) & 1 for k in range(5)]
-    shift = [(falling(start_cycle), 1), (falling(start_cycle + 5), 0)]
-    data = [(falling(start_cycle + k), bit) for k, bit in enumerate(bits)] + [(falling(start_cycle + 5), 0)]
-    update = [(falling(start_cycle + 5), 1), (falling(start_cycle + 6), 0)]
-    return shift, data, update, first_rise + (start_cycle + 5) * PERIOD
+    count = len(bits)
+    shift = [(falling(start_cycle), 1), (falling(start_cycle + count), 0)]
+    data = [(falling(start_cycle + k), bit) for k, bit in enumerate(bits)] + [(falling(start_cycle + count), 0)]
+    update = [(falling(start_cycle + count), 1), (falling(start_cycle + count + 1), 0)]
+    return shift, data, update, first_rise + (start_cycle + count) * PERIOD
+
+
+def word_bits(code_x, code_y):
+    """The register's word {code_x, code_y} as bits in shifting order, most significant
+    (code_x bit 4) first."""
+    for axis, code in (("x", code_x), ("y", code_y)):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+            raise ValueError(f"trim code {axis} must be an integer 0 to {CODES - 1}, not {code!r}")
+    word = (code_x << CODE_BITS) | code_y
+    return [(word >> (WORD_BITS - 1 - k)) & 1 for k in range(WORD_BITS)]
+
+
+def serial_load(code_x, code_y, first_rise, start_cycle):
+    """serial_bits for the 10-bit word that loads code_x and code_y."""
+    return serial_bits(word_bits(code_x, code_y), first_rise, start_cycle)
+
+
+def shift_edges(first_rise, start_cycle, count=None):
+    """Rising edges that shift the bits of a load from start_cycle in. Just before each,
+    trim_out shows the bit of the old word that the edge pushes on."""
+    count = WORD_BITS if count is None else count
+    return [first_rise + (start_cycle + k) * PERIOD for k in range(count)]
 
 
 def code_of(levels, vdd):

@@ -16,11 +16,12 @@ set_timing_derate -late 1.05
 # PORTS
 # Every input is driven by a shrike_receiver from the tester's pin. Its worst 20-80 % edge is
 # 0.47 ns (ss_cold), printed as slew_ns by the bench receiver under the row receiver_slew, and
-# is taken as 0.5 ns. The outputs drive the shifters of the channel (inj, trim) and the
-# tester's pads (busy, done).
+# is taken as 0.5 ns. The outputs drive the shifters of the channels (inj, trim_x, trim_y)
+# and the tester's pads (busy, done). trim_out drives the next cell's trim_data or a pad,
+# so it takes the pad load.
 set inputs [all_inputs -no_clocks]
-set tester_outputs [get_ports {busy done}]
-set channel_outputs [get_ports {inj[*] trim[*]}]
+set tester_outputs [get_ports {busy done trim_out}]
+set channel_outputs [get_ports {inj[*] trim_x[*] trim_y[*]}]
 
 set_input_transition 0.5 [all_inputs]
 set_load 0.03 $channel_outputs

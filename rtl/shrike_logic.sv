@@ -1,4 +1,4 @@
-// Test controller and trim register of the channel, on the logic supply.
+// Test controller and two-axis trim register of the subaperture cell, on the logic supply.
 `timescale 1ns / 1ps
 
 module shrike_logic #(
@@ -14,7 +14,9 @@ module shrike_logic #(
   output logic [7:0] inj,
   output logic       busy,
   output logic       done,
-  output logic [4:0] trim
+  output logic [4:0] trim_x,      // column channel
+  output logic [4:0] trim_y,      // row channel
+  output logic       trim_out     // serial output, to the next cell's trim_data
 );
 
   shrike_ctrl #(.HOLD_CYCLES(HOLD_CYCLES)) ctrl (
@@ -29,10 +31,12 @@ module shrike_logic #(
   shrike_trim trim_register (
     .clk,
     .trim_rst_n,
-    .shift (trim_shift),
-    .data  (trim_data),
-    .update(trim_update),
-    .code  (trim)
+    .shift   (trim_shift),
+    .data    (trim_data),
+    .update  (trim_update),
+    .code_x  (trim_x),
+    .code_y  (trim_y),
+    .data_out(trim_out)
   );
 
 endmodule

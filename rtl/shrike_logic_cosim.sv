@@ -5,7 +5,7 @@ module shrike_logic_cosim #(
   parameter int HOLD_CYCLES = 100
 ) (
   input  wire [6:0]  in,  // {trim_update, trim_data, trim_shift, trim_rst_n, start, rst_n, clk}
-  output wire [14:0] out  // {trim, done, busy, inj}
+  output wire [20:0] out  // {trim_out, trim_y, trim_x, done, busy, inj}
 );
 
   shrike_logic #(.HOLD_CYCLES(HOLD_CYCLES)) logic_block (
@@ -19,7 +19,9 @@ module shrike_logic_cosim #(
     .inj        (out[7:0]),
     .busy       (out[8]),
     .done       (out[9]),
-    .trim       (out[14:10])
+    .trim_x     (out[14:10]),
+    .trim_y     (out[19:15]),
+    .trim_out   (out[20])
   );
 
 endmodule

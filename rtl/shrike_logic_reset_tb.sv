@@ -13,8 +13,8 @@ module shrike_logic_reset_check #(
   input logic armed  // set once both resets have been applied
 );
 
-  logic [14:0] outputs;  // {trim, done, busy, inj}
-  logic [14:0] unknown = '0;
+  logic [20:0] outputs;  // {trim_out, trim_y, trim_x, done, busy, inj}
+  logic [20:0] unknown = '0;
 
   shrike_logic #(.HOLD_CYCLES(3)) dut (
     .clk,
@@ -27,12 +27,14 @@ module shrike_logic_reset_check #(
     .inj        (outputs[7:0]),
     .busy       (outputs[8]),
     .done       (outputs[9]),
-    .trim       (outputs[14:10])
+    .trim_x     (outputs[14:10]),
+    .trim_y     (outputs[19:15]),
+    .trim_out   (outputs[20])
   );
 
   task automatic sample();
     if (!armed) return;
-    for (int i = 0; i < 15; i++) begin
+    for (int i = 0; i < 21; i++) begin
       if ($isunknown(outputs[i]) && !unknown[i]) begin
         unknown[i] = 1'b1;
         $display("%0t ns inputs at %b: output bit %0d is %b after reset", $time, LEVEL, i, outputs[i]);

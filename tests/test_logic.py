@@ -13,13 +13,17 @@ sys.path[:0] = [str(ROOT / "benches")]
 import logic  # noqa: E402
 import reload  # noqa: E402
 from tester import (EDGE, LOGIC_SOURCES, PERIOD, code_of, compile_logic, icarus_figure, pwl,  # noqa: E402
-                    run_icarus, serial_load, sources)
+                    run_icarus, serial_bits, serial_load, shift_edges, sources, word_bits)
 
 
 # SERIAL LOAD
-def bits_at_rising_edges(code, first_rise=10e-6, start_cycle=3):
+def bits_at_rising_edges(code_x, code_y, first_rise=10e-6, start_cycle=3):
     """What the register samples at each rising edge while shift is high."""
-    shift, data, update, taken = serial_load(code, first_rise, start_cycle)
+    return sampled_bits(serial_load(code_x, code_y, first_rise, start_cycle), first_rise, start_cycle)
+
+
+def sampled_bits(load, first_rise, start_cycle):
+    shift, data, update, taken = load
 
     def level(changes, time):
         value = 0
@@ -29,29 +33,44 @@ def bits_at_rising_edges(code, first_rise=10e-6, start_cycle=3):
         return value
 
     sampled = []
-    for cycle in range(start_cycle, start_cycle + 8):
+    for cycle in range(start_cycle, start_cycle + 14):
         edge = first_rise + cycle * PERIOD
         if level(shift, edge):
             sampled.append(level(data, edge))
-    updates = [first_rise + cycle * PERIOD for cycle in range(start_cycle, start_cycle + 8)
+    updates = [first_rise + cycle * PERIOD for cycle in range(start_cycle, start_cycle + 14)
                if level(update, first_rise + cycle * PERIOD)]
     return sampled, updates, taken
 
 
-def test_code_9_goes_most_significant_bit_first():
-    sampled, updates, taken = bits_at_rising_edges(9)
-    assert sampled == [0, 1, 0, 0, 1]
+def test_word_goes_x_first_most_significant_bit_first():
+    sampled, updates, taken = bits_at_rising_edges(9, 22)
+    assert sampled == [0, 1, 0, 0, 1, 1, 0, 1, 1, 0]
     assert updates == [taken]
-    assert taken == pytest.approx(10e-6 + 8 * PERIOD)
+    assert taken == pytest.approx(10e-6 + 13 * PERIOD)
 
 
-def test_code_22_is_not_its_mirror_image():
-    assert bits_at_rising_edges(22)[0] == [1, 0, 1, 1, 0]
-    assert bits_at_rising_edges(13)[0] == [0, 1, 1, 0, 1]
+def test_axes_are_not_swapped_or_mirrored():
+    assert bits_at_rising_edges(22, 9)[0] == [1, 0, 1, 1, 0, 0, 1, 0, 0, 1]
+    assert bits_at_rising_edges(13, 0)[0] == [0, 1, 1, 0, 1, 0, 0, 0, 0, 0]
+    assert word_bits(0, 13) == [0, 0, 0, 0, 0, 0, 1, 1, 0, 1]
+
+
+def test_short_load_shifts_only_its_bits():
+    load = serial_bits([1, 0, 1], 10e-6, 4)
+    sampled, updates, taken = sampled_bits(load, 10e-6, 4)
+    assert sampled == [1, 0, 1]
+    assert updates == [taken] == [pytest.approx(10e-6 + 7 * PERIOD)]
+
+
+def test_shift_edges_are_the_sampling_edges():
+    edges = shift_edges(10e-6, 3)
+    assert len(edges) == 10
+    assert edges[0] == pytest.approx(10e-6 + 3 * PERIOD)
+    assert edges[-1] == pytest.approx(serial_load(1, 2, 10e-6, 3)[3] - PERIOD)
 
 
 def test_changes_fall_between_rising_edges():
-    shift, data, update, _ = serial_load(31, 10e-6, 5)
+    shift, data, update, _ = serial_load(31, 0, 10e-6, 5)
     for moment, _ in shift + data + update:
         phase = ((moment - 10e-6) / PERIOD) % 1
         assert phase == pytest.approx(0.5)
@@ -59,8 +78,16 @@ def test_changes_fall_between_rising_edges():
 
 @pytest.mark.parametrize("code", [-1, 32, 9.0, True, "9"])
 def test_serial_load_refuses_bad_codes(code):
+    with pytest.raises(ValueError, match="code x"):
+        serial_load(code, 16, 10e-6, 3)
+    with pytest.raises(ValueError, match="code y"):
+        serial_load(16, code, 10e-6, 3)
+
+
+@pytest.mark.parametrize("bits, cycle", [([], 3), ([0, 2], 3), ([1, True], 3), ([0.0], 3), ([1], 0), ([1], 2.0)])
+def test_serial_bits_refuses_bad_bits_or_cycles(bits, cycle):
     with pytest.raises(ValueError):
-        serial_load(code, 10e-6, 3)
+        serial_bits(bits, 10e-6, cycle)
 
 
 def test_pwl_text():
@@ -95,10 +122,10 @@ def test_code_of_refuses_middle_levels_and_wrong_counts():
 
 
 # HELD CODE AND INJECTION
-def trim_waves(codes, times):
+def trim_waves(codes, times, axis="y"):
     waves = {"time": np.array(times)}
     for bit in range(5):
-        waves[f"trim{bit}"] = np.array([1.2 * ((code >> bit) & 1) for code in codes])
+        waves[f"trim{axis}{bit}"] = np.array([1.2 * ((code >> bit) & 1) for code in codes])
     return waves
 
 
@@ -107,6 +134,17 @@ def test_held_code():
     assert logic.held_code(waves, 1, 3, 1.2) == 9
     assert logic.held_code(waves, 0, 3, 1.2) is None
     assert logic.held_code(waves, 1, 4, 1.2) is None
+    waves.update(trim_waves([16, 24, 24, 24, 24], [0, 1, 2, 3, 4], "x"))
+    assert logic.held_code(waves, 1, 4, 1.2, "x") == 24
+
+
+def test_serial_out_reads_before_each_edge():
+    time = np.arange(0, 50e-6, 0.5e-6)
+    # trim_out changes just after each rising edge at 10, 20, 30 and 40 us
+    level = np.select([time < 10.1e-6, time < 20.1e-6, time < 30.1e-6, time < 40.1e-6], [1.2, 0.0, 1.2, 0.6], 0.0)
+    waves = {"time": time, "trimout": level}
+    assert logic.serial_out(waves, [10e-6, 20e-6, 30e-6, 40e-6], 1.2) == [1, 0, 1, None]
+    assert logic.bits_text([1, 0, None]) == "10?"
 
 
 def test_one_hot_faults():
@@ -118,12 +156,28 @@ def test_one_hot_faults():
 
 
 def test_host_checks_come_in_order():
-    text, checks = logic.host()
-    assert [code for _, _, code in checks] == [16, logic.FIRST_CODE, 16, logic.SECOND_CODE]
+    text, checks, readbacks = logic.host()
+    assert [codes for _, _, codes in checks] == [(16, 16), logic.FIRST_CODES, (16, 16), logic.SECOND_CODES,
+                                                 logic.THIRD_CODES]
     moments = [moment for _, moment, _ in checks]
     assert moments == sorted(moments) and moments[-1] < logic.STOP
     assert moments[1] < logic.RST_PULSE[0] and logic.START_PULSE[0] < logic.SEQUENCE[0] < logic.START_PULSE[1]
+    assert logic.TRIM_RST_PULSE[1] < moments[2] < readbacks[1][1][0]
     assert len(re.findall(r"^R\w+ \w+SRC \w+ 100$", text, re.M)) == 7
+
+
+def test_host_reads_back_the_reset_word_and_the_second_load():
+    _, checks, readbacks = logic.host()
+    reset = [1, 0, 0, 0, 0, 1, 0, 0, 0, 0]
+    assert [bits for _, _, bits in readbacks] == [reset, reset, word_bits(*logic.SECOND_CODES)]
+    # the third load shifts out after the second has been taken
+    assert checks[3][1] < readbacks[2][1][0]
+    assert all(len(edges) == 10 for _, edges, _ in readbacks)
+
+
+def test_axes_of_each_load_differ():
+    for codes in (logic.FIRST_CODES, logic.SECOND_CODES, logic.THIRD_CODES):
+        assert codes[0] != codes[1]
 
 
 def test_reload_host_loads_the_code_after_the_resets():
@@ -131,6 +185,16 @@ def test_reload_host_loads_the_code_after_the_resets():
     assert reload.READ_RESET < taken < reload.READ_RELOAD - 0.5e-3
     assert reload.READ_RELOAD < check < reload.READ_CHECK - 0.5e-3
     assert reload.READ_VDDD_DOWN < reload.VDDD_UP < reload.FIRST_RISE < reload.RESET_RELEASE
+    assert reload.RESET_RELEASE < reload.FIRST_RISE + (reload.RELOAD_CYCLE - 0.5) * PERIOD
+
+
+def test_reload_host_puts_the_chosen_code_on_trim_y():
+    # the reload carries the chosen code 5 on y and the check code 9 on x, then the swap
+    text, updates = reload.host(5, 9)
+    reload_load = serial_load(9, 5, reload.FIRST_RISE, reload.RELOAD_CYCLE)
+    check_load = serial_load(5, 9, reload.FIRST_RISE, reload.CHECK_CYCLE)
+    assert f"Vtrimdata TRIMDATASRC 0 {pwl(reload_load[1] + check_load[1])}\n" in text
+    assert updates == (reload_load[3], check_load[3])
 
 
 def test_check_code_differs_from_the_chosen_one():
@@ -194,11 +258,43 @@ def test_reset_test_passes_on_the_design(tmp_path, icarus):
     assert reset_test(tmp_path) == 0
 
 
-def test_reset_test_sees_a_register_left_out_of_reset(tmp_path, icarus):
+def test_reset_test_sees_codes_left_out_of_reset(tmp_path, icarus):
     source = (ROOT / "rtl/shrike_trim.sv").read_text()
-    assert "      code <= RESET_CODE;\n" in source
-    # five code bits unknown with the other inputs low and with them high
-    assert reset_test(tmp_path, source.replace("      code <= RESET_CODE;\n", "")) == 10
+    lines = ["      code_x <= RESET_CODE;\n", "      code_y <= RESET_CODE;\n"]
+    assert all(line in source for line in lines)
+    # ten code bits unknown with the other inputs low and with them high
+    for line in lines:
+        source = source.replace(line, "")
+    assert reset_test(tmp_path, source) == 20
+
+
+def test_reset_test_sees_a_word_left_out_of_reset(tmp_path, icarus):
+    source = (ROOT / "rtl/shrike_trim.sv").read_text()
+    line = "      word   <= {RESET_CODE, RESET_CODE};\n"
+    assert line in source
+    # trim_out unknown with the other inputs low and with them high, and with them high the
+    # codes that update copies from the word
+    assert reset_test(tmp_path, source.replace(line, "")) >= 2
+
+
+# D_COSIM WIDTHS
+def vector_width(source, name):
+    found = re.search(rf"(input|output)\s+wire\s+\[(\d+):0\]\s+{name}\b", source)
+    return int(found[2]) + 1
+
+
+def test_cosim_vectors_match_the_wrapper():
+    wrapper = (ROOT / "rtl/shrike_logic_cosim.sv").read_text()
+    include = (ROOT / "benches/logic_cosim.inc").read_text()
+    instance = re.search(r"^Alogic (.*?) logic_rtl$", include, re.M | re.S)[1].replace("\n+", " ")
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
+    assert len(inputs.split()) == vector_width(wrapper, "in") == 7
+    assert len(outputs.split()) == vector_width(wrapper, "out") == 21
+    # listed from the top bit down: trim_out, then trim_y 4..0, trim_x 4..0
+    assert outputs.split()[:11] == ["dtrimout"] + [f"dtrimy{n}" for n in range(4, -1, -1)] + [
+        f"dtrimx{n}" for n in range(4, -1, -1)]
+    for port, bits in (("trim_x", "14:10"), ("trim_y", "19:15"), ("trim_out", "20")):
+        assert re.search(rf"\.{port}\s*\(out\[{bits}\]\)", wrapper)
 
 
 def test_compile_failure_stops_the_bench(tmp_path, icarus, monkeypatch):

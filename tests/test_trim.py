@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim import INJECTION_LIMIT, N_UT, parse_readings, positions, ratio, shift, trim_code, trim_die  # noqa: E402
+from trim import (INJECTION_LIMIT, N_UT, parse_readings, positions, ratio, shift, trim_cell, trim_code,  # noqa: E402
+                  trim_die)
 
 VREF = 1.2
 
@@ -271,6 +272,150 @@ def test_whole_sequence_with_garbage_fails(garbage):
     # the last one does not move when its code does: a slope of 0
     with pytest.raises(ValueError):
         trim_die(garbage)
+
+
+# TWO-AXIS CELL
+def cell(offsets_x, offsets_y, n_ut_x=N_UT, n_ut_y=N_UT, vref=VREF):
+    """A fake measure(code_x, code_y) for a cell whose axes have these per-input offsets at
+    code 16 and these trim slopes, both following the same law, recording the code pairs."""
+    def measure(code_x, code_y):
+        measure.codes.append((code_x, code_y))
+        return (sequence([law(code_x, value, 16, n_ut_x) for value in offsets_x], vref),
+                sequence([law(code_y, value, 16, n_ut_y) for value in offsets_y], vref), vref)
+    measure.codes = []
+    return measure
+
+
+@pytest.mark.parametrize("offset, code", [(0.005, 21), (-0.005, 11)])
+def test_column_offset_of_each_sign_gives_the_row_code(offset, code):
+    measure = cell([offset] * 8, [0.0] * 8)
+    result = trim_cell(measure)
+    assert result.codes == (code, 16)
+    assert result.x.code == trim_die(die([offset] * 8)).code
+    assert measure.codes == [(16, 16), (code, 16)]
+    assert result.x.predicted == pytest.approx([law(code, offset)] * 8, abs=1e-12)
+    assert len(result.y.sequences) == 1
+
+
+def test_row_axis_alone_by_hand():
+    # the +5 mV case of trim_code: code 21 leaves -0.467 mV
+    measure = cell([0.0] * 8, [0.005] * 8)
+    result = trim_cell(measure)
+    assert result.codes == (16, 21)
+    assert result.y.worst == pytest.approx(0.000467, abs=1e-6)
+    assert result.x.worst == pytest.approx(0.0, abs=1e-12)
+    assert measure.codes == [(16, 16), (16, 21)]
+
+
+def test_axes_with_different_offsets_and_slopes_get_their_own_codes():
+    jitter = (0.0, 0.5e-3, -0.4e-3, 0.2e-3, 0.0, -0.6e-3, 0.3e-3, 0.1e-3)
+    slope_x, slope_y = 1.25 * N_UT, 0.75 * N_UT
+    offsets_x = [-shift(27, 16, slope_x) + value for value in jitter]
+    offsets_y = [-shift(6, 16, slope_y) - value for value in jitter]
+    measure = cell(offsets_x, offsets_y, slope_x, slope_y)
+    result = trim_cell(measure)
+    first = (trim_code(sequence(offsets_x), VREF).code, trim_code(sequence(offsets_y), VREF).code)
+    assert measure.codes == [(16, 16), first]
+    assert result.codes == (minimax(offsets_x, slope_x), minimax(offsets_y, slope_y)) == (27, 6)
+    assert result.x.n_ut == pytest.approx(slope_x, rel=1e-6)
+    assert result.y.n_ut == pytest.approx(slope_y, rel=1e-6)
+    assert result.x.predicted == pytest.approx([law(27, value, 16, slope_x) for value in offsets_x], abs=1e-12)
+    assert result.y.predicted == pytest.approx([law(6, value, 16, slope_y) for value in offsets_y], abs=1e-12)
+    assert "X: code 27" in result.message and "Y: code 6" in result.message
+
+
+def test_each_axis_matches_trim_die_on_its_own_readings():
+    offsets_x = [0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.011]
+    offsets_y = [-0.003] * 7 + [0.006]
+    result = trim_cell(cell(offsets_x, offsets_y))
+    for found, offsets in ((result.x, offsets_x), (result.y, offsets_y)):
+        alone = trim_die(die(offsets))
+        assert found.code == alone.code
+        assert found.predicted == pytest.approx(alone.predicted, abs=1e-12)
+        assert found.flagged == alone.flagged
+
+
+def test_cell_at_the_reset_codes_reads_once():
+    measure = cell([0.0003] * 8, [-0.0002] * 8)
+    result = trim_cell(measure)
+    assert measure.codes == [(16, 16)]
+    assert result.codes == (16, 16)
+
+
+def garbled(axis, bad, at_second=False):
+    """A cell at +5 mV on both axes whose readings on one axis are replaced by bad, at the
+    first sequence or only at the second."""
+    good = cell([0.005] * 8, [0.005] * 8)
+
+    def measure(code_x, code_y):
+        readings_x, readings_y, vref = good(code_x, code_y)
+        if at_second == ((code_x, code_y) != (16, 16)):
+            if axis == "x":
+                readings_x = bad
+            else:
+                readings_y = bad
+        return readings_x, readings_y, vref
+    return measure
+
+
+BAD_AXIS_READINGS = [
+    None,
+    sequence([0.0] * 7),
+    sequence([0.0] * 7) + [math.nan],
+    sequence([0.0] * 7) + ["1.2"],
+    [1.2] * 8,
+    sequence([0.0] * 8)[::-1],
+]
+
+
+@pytest.mark.parametrize("at_second", [False, True])
+@pytest.mark.parametrize("bad", BAD_AXIS_READINGS)
+@pytest.mark.parametrize("axis, name, other", [("x", "X axis", "Y axis"), ("y", "Y axis", "X axis")])
+def test_bad_readings_on_one_axis_are_refused_by_name(axis, name, other, bad, at_second):
+    with pytest.raises(ValueError, match=name) as refusal:
+        trim_cell(garbled(axis, bad, at_second))
+    assert other not in str(refusal.value)
+
+
+@pytest.mark.parametrize("axis, name", [("x", "X axis"), ("y", "Y axis")])
+def test_second_sequence_of_an_axis_left_at_the_reset_code_is_checked(axis, name):
+    # the other axis moves, so a second sequence is read; this axis stays at 16
+    offsets = {"x": [0.0] * 8, "y": [0.0] * 8}
+    offsets["y" if axis == "x" else "x"] = [0.005] * 8
+    good = cell(offsets["x"], offsets["y"])
+
+    def measure(code_x, code_y):
+        readings = list(good(code_x, code_y))
+        if (code_x, code_y) != (16, 16):
+            readings[0 if axis == "x" else 1] = [1.2] * 8
+        return tuple(readings)
+    with pytest.raises(ValueError, match=rf"{name}.*sequence at code 16 refused"):
+        trim_cell(measure)
+
+
+@pytest.mark.parametrize("axis, name", [("x", "X axis"), ("y", "Y axis")])
+def test_an_axis_that_does_not_move_with_its_code_is_refused_by_name(axis, name):
+    good = cell([0.005] * 8, [0.005] * 8)
+
+    def measure(code_x, code_y):
+        readings = list(good(code_x, code_y))
+        readings[0 if axis == "x" else 1] = sequence([0.005] * 8)
+        return tuple(readings)
+    with pytest.raises(ValueError, match=rf"{name}.*slope"):
+        trim_cell(measure)
+
+
+@pytest.mark.parametrize("found", [
+    "garbage",
+    None,
+    (sequence([0.0] * 8), 1.2),
+    (sequence([0.0] * 8), sequence([0.0] * 8), "1.2"),
+    (sequence([0.0] * 8), sequence([0.0] * 8), math.nan),
+    (sequence([0.0] * 8), sequence([0.0] * 8), 1.2, 1.2),
+])
+def test_cell_measure_with_garbage_fails(found):
+    with pytest.raises(ValueError, match=r"measure\(16, 16\)|VREF"):
+        trim_cell(lambda code_x, code_y: found)
 
 
 # BAD READINGS

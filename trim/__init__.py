@@ -1,7 +1,7 @@
-from .procedure import (CODES, INJECTION_LIMIT, N_UT, RESET_CODE, Sequence, Trim, check_readings,
-                        check_sequence, choose, nominal_step, parse_readings, positions, ratio,
-                        shift, trim_code, trim_die)
+from .procedure import (AXES, AXIS_NAMES, CODES, INJECTION_LIMIT, N_UT, RESET_CODE, CellTrim, Sequence, Trim,
+                        check_readings, check_sequence, choose, nominal_step, parse_readings, positions, ratio,
+                        shift, trim_cell, trim_code, trim_die)
 
-__all__ = ["CODES", "INJECTION_LIMIT", "N_UT", "RESET_CODE", "Sequence", "Trim", "check_readings",
-           "check_sequence", "choose", "nominal_step", "parse_readings", "positions", "ratio",
-           "shift", "trim_code", "trim_die"]
+__all__ = ["AXES", "AXIS_NAMES", "CODES", "INJECTION_LIMIT", "N_UT", "RESET_CODE", "CellTrim", "Sequence", "Trim",
+           "check_readings", "check_sequence", "choose", "nominal_step", "parse_readings", "positions", "ratio",
+           "shift", "trim_cell", "trim_code", "trim_die"]

@@ -39,6 +39,11 @@ CHARGE = 1.602176634e-19
 SLOPE_FACTOR = 1.35
 N_UT = SLOPE_FACTOR * BOLTZMANN * (27 + 273.15) / CHARGE  # 34.9 mV at 27 C
 
+# Both axes of the subaperture cell follow the same law: a code moves VOUTX and VOUTY the
+# same way.
+AXES = ("x", "y")
+AXIS_NAMES = {"x": "X axis (columns, VOUTX)", "y": "Y axis (rows, VOUTY)"}
+
 # ngspice's meas may add words such as "at= 1e-3" after the value
 READING = re.compile(r"^\s*vout_(\d+)\s*=\s*(\S*)(\s+\w+=\s*\S+)*\s*$")
 
@@ -265,6 +270,72 @@ def trim_die(measure):
         return first
     again, vref_again = _measured(measure, first.code)
     return trim_code(readings, vref, RESET_CODE, second=(first.code, again, vref_again))
+
+
+# TWO-AXIS CELL
+@dataclass(frozen=True)
+class CellTrim:
+    x: Trim
+    y: Trim
+
+    @property
+    def codes(self):
+        """(code_x, code_y)"""
+        return self.x.code, self.y.code
+
+    @property
+    def message(self):
+        return f"X: {self.x.message}. Y: {self.y.message}"
+
+
+def _measured_cell(measure, code_x, code_y):
+    found = measure(code_x, code_y)
+    if isinstance(found, (str, bytes)) or not isinstance(found, (tuple, list)) or len(found) != 3:
+        raise ValueError(f"measure({code_x}, {code_y}) must give (X readings, Y readings, VREF), not {found!r}")
+    readings_x, readings_y, vref = found
+    vref = _number(vref, f"VREF of the sequence at codes ({code_x}, {code_y})")
+    return {"x": readings_x, "y": readings_y}, vref
+
+
+def _axis_refusal(axis, error):
+    return ValueError(f"{AXIS_NAMES[axis]}: {error}")
+
+
+def trim_cell(measure):
+    """The tester's trim sequence on one two-axis cell.
+
+    measure(code_x, code_y) sets both codes, runs one injection sequence (pixel (n, n)
+    lit on step n) and returns the eight VOUTX readings, the eight VOUTY readings and
+    VREF. Each axis is trimmed as trim_die trims a die: the sequence at the reset codes
+    gives each axis's code with the nominal slope, and where either code moved, one more
+    sequence at the chosen pair gives each moved axis its own slope and its code. An axis
+    left at the reset code keeps its first result, but its second readings must still be
+    a working channel's. Returns a CellTrim. A refusal is a ValueError that names the axis.
+    """
+    readings, vref = _measured_cell(measure, RESET_CODE, RESET_CODE)
+    first = {}
+    for axis in AXES:
+        try:
+            first[axis] = trim_code(readings[axis], vref, RESET_CODE)
+        except ValueError as error:
+            raise _axis_refusal(axis, error) from None
+    codes = (first["x"].code, first["y"].code)
+    if codes == (RESET_CODE, RESET_CODE):
+        return CellTrim(first["x"], first["y"])
+
+    again, vref_again = _measured_cell(measure, *codes)
+    found = {}
+    for axis in AXES:
+        code = first[axis].code
+        try:
+            if code == RESET_CODE:
+                check_sequence(again[axis], vref_again, code)
+                found[axis] = first[axis]
+            else:
+                found[axis] = trim_code(readings[axis], vref, RESET_CODE, second=(code, again[axis], vref_again))
+        except ValueError as error:
+            raise _axis_refusal(axis, error) from None
+    return CellTrim(found["x"], found["y"])
 
 
 # BENCH OUTPUT

@@ -35,7 +35,8 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
    [shrike_shifter] x13  VDDD → VDD for INJ0..7 and TRIM0..4
    [shrike_receiver] x7  Schmitt receivers on VDDD for the tester's logic inputs
    shrike_logic (SystemVerilog, 1.2 V cells): shrike_ctrl steps INJ one-hot on the
-   tester clock, shrike_trim holds the serially loaded trim code
+   tester clock, shrike_trim holds the serially loaded codes of both axes (trim_x, trim_y)
+   and shifts the old word out on trim_out
 ```
 
 ## Layout
@@ -286,9 +287,9 @@ that list.
 | shrike_inject | VDD VSS IB ROW0..7 SEL0..7 |
 | shrike_shifter | VDD VSS VDDD A Y YB |
 | shrike_receiver | VDDD VSS A Y |
-| shrike_logic | clk rst_n start trim_rst_n trim_shift trim_data trim_update inj[7:0] busy done trim[4:0], parameter HOLD_CYCLES = 100 |
+| shrike_logic | clk rst_n start trim_rst_n trim_shift trim_data trim_update inj[7:0] busy done trim_x[4:0] trim_y[4:0] trim_out, parameter HOLD_CYCLES = 100 |
 | shrike_ctrl | clk rst_n start inj[7:0] busy done, parameter HOLD_CYCLES = 100 |
-| shrike_trim | clk trim_rst_n shift data update code[4:0], parameter RESET_CODE = 16 |
+| shrike_trim | clk trim_rst_n shift data update code_x[4:0] code_y[4:0] data_out, parameter RESET_CODE = 16 |
 | shrike_channel_model | the ports of shrike_channel, in the same order (Verilog-A) |
 
 SENSE (the input amplifier's input), VFB (the buffer's inverting input) and RXS (the string
@@ -312,6 +313,10 @@ side of the subtracting mirror.
 The trim code is chosen per die at 27 C and 3.3 V from the eight readings of an injection
 sequence (trim/), then held at every corner. The code is not stored on the die, so the host
 must load it after every power-up. Until VDDD is up the shifters give code 0, not 16.
+
+The one-axis channel takes trim_y, the row axis. In the two-axis cell, trim.trim_cell trims
+both axes from the same injection sequences, each axis by the procedure of trim_die, and a
+refusal names its axis.
 
 ## Absolute maximum ratings
 

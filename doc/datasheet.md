@@ -33,7 +33,9 @@ voltage. A 1 nA test source can be steered into any one row, which the trim proc
 
 The test controller and the trim register form the logic block shrike_logic on 1.2 V standard
 cells. The controller steps the test source through the eight inputs on the tester clock, 1 ms
-each. The trim register takes the code serially and holds it through controller resets.
+each. The trim register takes the codes of both axes of the subaperture cell serially as one
+10-bit word and holds them through controller resets. It shifts its old word out on trim_out
+as a new one shifts in, so the registers of many cells chain. The channel takes trim_y.
 
 ## Pins
 
@@ -57,11 +59,13 @@ The logic block shrike_logic drives INJ and TRIM on the chip.
 | start | input | starts the injection sequence when the controller is idle |
 | trim_rst_n | input | trim register reset to code 16, asynchronous, active low |
 | trim_shift | input | shifts trim_data in on each rising clock edge while high |
-| trim_data | input | serial code, most significant bit first |
-| trim_update | input | copies the shifted word to the code on a rising clock edge |
+| trim_data | input | serial word {trim_x, trim_y}, trim_x[4] first and trim_y[0] last |
+| trim_update | input | copies the shifted word to both codes on a rising clock edge |
 | inj[7:0] | output | to INJ0..7 |
 | busy, done | output | sequence running, sequence finished |
-| trim[4:0] | output | to TRIM4..0 |
+| trim_x[4:0] | output | column (X) code, to the column channel's TRIM4..0 in the cell |
+| trim_y[4:0] | output | row (Y) code, to TRIM4..0 |
+| trim_out | output | oldest bit of the shifted word, which the next shift pushes out, to the next cell's trim_data or the tester |
 
 ## Operating conditions
 
@@ -208,6 +212,13 @@ the end code. A die is flagged when its best code still leaves a predicted error
 the 5 mV injection limit. Flagged and out-of-range dies are not refused. The bench prints
 them and the sign-off rows judge them.
 
+In the two-axis cell, trim_cell trims both axes from the same sequences. With pixel (n, n)
+lit on step n, one sequence gives eight VOUTX and eight VOUTY readings. Both codes are chosen
+from the sequence at (16, 16) as in steps 3 and 4, and a code moves both axes the same way.
+Where either code is not 16, one more sequence at the chosen pair gives each axis that moved
+its own slope and final code as in step 5. An axis left at 16 keeps that code, but its second
+readings are still checked as in step 3. A refusal names the axis.
+
 ## Power-up and trim reload
 
 The trim register is not kept through a power-down, and until VDDD is up the level shifters
@@ -216,9 +227,16 @@ give code 0 (M = 48/80) to the mirror. The host must load the code after every p
 1. Bring up VDD, then VREF (never above VDD + 0.3 V), then VDDD.
 2. Hold rst_n and trim_rst_n low until VDDD is up and the clock runs, then release both.
    The code is 16.
-3. Shift the five bits in, most significant first, with trim_shift high for five clocks,
-   then raise trim_update for one clock. The code changes on that clock edge.
+3. Shift the ten bits of {trim_x, trim_y} in, trim_x[4] first, with trim_shift high for ten
+   clocks, then raise trim_update for one clock. Both codes change on that clock edge. The
+   one-axis channel reads only trim_y.
 4. Wait 1 ms before the first reading.
+
+In a chain of cells the far cell's word goes first, and N cells take 10 N clocks with one
+update. The old words leave the far cell's trim_out in the same order, one bit before each
+shifting edge, so the host reads the codes back while it loads new ones. The register keeps
+the last ten bits it took, so a load of too few bits leaves the newest bits of the old word
+in front of the new ones, which the readback of the next load shows.
 
 A code change or the release of the shifters disturbs VOUT for a while, because each trim
 leg's drain wiring (24 fF for leg 0 up to 237 fF for leg 4) swings by about 0.7 V between the
@@ -242,9 +260,9 @@ VREF. After trim_rst_n and after the reload it sits at -7.0 mV, within 0.0005 mV
 die with the code applied directly, and a check code of 9 loaded through the same path gives
 the directly applied output within 0.0005 mV as well.
 
-A controller reset (rst_n) never changes the code. The logic bench loads code 9, pulses
-rst_n, starts the sequence, and checks that the code stays 9 while inj steps through all
-eight inputs.
+A controller reset (rst_n) never changes the codes. The logic bench loads x = 24 and
+y = 9, pulses rst_n, starts the sequence, and checks that both codes hold while inj steps
+through all eight inputs.
 
 ## Curves
 
@@ -334,11 +352,12 @@ blocks are simulated from their schematics with estimated wire loads.
 
 ![core layout](core_layout.png)
 
-The logic block goes through the PDK's stock OpenROAD flow (flow/, bench `flow`). It has 151
-cells in a 104 x 104 um die, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
-timed together and a 5% derate. Its inputs are driven through the Schmitt receivers, whose
-0.47 ns worst edge is the flow's input transition, because the tester's 5 ns edges lie beyond
-the 2.5 ns to which the standard cells are characterised. The routed block below comes from
-`make plot_logic`.
+The logic block goes through the PDK's stock OpenROAD flow (flow/, bench `flow`), with the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries timed together and a 5% derate. With
+the two-axis trim register it has 200 cells in a 116 x 116 um die and 0.096 ns of hold slack
+(`signoff sim signoff/shrike.toml flow --corner tt`, not yet a CI run). Its inputs are driven
+through the Schmitt receivers, whose 0.47 ns worst edge is the flow's input transition,
+because the tester's 5 ns edges lie beyond the 2.5 ns to which the standard cells are
+characterised. The routed block below comes from `make plot_logic`.
 
 ![logic layout](logic_layout.png)
