@@ -196,3 +196,34 @@ plots: layout rtl model plot
 
 clean:
 	rm -rf $(BUILD)
+
+# COLUMN DESIGN BENCHES
+# Each benches/*_col_design.sp at the three corners, behind the sign-off's header, into
+# build/col_design/DECK/CORNER. A run fails on any flag that voids an operating point.
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+COL_DECKS := $(basename $(notdir $(wildcard benches/*_col_design.sp)))
+COL_CORNERS := tt ss_cold ff_hot
+CORNER_tt := mos_tt res_typ cap_typ hbt_typ dio_tt 27 3.3 1.2
+CORNER_ss_cold := mos_ss res_wcs cap_wcs hbt_wcs dio_ss 0 3.0 1.08
+CORNER_ff_hot := mos_ff res_bcs cap_bcs hbt_bcs dio_ff 70 3.6 1.32
+SPICE_FLAGS := singular matrix|pivot|vmax|[Tt]imestep too small|Error|failed|[Nn]o convergence
+
+.PHONY: col_design FORCE
+col_design: $(foreach d,$(COL_DECKS),$(foreach c,$(COL_CORNERS),$(BUILD)/col_design/$(d)/$(c)/run.log))
+
+$(BUILD)/col_design/.spiceinit:
+	mkdir -p $(@D)
+	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; echo "set numdgt=10"; \
+	  for osdi in $(MODELS)/../osdi/*.osdi; do echo "osdi $$osdi"; done; } > $@
+
+$(BUILD)/col_design/%/run.log: $(BUILD)/col_design/.spiceinit FORCE
+	mkdir -p $(@D)
+	set -- $(CORNER_$(*F)); { head -n 1 benches/$(*D).sp; \
+	  for lib in MOSlv:$$1 MOShv:$$1 RES:$$2 CAP:$$3 HBT:$$4 DIO:$$5; do \
+	    echo ".lib $(MODELS)/corner$${lib%%:*}.lib $${lib#*:}"; done; \
+	  echo ".option seed=1 gear reltol=1e-4 abstol=1e-14"; \
+	  echo ".temp $$6"; echo ".param vdd=$$7 vddd=$$8"; \
+	  tail -n +2 benches/$(*D).sp; } > $(@D)/run.sp
+	SPICE_USERINIT_DIR=$(BUILD)/col_design OMP_NUM_THREADS=1 ngspice -b $(@D)/run.sp > $@ 2>&1
+	! grep -E '$(SPICE_FLAGS)' $@
+	grep -E '^[a-z_0-9]+ += ' $@ | sed 's/^/$(*D) $(*F): /'

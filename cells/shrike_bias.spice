@@ -1,30 +1,30 @@
 * rppd unit shared with the string in shrike_core: w=0.5u l=63.02u, 32.14 kOhm at typical
 .subckt shrike_bias VDD VSS VREF RXT RXS STRHI STRLO
-+ IBIN0 IBIN1 IBIN2 IBIN3 IBIN4 IBIN5 IBIN6 IBIN7 IBBUF IBINJ
++ IBIN0 IBIN1 IBIN2 IBIN3 IBIN4 IBIN5 IBIN6 IBIN7 IBBUF IBINJ BG
 
 * STRING CURRENT AMPLIFIER
 * Its tail comes from its own output, so the start-up below is needed.
 * 25 um2, 1.4 mV sigma is 0.1% of I_X
 XMA1 LOAD RXS TAIL VSS sg13_hv_nmos w=5u l=5u
-XMA2 G VREF TAIL VSS sg13_hv_nmos w=5u l=5u
+XMA2 BG VREF TAIL VSS sg13_hv_nmos w=5u l=5u
 XMA3 LOAD LOAD VDD VDD sg13_hv_pmos w=2u l=10u
-XMA4 G LOAD VDD VDD sg13_hv_pmos w=2u l=10u
+XMA4 BG LOAD VDD VDD sg13_hv_pmos w=2u l=10u
 * half a unit, 30 nA tail
 XMAT TAIL NREF VSS VSS sg13_hv_nmos w=1u l=40u
 
 * Miller capacitor across the output device, 1 pF for 43 kHz crossover and 62 deg
-XCC G RXT cap_cmim w=26u l=26u
-* G held to VDD by 1.9 pF, so a 10 us supply ramp does not open the mirrors before
+XCC BG RXT cap_cmim w=26u l=26u
+* BG held to VDD by 1.9 pF, so a 10 us supply ramp does not open the mirrors before
 * the loop is running. Without it I_X overshoots by 80% at ff_hot.
-XCG VDD G cap_cmim w=36u l=36u
+XCG VDD BG cap_cmim w=36u l=36u
 
 * OUTPUT DEVICE
 * Mirror unit 2u/20u at 67 nA sits in moderate inversion, 0.6% current sigma a unit.
-XMX0 RXT G VDD VDD sg13_hv_pmos w=2u l=20u
-XMX1 RXT G VDD VDD sg13_hv_pmos w=2u l=20u
-XMX2 RXT G VDD VDD sg13_hv_pmos w=2u l=20u
-XMX3 RXT G VDD VDD sg13_hv_pmos w=2u l=20u
-XMX4 RXT G VDD VDD sg13_hv_pmos w=2u l=20u
+XMX0 RXT BG VDD VDD sg13_hv_pmos w=2u l=20u
+XMX1 RXT BG VDD VDD sg13_hv_pmos w=2u l=20u
+XMX2 RXT BG VDD VDD sg13_hv_pmos w=2u l=20u
+XMX3 RXT BG VDD VDD sg13_hv_pmos w=2u l=20u
+XMX4 RXT BG VDD VDD sg13_hv_pmos w=2u l=20u
 
 * R_X
 * 112 units carry I_X = VREF/112 units = 0.333 uA, and I_S = 3/5 of it, so the span
@@ -143,10 +143,10 @@ XRX110 RX110 RX111 VSS rppd w=0.5u l=63.02u
 XRX111 RX111 VSS VSS rppd w=0.5u l=63.02u
 
 * STRING SOURCE AND SINK
-XMH0 STRHI G VDD VDD sg13_hv_pmos w=2u l=20u
-XMH1 STRHI G VDD VDD sg13_hv_pmos w=2u l=20u
-XMH2 STRHI G VDD VDD sg13_hv_pmos w=2u l=20u
-XMR NREF G VDD VDD sg13_hv_pmos w=2u l=20u
+XMH0 STRHI BG VDD VDD sg13_hv_pmos w=2u l=20u
+XMH1 STRHI BG VDD VDD sg13_hv_pmos w=2u l=20u
+XMH2 STRHI BG VDD VDD sg13_hv_pmos w=2u l=20u
+XMR NREF BG VDD VDD sg13_hv_pmos w=2u l=20u
 * 80 um2, 0.7% current sigma a unit
 XMN NREF NREF VSS VSS sg13_hv_nmos w=2u l=40u
 XML0 STRLO NREF VSS VSS sg13_hv_nmos w=2u l=40u
@@ -155,27 +155,27 @@ XML2 STRLO NREF VSS VSS sg13_hv_nmos w=2u l=40u
 
 * BIAS OUTPUTS
 * 10 nA
-XMI0 IBIN0 G VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMI1 IBIN1 G VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMI2 IBIN2 G VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMI3 IBIN3 G VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMI4 IBIN4 G VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMI5 IBIN5 G VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMI6 IBIN6 G VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMI7 IBIN7 G VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI0 IBIN0 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI1 IBIN1 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI2 IBIN2 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI3 IBIN3 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI4 IBIN4 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI5 IBIN5 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI6 IBIN6 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMI7 IBIN7 BG VDD VDD sg13_hv_pmos w=0.5u l=40u
 * 100 nA
-XMB IBBUF G VDD VDD sg13_hv_pmos w=3u l=20u
+XMB IBBUF BG VDD VDD sg13_hv_pmos w=3u l=20u
 * 10 nA
-XMJ IBINJ G VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMJ IBINJ BG VDD VDD sg13_hv_pmos w=0.5u l=40u
 
 * START-UP
-* Conducts only while RXT is a threshold below VREF, pulling G down out of the
+* Conducts only while RXT is a threshold below VREF, pulling BG down out of the
 * zero-current state. In operation its Vgs is the amplifier offset, so it leaks fA.
 * Long enough to limit the pull to 0.4 uA, which keeps start-up free of overshoot.
-XMS G VREF RXT VSS sg13_hv_nmos w=0.5u l=20u
+XMS BG VREF RXT VSS sg13_hv_nmos w=0.5u l=20u
 
 * wire loads
-XwG G VSS cparasitic c=60f
+XwBG BG VSS cparasitic c=60f
 XwNREF NREF VSS cparasitic c=20f
 XwRXT RXT VSS cparasitic c=20f
 .ends shrike_bias

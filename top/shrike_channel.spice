@@ -26,7 +26,7 @@ Xopen VDD VSS VDDD VREF VOUT
 
 * bias and string current
 Xbias VDD VSS VREF RXT RXS STRHI STRLO
-+ IBIN0 IBIN1 IBIN2 IBIN3 IBIN4 IBIN5 IBIN6 IBIN7 IBBUF IBINJ
++ IBIN0 IBIN1 IBIN2 IBIN3 IBIN4 IBIN5 IBIN6 IBIN7 IBBUF IBINJ BG
 + shrike_bias
 
 * input stages

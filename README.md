@@ -282,7 +282,7 @@ that list.
 | shrike_input | VDD VSS VREF ROW SENSE TAIL IB |
 | shrike_core | VDD VSS VREF VC VOUT STRHI STRLO TAIL0..7 TRIM0..4 TRIMB0..4 |
 | shrike_buffer | VDD VSS VIN VFB VOUT IB |
-| shrike_bias | VDD VSS VREF RXT RXS STRHI STRLO IBIN0..7 IBBUF IBINJ |
+| shrike_bias | VDD VSS VREF RXT RXS STRHI STRLO IBIN0..7 IBBUF IBINJ BG |
 | shrike_inject | VDD VSS IB ROW0..7 SEL0..7 |
 | shrike_shifter | VDD VSS VDDD A Y YB |
 | shrike_receiver | VDDD VSS A Y |

@@ -432,3 +432,39 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 - Not fixed: an amplifier that holds IA at VREF would leave each leg a swing of only
   VOUT - VREF, but it adds a loop whose crossover scales with light (design review N1), and
   the code is loaded once after power-up, with a 1 ms wait.
+
+## Column centroid loop short of margin in the bright field
+
+- Failure: the first column core kept 38.2 deg at code 0 and 42.0 deg at code 16 with
+  2.4 nA on every input at 27 C, against 45 deg, and only 64 to 68 deg at the test light
+  (`make col_design`, loop_network_col_design, tails from ideal sinks).
+- Cause: the A half of a step at the B gates reaches VC through the PMOS mirror, whose pole
+  at IA sits close to the loop crossover at every light because both scale with the tails.
+  The pole and its zero at (1 + M) times the pole take 19 to 27 deg near the crossover. The
+  row core in the same rig gives 39 deg, and in the channel its input stages' output
+  capacitance on the tails hides the dip.
+- Fix: 0.3 pF of cap_cmim on each tail. Above the tail's pole the A half stays on the
+  tail capacitor, so the mirror carries little of the loop signal where it lags. The worst
+  bright margin is now 61.8 deg at ss_cold and the test light keeps 80 deg or more.
+
+## Flagged operating points in the column benches
+
+- Failure: operating points of the column loop printed vmax warnings on the buffer's zero
+  resistors, and a dc sweep of the trim code a singular matrix, although most points
+  ended in the sane state.
+- Cause: with noopiter every point went straight into gmin stepping, where the buffer's
+  X1 swings far. In a dc sweep of the code each switch change left a leg's drain floating
+  or joined IA to VC, and Newton failed on steps of 0.05 of a code.
+- Fix: the column rig takes plain Newton from its nodesets first (no noopiter), with
+  nodesets on the buffer's inner nodes, IA and the tails. The trim bench takes one
+  operating point a code from the nodesets after a reset, and the transfer sweeps only
+  the spot position. Every run at the three corners is now free of flags.
+
+## Column test source at 1.15 nA
+
+- Failure: the first shrike_inject_col gave 1.145 nA at tt, 1.178 nA at ss_cold and
+  1.095 nA at ff_hot from an exact 10 nA.
+- Cause: a 1u/10u source against a 10u/10u diode, with the narrow device's threshold
+  shifted by its width.
+- Fix: ten 2u/10u diode units and one source unit of the same shape. It now gives 1.002 to
+  1.004 nA at the three corners.
