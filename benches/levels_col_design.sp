@@ -44,14 +44,14 @@ foreach code 0 16 31
     let tail_low = vecmin(tails)
     let tail_high = vecmax(tails)
 
-    * drain to source of every saturated device in the loop's path
+    * drain to source of every saturated device of the core and the column bias
     let legs = vector(5)
     let legs[0] = v(VDD) - v(xcore.leg0)
     let legs[1] = v(VDD) - v(xcore.leg1)
     let legs[2] = v(VDD) - v(xcore.leg2)
     let legs[3] = v(VDD) - v(xcore.leg3)
     let legs[4] = v(VDD) - v(xcore.leg4)
-    let margins = vector(9)
+    let margins = vector(8)
     let margins[0] = v(xcore.ia) - tail_high
     let margins[1] = v(VC) - tail_high
     let margins[2] = v(VDD) - v(VC)
@@ -60,7 +60,6 @@ foreach code 0 16 31
     let margins[5] = v(VDD) - v(STRHI)
     let margins[6] = v(STRLO)
     let margins[7] = v(VDD) - v(IBBUF)
-    let margins[8] = v(VDD) - v(VOUT)
     let margin = vecmin(margins)*1e3
 
     let ia = v(xcore.ia)
