@@ -432,3 +432,33 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 - Not fixed: an amplifier that holds IA at VREF would leave each leg a swing of only
   VOUT - VREF, but it adds a loop whose crossover scales with light (design review N1), and
   the code is loaded once after power-up, with a 1 ms wait.
+
+## Coupled input loops on the pixel network
+
+- Failure: with shrike_input on the rows, shrike_input_col on the columns and only the pixel
+  network's own capacitance, the loop gain with every line broken at once kept 2.5 deg of
+  margin at tt, one row alone -0.3 deg, and a 2 mV step of VREF overshot by about 100% on
+  the lines watched (loop_cell_input_design with the line capacitors taken out).
+- Cause: 1.71 pF of each line's capacitance runs to the lines of the other axis. When rows
+  and columns move together, a row has only its 0.25 pF well to ground and a column almost
+  nothing, against the 2 pF that the input loops were designed for.
+- Fix: shrike_linecap puts 1.74 pF of cap_cmim from every line to ground. The worst margin is
+  now 52.5 deg (every line together, ff_hot), the VREF step overshoots by 11 to 18%, and the
+  line time constants at 200 pA are 21 to 47 us.
+
+## Column translinear partner at its limit
+
+- Failure: the first column stage kept 25 deg of loop margin at 0.1 nA on 2 pF (block run).
+- Cause: its translinear bias device gave 1.0 nA in place of 0.6 nA, because the PMOS copy
+  ratio differs from the row stage's NMOS one. The partner device then wanted more than its
+  20 nA limit, and the gate conductance fell.
+- Fix: XMSB is 12 um long, for 0.56 nA.
+
+## Diode leakage from gmin
+
+- Failure: one ddnwpsub at 1.2 V leaked 4.8 pA at tt against 0.02 pA with gmin lowered, so a
+  row with one n-well diode a pixel would carry 38 pA of dark current (pixel check).
+- Cause: ngspice puts gmin (1 pS) across every diode junction, and ddnwpsub has four.
+- Fix: one n-well diode a row, which is also how the wells are drawn. 4.8 pA a row remains
+  at every corner and moves the row moment of a corner spot by about 0.02 pixel (0.26 mV)
+  at tt. The real leakage is 8.8 pA a row at ff_hot.
