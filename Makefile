@@ -110,7 +110,8 @@ JOBS ?= 2
 REVISION = git rev-parse --short HEAD; git status --porcelain -- cells top benches trim signoff records
 
 CROSSINGS ?= ss_3v0_0c ff_3v0_70c ss_3v0_70c ff_3v6_0c ss_bcs_3v0_0c ff_wcs_3v6_70c sf_3v0_70c fs_3v0_0c
-CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle code_change supply scale ac vref_first receiver error inject
+CROSSING_BENCHES ?= loop_input loop_string loop_buffer loop_network transfer trim dark startup settle code_change supply scale ac vref_first receiver error inject \
+	cell_settle cell_startup cell_dark
 CROSSING_RECORD ?= doc/crossings.md
 
 crossings: layout rtl model
@@ -153,8 +154,10 @@ sweeps: layout rtl model
 # signoff/shrike.toml does not define the corner. signoff sim takes 2 samples or more.
 MC_SAMPLES ?= 100
 MC_CORNER_SAMPLES ?= 30
+MC_CELL_SAMPLES ?= 30
 MC_RUNS = error:tt:$(MC_SAMPLES) error:ss_cold:$(MC_CORNER_SAMPLES) error:ff_hot:$(MC_CORNER_SAMPLES) \
-	trim:tt:$(MC_SAMPLES) trim:ss_3v0_70c:$(MC_CORNER_SAMPLES):records/crossings.toml
+	trim:tt:$(MC_SAMPLES) trim:ss_3v0_70c:$(MC_CORNER_SAMPLES):records/crossings.toml \
+	cell_error:tt:$(MC_CELL_SAMPLES)
 MC_RECORD ?= doc/montecarlo.md
 
 # The run list is read before the runs, so that a bad entry fails at once and not after hours.

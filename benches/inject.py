@@ -84,15 +84,15 @@ def readings(ends, waves):
     return vout, vref
 
 
-def controller():
-    """The d_cosim wrapper, reading the compiled controller through a link in the run folder."""
+def controller(include="benches/ctrl_cosim.inc"):
+    """The d_cosim wrapper include, reading the compiled controller through a link in the run folder."""
     compiled = ROOT / "build/rtl/shrike_ctrl_cosim.vvp"
     if not compiled.is_file():
         raise SystemExit(f"{compiled} is missing: run make rtl")
     link = pathlib.Path(compiled.name)
     link.unlink(missing_ok=True)
     link.symlink_to(compiled)
-    return cosim_include("benches/ctrl_cosim.inc", link)
+    return cosim_include(include, link)
 
 
 def main():

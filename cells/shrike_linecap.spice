@@ -1,5 +1,5 @@
 .subckt shrike_linecap VSS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
-+ COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
++ COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 VCY
 
 * LINE CAPACITORS
 * Most of a line's pixel capacitance runs to the lines of the other axis, so it vanishes
@@ -22,4 +22,10 @@ XCC4 COL4 VSS cap_cmim w=34u l=34u
 XCC5 COL5 VSS cap_cmim w=34u l=34u
 XCC6 COL6 VSS cap_cmim w=34u l=34u
 XCC7 COL7 VSS cap_cmim w=34u l=34u
+
+* ROW ERROR NODE
+* A row carries up to 4.8 nA in the cell (k = 1), twice the channel's brightest, and the
+* row centroid loop then crossed over near 200 kHz, under the buffer's 250 kHz GBW, with
+* 35 deg at code 0. 0.6 pF beside the core's 0.6 pF at VCY halves that crossover.
+XCVY VCY VSS cap_cmim w=20u l=20u
 .ends shrike_linecap

@@ -8,7 +8,7 @@ runs of the model, the logic and its flow. A review of the finished channel as i
 pick it up (a fresh clone, the tester's trim, the model, the drawn core) found U1 to U5. N1
 comes from the review of the plan for a faster centroid loop, and S1 to S7 from the runs of the
 channel and its drawn core that preceded it. N2 to N4 concern the two-axis subaperture cell,
-which is not built yet.
+and X1 and X2 come from the runs of the cell.
 Each finding is kept here with the bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
@@ -318,20 +318,47 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
        columns and only 0.1 to 0.4 pF to ground, so with today's input loop on both axes
        the common mode has a damping of 0.18 to 0.37.
      - serious
-     - Not built yet. Each input loop of the cell must be designed for its real ground
-       capacitance.
-     - None yet. The cell and this case stand in signoff/pending (shrike_cell,
-       review_N2).
+     - shrike_linecap puts 1.74 pF of cap_cmim from every row and column to ground, so each
+       input loop again sees the 2 pF it was designed for when rows and columns move
+       together. Without it the probe that breaks every line at once found 2.5 deg.
+     - ``cell_loops`` on the whole cell (shrike_cell_open on the pixel network), rows
+       ``cell_stability_input_row``, ``_column``, ``_pair`` (row 3 and column 3 broken
+       together), ``_common`` (every line) and ``_split``, rows 0.1 to 4.8 nA and
+       columns 0.1 to 2.4 nA, at the three corners.
    * - N3
      - On a supply ramp with 100 pA a line, the columns are left low with their mirrors
        cut off and recover through photocurrent in about 1.8 ms.
      - serious
-     - Not built yet. Every row and column is to be held at VREF through a switch during
-       power-up and released from the bias start-up.
-     - None yet (signoff/pending, review_N3).
+     - shrike_hold holds every row and column at VREF through a switch until a timer,
+       charged from the shared bias once it runs, releases them. It holds both error
+       nodes at VREF as well: left alone, each fell to VSS while the tails were off and
+       slewed back at about 2 mV/us, which kept the row output out for 1.3 ms.
+     - ``cell_startup`` rows ``cell_startup`` and ``cell_startup_lines`` (10 us and 1 ms
+       ramps, each line's peak and dip after the release printed) and ``cell_dark``.
    * - N4
      - The complementary column core moves VOUT by +nU_T ln M, so the trim procedure would
        double a column offset instead of cancelling it.
      - serious
-     - Not built yet. In shrike_core_col TRIMk high is to steer leg k to the diode side.
-     - None yet (signoff/pending, review_N4).
+     - In shrike_core_col TRIMk high steers leg k to the diode side, with 49 fixed units
+       on the output side and 48 on the diode side, so M = (80 - c)/(48 + c) and a code
+       moves VOUTX the same way as VOUTY.
+     - ``cell_dc`` rows ``cell_trim_*_x`` (range, step and direction of all 32 codes),
+       ``cell_error_x`` and ``cell_inject_x`` (the column axis trimmed by trim_cell from
+       one sequence); tests/test_trim.py (column offsets of each sign).
+   * - X1
+     - In a harness with ideal tail sinks, the column centroid loop kept 38 deg in the
+       bright field: the PMOS mirror's pole at IA sits near the crossover at every light,
+       because both scale with the tails.
+     - serious
+     - 0.3 pF of cap_cmim on each column tail, so the A half of the loop signal stays on
+       the tail above the tail's pole.
+     - ``cell_loops`` rows ``cell_stability_network_x`` and
+       ``cell_stability_network_bright_x`` (codes 0, 16 and 31).
+   * - X2
+     - A row of the cell carries (1 + k) times its line's light, up to 4.8 nA, and with the
+       row channel's error node as in the channel the row centroid loop kept 35.2 deg in
+       that bright field at code 0.
+     - serious
+     - 0.6 pF of cap_cmim more at VCY in the cell (shrike_linecap).
+     - ``cell_loops`` row ``cell_stability_network_bright_y`` (4.8 nA on every row and
+       2.4 nA on every column, codes 0, 16 and 31).

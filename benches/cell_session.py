@@ -1,0 +1,222 @@
+"""The two-axis cell in one ngspice session, for the cell's command benches.
+
+A session keeps its mismatch sample across alterparam and reset, so the trim search and
+the measurement run in the same session, as for the channel.
+"""
+
+import pathlib
+
+import numpy as np
+
+from channel_session import HOLD, ROOT, SETTLE, Channel, gmin_factor, report
+from check_state import state_problems
+from spice_session import SpiceError
+import trim
+
+# Vectors that Cell.op reads to judge the state of both axes.
+STATE = ("v(voutx)", "v(vouty)", "v(vref)", "v(xcell.xopen.strhix)", "v(xcell.xopen.strlox)",
+         "v(xcell.xopen.strhiy)", "v(xcell.xopen.strloy)")
+
+ROWS = " ".join(f"ROW{n}" for n in range(8))
+COLUMNS = " ".join(f"COL{n}" for n in range(8))
+CELL = f"""
+Xcell VDD 0 VDDD VREF VOUTX VOUTY {ROWS} {COLUMNS}
++ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4
++ TRIMY0 TRIMY1 TRIMY2 TRIMY3 TRIMY4 shrike_cell
+"""
+
+# SPOT
+# Position, light and the deep fraction k of the pixel network; LIGHT = 0 leaves it dark.
+# A bench moves the spot in a transient by altering the PWL of either source.
+SPOT = ".param light=0 k=0\nVposx POSX 0 dc 3.5 PWL(0 3.5)\nVposy POSY 0 dc 3.5 PWL(0 3.5)"
+
+
+def pwl(cell, source, text):
+    """Replace the PWL of a source, from PWL(...) text or a constant."""
+    points = text[4:-1] if text.startswith("PWL(") else f"0 {text}"
+    cell.session.command(f"alter {source} pwl = [ {points} ]")
+
+
+def stairs(values, start, dwell, edge=1e-6):
+    """PWL text that holds values[0] until start + dwell and each later value for one dwell,
+    changing over edge."""
+    points = [f"0 {values[0]:g}"]
+    for k in range(1, len(values)):
+        moment = start + k * dwell
+        points.append(f"{moment:.6g} {values[k - 1]:g} {moment + edge:.6g} {values[k]:g}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+class Cell(Channel):
+    """The cell on the pixel network, with the rig's reference, codes and loads."""
+
+    def load(self, stimulus, name="session", supplies=True, logic="", nodesets=False, instance=CELL):
+        """Load the cell with this stimulus, as Channel.load does. instance is the line
+        that places the cell, so that a loop bench can place shrike_cell_open."""
+        corner = self.corner
+        if nodesets:
+            raise SpiceError("the cell has no nodeset file: its operating points come from SettledCell")
+        self.gmin_factor = gmin_factor(stimulus)
+        deck = "\n".join([
+            "shrike-spot cell session",
+            f".include {corner['header']}",
+            f".include {corner['netlist']}",
+            f".include {ROOT}/top/shrike_cell.spice",
+            f".include {ROOT}/benches/cell_supplies.inc" if supplies else "",
+            f".include {ROOT}/benches/cell_rig.inc",
+            f".include {ROOT}/benches/pixels.inc",
+            stimulus,
+            instance,
+            logic,
+            ".end",
+        ])
+        pathlib.Path(f"{name}.sp").write_text(deck)
+        self.session.load(deck, replace={"$ROOT": ROOT})
+        self.temp = corner["temp"]
+
+    def draws(self):
+        """Threshold draws of a few schematic devices of both axes, to show that two loads
+        share a sample."""
+        names = ["xin0.xmi.nsg13_hv_pmos", "xinx7.xmi.nsg13_hv_nmos", "xbias.xma1.nsg13_hv_nmos",
+                 "xbufx.xm6.nsg13_hv_pmos"]
+        found = []
+        for name in names:
+            line = self.session.command(f"print @n.xcell.xopen.{name}[delvto]")[-1]
+            found.append(float(line.split("=")[-1]))
+        return found
+
+    def op(self, *names, point="operating point"):
+        """An operating point of the cell, refused where either output or either string
+        span lies far from the sane state, and repeated along other gmin paths where
+        ngspice flags it, as Channel.op does."""
+        self.clean_op(point)
+        voutx, vouty, vref, highx, lowx, highy, lowy = (float(self.session.value(name)) for name in STATE)
+        found = state_problems([(voutx - vref) * 1e3, (vouty - vref) * 1e3],
+                               [(highx - lowx) * 1e3, (highy - lowy) * 1e3])
+        if found:
+            raise SpiceError("false operating point: " + "; ".join(found))
+        return [float(self.session.value(name)) for name in names]
+
+
+# SETTLED OPERATING POINTS
+# An operating point of the cell from the nodesets alone is flagged (vmax on the string
+# resistors during gmin steps, or a singular matrix) at some codes and lights. The cell
+# is then powered up in a transient from 0 V (1.5 ms), and the operating point is found by plain
+# Newton steps from every node's voltage at the transient's end. The devices' own inner
+# nodes are set too, because a resistor's inner node left at 0 V gave vmax warnings on
+# the first step.
+SETTLE_TIME = 1.5e-3
+
+
+def node_voltages(session):
+    """Every circuit node's voltage at the end of the current plot, by name, the devices'
+    inner nodes too; branch currents are left out."""
+    names = [name for name in session.vectors()
+             if "(" not in name and not name.endswith("#branch") and name != "time"]
+    if not names:
+        raise SpiceError("the transient saved no node voltages")
+    return {name: float(session.vector(name)[-1]) for name in names}
+
+
+class SettledCell(Cell):
+    """The cell whose operating points start from its own settled state. params are the
+    .param values of each point, applied after every load."""
+
+    def __init__(self, stimulus, corner, instance=CELL, state=STATE):
+        self.stimulus = stimulus
+        self.instance = instance
+        self.state = state
+        self.nodesets = ""
+        self.params = {}
+        self.alters = {}
+        Channel.__init__(self, stimulus, corner)
+
+    def load(self, stimulus, name="session", supplies=True, logic="", nodesets=False, instance=None):
+        Cell.load(self, stimulus, name=name, supplies=supplies, logic=logic, instance=instance or self.instance)
+
+    def apply(self, **params):
+        """Set params, reset, and leave out the gmin steps. Sources altered before stay
+        altered."""
+        self.params = params
+        self.set(**params)
+        self.session.command("option noopiter=0")
+        for source, value in self.alters.items():
+            self.session.command(f"alter {source} dc = {value}")
+
+    def alter(self, source, value):
+        """Set a dc source's value, kept across resets and reloads."""
+        self.alters[source] = value
+        self.session.command(f"alter {source} dc = {value}")
+
+    def settle(self, point):
+        """Power up at the current params from 0 V, then reload with every node's final
+        voltage as a nodeset."""
+        print(f"{point}: settled from a {SETTLE_TIME * 1e3:g} ms power-up", flush=True)
+        self.load(self.stimulus)
+        self.apply(**self.params)
+        self.tran(SETTLE_TIME)
+        found = node_voltages(self.session)
+        self.nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
+        self.load(self.stimulus + "\n" + self.nodesets)
+        self.apply(**self.params)
+
+    def settled_op(self, point, fresh=False):
+        """An operating point at the current params from the last settled state, settled
+        afresh where that point is flagged or lies far from the sane state, or where fresh
+        is set."""
+        if self.nodesets and not fresh:
+            try:
+                return self.checked_op(point)
+            except SpiceError as error:
+                print(f"{point}: from the last settled state: {str(error).splitlines()[0]}", flush=True)
+        self.settle(point)
+        return self.checked_op(point)
+
+    def checked_op(self, point):
+        self.session.op()
+        values = [float(self.session.value(name)) for name in self.state]
+        voutx, vouty, vref, highx, lowx, highy, lowy = values
+        found = state_problems([(voutx - vref) * 1e3, (vouty - vref) * 1e3],
+                               [(highx - lowx) * 1e3, (highy - lowy) * 1e3])
+        if found:
+            raise SpiceError(f"{point}: false operating point: " + "; ".join(found))
+        return values
+
+
+def injection_readings(cell):
+    """VOUTX and VOUTY at the end of each 1 ms step that lights pixel (n, n) with 1 nA,
+    every other pixel dark, and VREF."""
+    cell.session.command("save voutx vouty vref")
+    cell.tran(SETTLE + 8 * HOLD)
+    time = cell.session.vector("time")
+    ends = [SETTLE + (n + 1) * HOLD - 2e-6 for n in range(8)]
+    found = {}
+    for name in ("voutx", "vouty", "vref"):
+        found[name] = np.interp(ends, time, cell.session.vector(name))
+    return list(found["voutx"]), list(found["vouty"]), float(found["vref"][-1])
+
+
+def trim_search(cell):
+    """The tester's trim sequence for both axes, trim.trim_cell, at the trim condition.
+    Prints each axis's sequences and the procedure's message, reports the codes, and
+    returns the result."""
+    cell.at_trim_condition()
+
+    def measure(code_x, code_y):
+        cell.set(codex=code_x, codey=code_y)
+        return injection_readings(cell)
+
+    try:
+        found = trim.trim_cell(measure)
+    except ValueError as error:
+        raise SystemExit(f"trim refused the cell: {error}") from None
+    for axis, result in (("x", found.x), ("y", found.y)):
+        for sequence in result.sequences:
+            print(f"axis {axis}, sequence at code {sequence.code}, reading minus position (mV): "
+                  + " ".join(f"{1e3 * value:+.3f}" for value in sequence.offsets), flush=True)
+        print(f"axis {axis}: " + result.message, flush=True)
+        report(f"untrimmed_offset_{axis}_mv", 1e3 * result.offset)
+        report(f"code_{axis}", result.code)
+        report(f"predicted_{axis}_mv", 1e3 * result.worst)
+    return found
+

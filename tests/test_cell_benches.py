@@ -1,0 +1,83 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path[:0] = [str(Path(__file__).resolve().parent.parent / "benches")]
+
+import cell_loops  # noqa: E402
+from cell_session import stairs  # noqa: E402
+
+FREQUENCY = np.logspace(1, 6, 51)
+
+
+def two_pole(gain, first, second, frequency=FREQUENCY):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def exact_margin(gain, first, second):
+    # |T| = 1 solved on a fine grid, then the phase there
+    grid = np.logspace(1, 6, 200001)
+    magnitude = np.abs(two_pole(gain, first, second, grid))
+    crossing = grid[np.argmin(np.abs(magnitude - 1))]
+    return 180 - np.degrees(np.arctan(crossing / first) + np.arctan(crossing / second)), crossing
+
+
+# PHASE MARGIN
+def test_two_pole_margin_and_crossover():
+    margin, crossover = cell_loops.phase_margin(FREQUENCY, two_pole(1000, 100, 20e3))
+    expected, where = exact_margin(1000, 100, 20e3)
+    assert margin == pytest.approx(expected, abs=1.0)
+    assert crossover == pytest.approx(where, rel=0.05)
+
+
+def test_a_second_pole_halves_the_margin_near_crossover():
+    # second pole at the crossover of the first: about 45 deg less than the single pole
+    alone, _ = cell_loops.phase_margin(FREQUENCY, two_pole(100, 100, 1e9))
+    paired, _ = cell_loops.phase_margin(FREQUENCY, two_pole(100, 100, 10e3))
+    assert alone == pytest.approx(90.6, abs=1.0)
+    assert 45 < paired < 55
+
+
+def test_last_falling_crossing_counts_in_both_orders():
+    # the gain falls through 1 at 1 kHz and again at 100 kHz; the last fall sets the margin
+    magnitude = np.where(FREQUENCY < 1e3, 2.0, np.where(FREQUENCY < 1e4, 0.5, np.where(FREQUENCY < 1e5, 2.0, 0.5)))
+    for first, last in ((30, 150), (150, 30)):
+        lag = np.where(FREQUENCY < 5e3, first, last)
+        margin, crossover = cell_loops.phase_margin(FREQUENCY, magnitude * np.exp(-1j * np.radians(lag)))
+        assert margin == pytest.approx(180 - last, abs=0.1)
+        assert 1e5 * 0.7 < crossover < 1e5 * 1.3
+
+
+def test_phase_beyond_minus_180_gives_a_negative_margin():
+    loop = 10 * np.exp(-1j * np.radians(200)) / (1 + 1j * FREQUENCY / 100)
+    margin, _ = cell_loops.phase_margin(FREQUENCY, loop)
+    assert margin < 0
+
+
+def test_no_crossing_fails():
+    with pytest.raises(ValueError, match="never falls"):
+        cell_loops.phase_margin(FREQUENCY, np.full(len(FREQUENCY), 0.5 + 0j))
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(ValueError, match="same length"):
+        cell_loops.phase_margin(FREQUENCY, two_pole(1000, 100, 20e3)[:-1])
+    with pytest.raises(ValueError, match="not finite"):
+        loop = two_pole(1000, 100, 20e3)
+        loop[3] = np.nan
+        cell_loops.phase_margin(FREQUENCY, loop)
+    with pytest.raises(ValueError, match="do not rise"):
+        cell_loops.phase_margin(FREQUENCY[::-1], two_pole(1000, 100, 20e3))
+
+
+# STAIRCASE
+def test_stairs_hold_each_value_for_one_dwell():
+    text = stairs([0, 0.25, 0.5], 1e-3, 3e-4)
+    assert text.startswith("PWL(0 0 ")
+    points = [float(word) for word in text[4:-1].split()]
+    times, values = points[0::2], points[1::2]
+    assert times == pytest.approx([0, 1.3e-3, 1.301e-3, 1.6e-3, 1.601e-3])
+    assert values == pytest.approx([0, 0, 0.25, 0.25, 0.5])

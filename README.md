@@ -17,6 +17,17 @@ sum i_n tanh((VOUT - P_n)/2nU_T) = 0, which is the first moment for small spans.
 legs steered between the two sides of the subtracting mirror trim its ratio
 M = (48 + c)/(80 - c), with M = 1 at the reset code 16.
 
+The two-axis subaperture cell, shrike_cell, reads both projections of an 8 x 8 pixel
+subaperture from the same photodiodes. A pixel is a p+ diffusion in its row's n-well, so its
+shallow photocurrent leaves the row line and enters the column line, and the deep current of
+the well leaves the row only. The row channel above gives VOUTY. The column channel is its
+complement and gives VOUTX: a regulated NMOS mirror sinks each column, NMOS pairs sit on a
+string of their own, and a PMOS subtracting mirror carries the trim legs, steered so that a
+code moves both outputs the same way. Both channels share the string-current reference, and
+a timer from that bias holds every line and both error nodes at VREF through switches
+during power-up. Each line has 1.74 pF of cap_cmim to ground, because most of its junction
+capacitance runs to the lines of the other axis.
+
 ## Block diagram
 
 ```
@@ -34,6 +45,18 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
    [shrike_inject] 1 nA sink into one row
    [shrike_shifter] x13  VDDD → VDD for INJ0..7 and TRIM0..4
    [shrike_receiver] x7  Schmitt receivers on VDDD for the tester's logic inputs
+
+  TWO-AXIS CELL (shrike_cell): the row channel above on ROW0..7 gives VOUTY, and
+  COL0..7 ──[shrike_input_col x8]── regulated NMOS mirror sinking the column, gain 5
+           [shrike_core_col]  8 NMOS pairs, own string, PMOS subtracting mirror,
+                              TRIMk high steers leg k to the diode side
+           [shrike_buffer]    the same follower ── VOUTX (10 pF)
+           [shrike_bias_col]  column biases and string current, mirrored from shrike_bias
+           [shrike_inject_col] 1 nA source into one column, selected with its row
+           [shrike_hold]      lines and both VCs at VREF until a timer from the bias releases them
+           [shrike_linecap]   1.74 pF of cap_cmim from every row and column to ground,
+                              0.6 pF more at the row channel's VC
+           [shrike_shifter] x18  INJ0..7, TRIMX0..4 and TRIMY0..4
    shrike_logic (SystemVerilog, 1.2 V cells): shrike_ctrl steps INJ one-hot on the
    tester clock, shrike_trim holds the serially loaded codes of both axes (trim_x, trim_y)
    and shifts the old word out on trim_out
@@ -291,6 +314,13 @@ that list.
 | shrike_ctrl | clk rst_n start inj[7:0] busy done, parameter HOLD_CYCLES = 100 |
 | shrike_trim | clk trim_rst_n shift data update code_x[4:0] code_y[4:0] data_out, parameter RESET_CODE = 16 |
 | shrike_channel_model | the ports of shrike_channel, in the same order (Verilog-A) |
+| shrike_cell | VDD VSS VDDD VREF VOUTX VOUTY ROW0..7 COL0..7 INJ0..7 TRIMX0..4 TRIMY0..4 |
+| shrike_input_col | VDD VSS VREF COL SENSE TAIL IB |
+| shrike_core_col | VDD VSS VREF VC VOUT STRHI STRLO TAIL0..7 TRIM0..4 TRIMB0..4 |
+| shrike_inject_col | VDD VSS IB COL0..7 SEL0..7 |
+| shrike_bias_col | VDD VSS BG STRHI STRLO IBIN0..7 IBBUF IBINJ IBHOLD |
+| shrike_hold | VDD VSS VREF IB ROW0..7 COL0..7 VCX VCY |
+| shrike_linecap | VSS ROW0..7 COL0..7 VCY |
 
 SENSE (the input amplifier's input), VFB (the buffer's inverting input) and RXS (the string
 amplifier's sense input) are separate ports so that each loop can be opened by a probe.
@@ -298,6 +328,13 @@ top/shrike_channel.spice joins them to ROW, VOUT and RXT in shrike_channel; the 
 benches use shrike_channel_open, which leaves them apart. INJ and TRIM are at VDDD levels
 and the shifters bring them to VDD levels. TRIMk high steers leg k (2^k units) to the output
 side of the subtracting mirror.
+
+In shrike_cell, INJn selects row n's sink and column n's source together, which lights
+pixel (n, n). shrike_cell_open brings out SENSER0..7, SENSEC0..7, FBX, FBY, GATEBX, GATEBY,
+RXT and RXS for the loop probes. In shrike_core_col TRIMk high steers leg k to the diode
+side, so M = (80 - c)/(48 + c) and the code moves VOUTX as it moves VOUTY. The IB of
+shrike_input_col and shrike_inject_col is a current that the bias sinks, and BG is the gate
+line of the shared bias's PMOS mirrors.
 
 ## Conditions
 
@@ -308,6 +345,7 @@ side of the subtracting mirror.
 | temperature | 0 to 70 C |
 | VREF | 1.20 V through 1 kOhm |
 | photocurrent per row | 0 to 2.4 nA, 2 pF per row |
+| cell: light per pixel | 25 pA background, a 1 nA spot over the 2 x 2 pixels next to its position, scaled by 0.5 and 2, deep current k = 0 to 1 times the shallow |
 | tester clock | 100 kHz at VDDD levels, 5 ns edges, through 100 Ohm |
 
 The trim code is chosen per die at 27 C and 3.3 V from the eight readings of an injection
@@ -335,7 +373,11 @@ Results). The start-up benches ramp VREF as min(1.2 V, VDD + 0.3 V).
 - cells/ holds one leaf block a file, hand-written SPICE with the reasons for sizes beside the devices
 - layout/ holds the KLayout script that draws shrike_core, the placement check that reads it back
   from the GDS, and the script of its plot
-- top/shrike_channel.spice joins the blocks
+- top/shrike_channel.spice joins the blocks of the one-axis channel, top/shrike_cell.spice those
+  of the two-axis cell
+- benches/pixels.inc is the bench's 8 x 8 pixel network (dpantenna a pixel, ddnwpsub a row
+  well), and the cell's benches are benches/cell_*.py, cell_*.sp and the column design decks
+  benches/*_col_design.sp, which `make col_design` runs at the three corners
 - benches/ holds the ngspice decks, their shared includes and the command benches (transfer.py,
   scale.py, trim_codes.py, error.py, inject.py, model.py, logic.py, reload.py, flow.py)
 - rtl/ holds the controller and the trim register, their self-checking benches, the reset test

@@ -474,7 +474,7 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 - Failure: with shrike_input on the rows, shrike_input_col on the columns and only the pixel
   network's own capacitance, the loop gain with every line broken at once kept 2.5 deg of
   margin at tt, one row alone -0.3 deg, and a 2 mV step of VREF overshot by about 100% on
-  the lines watched (loop_cell_input_design with the line capacitors taken out).
+  the lines watched (loop_input_col_design with the line capacitors taken out).
 - Cause: 1.71 pF of each line's capacitance runs to the lines of the other axis. When rows
   and columns move together, a row has only its 0.25 pF well to ground and a column almost
   nothing, against the 2 pF that the input loops were designed for.
@@ -498,3 +498,67 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 - Fix: one n-well diode a row, which is also how the wells are drawn. 4.8 pA a row remains
   at every corner and moves the row moment of a corner spot by about 0.02 pixel (0.26 mV)
   at tt. The real leakage is 8.8 pA a row at ff_hot.
+
+## Power-up hold timer on the wrong net
+
+- Failure: in the first cell every output sat within 0.7 mV of VREF wherever the spot was
+  (cell_settle at tt, a step of 0.09 mV for a jump from pixel (0, 0) to (7, 7)).
+- Cause: shrike_hold charged its timer cap on an inner net, while the bias current came in
+  on IB, so HOLD never fell and every line stayed switched to VREF.
+- Fix: the timer cap and the inverter sit on IB. The jump is now 37.5 mV on X and 36.0 mV
+  on Y.
+
+## Slow start-up of the cell at 100 pA a line
+
+- Failure: after a 10 us ramp the row output took 1330 us to come within 2 mV of its final
+  value, against 1000 us (cell_startup at tt, tramp 10 us).
+- Cause: both error nodes fell to VSS during the ramp while the tails were still off. At
+  100 pA a line the eight tails carry 4 nA together, so VC came back at about 2 mV/us.
+- Fix: shrike_hold also holds VCX and VCY at VREF until the release (1052 us), and its timer
+  cap is 0.5 pF in place of 1 pF, so the release comes 75 us earlier (979 us at tt). The
+  outputs still swing up to 100 mV after the release while the input loops take the lines
+  over, and this sets the remaining start-up time.
+
+## Flagged operating points of the cell
+
+- Failure: operating points of the cell from nodesets gave vmax warnings on the string
+  resistors during the gmin steps, and at code 0 and half light gmin and source stepping
+  both failed (loop_cell_network, an early deck).
+- Cause: the cell has about 9500 equations, two strings fed by current sources and two
+  centroid loops, and the gmin steps swing the strings far from their state.
+- Fix: benches/cell_session.py powers the cell up from 0 V in a 2 ms transient and finds the
+  operating point by plain Newton steps from every node's final voltage, the devices' inner
+  nodes included (without them a resistor's inner node at 0 V still gave vmax on the first
+  step). A point from the last settled state that ngspice flags is settled afresh.
+
+## Trim staircase stalls on the well diodes
+
+- Failure: a transient that stepped both codes every 300 us stopped with a time step too
+  small at a code change, ngspice naming the row well diode (cell_dc at tt), also with the
+  codes changed over 50 us.
+- Cause: the shifters switch in nanoseconds whatever their input ramp, and the small steps
+  that follow stall on the ddnwpsub model.
+- Fix: each code is a settled operating point. The spot staircases, which switch no logic,
+  stay transients.
+
+## Cell injection bench of 18 minutes
+
+- Failure: the cell's injection steps with the controller in d_cosim took 18 minutes of CPU
+  at tt, 14 of them in the 9.3 ms transient.
+- Cause: the tester clock's analog source put about 3700 breakpoints into the transient, and
+  each costs the whole cell some small steps.
+- Fix: the cell bench clocks the controller from a digital oscillator inside
+  cell_ctrl_cosim.inc, since the clock reaches no analog block. Its outputs have 5 ns
+  edges, as the tester's, because 1 ns edges after 2 us steps stalled the transient at the
+  first step. The run takes 8 minutes.
+
+## Row centroid loop in the cell's bright field
+
+- Failure: with 300 pA on every pixel and k = 1, every row carries 4.8 nA, and the row
+  centroid loop of the cell kept 35.2 deg at code 0 (crossover 201 kHz) and 45.2 deg at
+  code 16 (cell_loops at tt), against 45 deg. The channel's brightest field, 2.4 nA a row,
+  keeps 52.5 deg.
+- Cause: twice the pair current puts the crossover near 200 kHz, where the buffer's
+  250 kHz GBW adds its phase.
+- Fix: shrike_linecap puts 0.6 pF of cap_cmim at VCY in the cell, beside the core's 0.6 pF,
+  which halves the crossover. shrike_core and shrike_buffer stay as the channel has them.
