@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Static figures of both axes: the trim codes, one settled operating point a code, and at
-the reset codes the light scale and each output while the spot crosses the other axis, each
-a staircase of spot positions in one transient from 0 V."""
+"""Static figures of both axes: the trim codes, one operating point a code, and at the reset
+codes the light scale and each output while the spot crosses the other axis, each a
+staircase of spot positions in one transient from 0 V."""
 
 import numpy as np
 
@@ -38,19 +38,20 @@ def main():
 
     # TRIM CODES
     # Spot centred, 700 pA on lines 3 and 4 and 200 pA on the others. A staircase of codes
-    # stalled on the pixels' well diodes with a time step too small where the trim bits
-    # switched, so each code is an operating point of its own. A point from the settled
-    # state of the code before was flagged at most codes, so each code is settled afresh.
+    # stopped with a time step too small at the same code change at every largest step, so
+    # each code is an operating point of its own, from the settled state of the code before
+    # or, where ngspice flags that, settled afresh.
     found = {"voutx": [], "vouty": []}
     for code in CODES:
         cell.apply(codex=code, codey=code, light=1, k=0)
-        voutx, vouty = cell.settled_op(f"code {code}", fresh=True)[:2]
+        voutx, vouty = cell.settled_op(f"code {code}")[:2]
         found["voutx"].append(voutx)
         found["vouty"].append(vouty)
+    found = {name: np.array(values) for name, values in found.items()}
     cell.load(stimulus)
     cell.set(codex=16, codey=16, light=1, k=0)
     for axis in ("x", "y"):
-        outputs = np.array(found[f"vout{axis}"])
+        outputs = found[f"vout{axis}"]
         for code, vout in zip(CODES, outputs):
             print(f"axis {axis} code {code} vout {vout:.7f} V")
         steps = np.diff(outputs) * 1e3

@@ -59,8 +59,8 @@ INPUT_PROBES = ("row", "column", "pair", "common", "split")
 NETWORK_PROBES = ("network_x", "network_y")
 
 # CASES
-# (code, light, k, posx, posy, probes). At code 16: every line at 0.1 nA, line 3 at 1.2 nA
-# over 0.2 nA, row 3 at 4.8 nA and column 3 at 2.4 nA (k = 1, twice the light), and the
+# (code, light, k, posx, posy, probes). At code 16: every line at 0.1 nA, line 3 at 1.2 and
+# 2.4 nA over 0.2 and 0.4 nA, row 3 at 4.8 nA with k = 1, and the
 # bright field, 2.4 nA on every column and 4.8 nA on every row. Codes 0 and 31 set the
 # mirror ratios from 0.6 to 1.7, each at half and twice the test light and in the bright
 # field.
@@ -68,6 +68,7 @@ ALL = INPUT_PROBES + NETWORK_PROBES
 CASES = [
     (16, 0.5, 0, -10, -10, ALL),
     (16, 1, 0, 3, 3, ALL),
+    (16, 2, 0, 3, 3, ALL),
     (16, 2, 1, 3, 3, ALL),
     (16, 12, 1, -10, -10, ALL),
 ] + [(code, light, 0, 3.5, 3.5, NETWORK_PROBES) for code in (0, 31) for light in (0.5, 2)] + [

@@ -74,6 +74,20 @@ class Cell(Channel):
         self.session.load(deck, replace={"$ROOT": ROOT})
         self.temp = corner["temp"]
 
+    def tran(self, stop, max_step=10e-6):
+        """A transient from 0 V node voltages. Where ngspice stops with a time step too
+        small, which the row well diodes of the pixel network cause at random points, the
+        run is repeated with each of the other largest steps in turn, and says so."""
+        steps = (max_step, max_step / 4, max_step / 2, max_step / 10)
+        for number, step in enumerate(steps):
+            try:
+                return self.session.tran("1u", stop, 0, step, uic=True)
+            except SpiceError as error:
+                if "timestep too small" not in str(error).lower() or number + 1 == len(steps):
+                    raise
+                print(f"time step too small with a largest step of {step:g} s; "
+                      f"repeated with {steps[number + 1]:g} s", flush=True)
+
     def draws(self):
         """Threshold draws of a few schematic devices of both axes, to show that two loads
         share a sample."""
@@ -101,11 +115,13 @@ class Cell(Channel):
 # SETTLED OPERATING POINTS
 # An operating point of the cell from the nodesets alone is flagged (vmax on the string
 # resistors during gmin steps, or a singular matrix) at some codes and lights. The cell
-# is then powered up in a transient from 0 V (1.5 ms), and the operating point is found by plain
+# is then powered up in a transient from 0 V (2 ms), and the operating point is found by plain
 # Newton steps from every node's voltage at the transient's end. The devices' own inner
 # nodes are set too, because a resistor's inner node left at 0 V gave vmax warnings on
 # the first step.
-SETTLE_TIME = 1.5e-3
+SETTLE_TIME = 2e-3
+# supply ramps of cell_supplies.inc, tried in turn
+RAMPS = ("1n", "10u", "100u", "300u")
 
 
 def node_voltages(session):
@@ -148,29 +164,37 @@ class SettledCell(Cell):
         self.alters[source] = value
         self.session.command(f"alter {source} dc = {value}")
 
-    def settle(self, point):
-        """Power up at the current params from 0 V, then reload with every node's final
-        voltage as a nodeset."""
-        print(f"{point}: settled from a {SETTLE_TIME * 1e3:g} ms power-up", flush=True)
+    def settle(self, point, ramp):
+        """Power up at the current params from 0 V with this supply ramp, then reload with
+        every node's final voltage as a nodeset."""
+        print(f"{point}: settled from a {SETTLE_TIME * 1e3:g} ms power-up, ramp {ramp}", flush=True)
         self.load(self.stimulus)
-        self.apply(**self.params)
-        self.tran(SETTLE_TIME)
+        self.set(**self.params, tramp=ramp)
+        for source, value in self.alters.items():
+            self.session.command(f"alter {source} dc = {value}")
+        self.session.tran("1u", SETTLE_TIME, 0, 10e-6, uic=True)
         found = node_voltages(self.session)
         self.nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
         self.load(self.stimulus + "\n" + self.nodesets)
         self.apply(**self.params)
 
-    def settled_op(self, point, fresh=False):
-        """An operating point at the current params from the last settled state, settled
-        afresh where that point is flagged or lies far from the sane state, or where fresh
-        is set."""
-        if self.nodesets and not fresh:
+    def settled_op(self, point):
+        """An operating point at the current params from the last settled state. Where
+        ngspice flags that point or it lies far from the sane state, the cell is settled
+        afresh with each supply ramp in turn until a point passes."""
+        if self.nodesets:
             try:
                 return self.checked_op(point)
             except SpiceError as error:
                 print(f"{point}: from the last settled state: {str(error).splitlines()[0]}", flush=True)
-        self.settle(point)
-        return self.checked_op(point)
+        for number, ramp in enumerate(RAMPS):
+            try:
+                self.settle(point, ramp)
+                return self.checked_op(point)
+            except SpiceError as error:
+                if number + 1 == len(RAMPS):
+                    raise
+                print(f"{point}: settling with a ramp of {ramp} failed: {str(error).splitlines()[0]}", flush=True)
 
     def checked_op(self, point):
         self.session.op()

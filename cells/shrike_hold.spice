@@ -3,16 +3,21 @@
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 VCX VCY
 
 * RELEASE TIMER
-* IB flows only once the shared bias has started, and charges the timer cap from 0 V.
-* 10 nA into 0.5 pF crosses the inverter near VDD/2 about 80 us later, once the input
-* loops run. A 1 pF timer held the lines 70 us longer, and start-up at 100 pA a line
-* then took 1050 us.
-XCT IB VSS cap_cmim w=18u l=18u  ; 0.5 pF
-* Long devices keep the crowbar current under 0.2 uA while IB passes the threshold
+* IB flows only once the shared bias has started. It charges the timer cap through two
+* PMOS, one a diode and one with its gate on VREF, so charging waits until IB, which
+* follows VDD, stands VREF plus two PMOS thresholds high.
+* Without that gate a 1 ms ramp released the lines at VDD = 1.5 V, where the loops did
+* not run, and the rows settled 100 mV high. 10 nA into 0.5 pF then crosses the inverter
+* near VDD/2 about 80 us later. A 1 pF timer held the lines 70 us longer, and start-up
+* at 100 pA a line after a 10 us ramp then took 1050 us.
+XMV1 LEVEL LEVEL IB VDD sg13_hv_pmos w=0.5u l=10u
+XMV2 TIMER VREF LEVEL VDD sg13_hv_pmos w=0.5u l=10u
+XCT TIMER VSS cap_cmim w=18u l=18u  ; 0.5 pF
+* Long devices keep the crowbar current under 0.2 uA while TIMER passes the threshold
 * at 20 mV/us. HOLD then falls over some tens of microseconds, and the loops take the
 * lines over gradually as the switches open.
-XMPH HOLD IB VDD VDD sg13_hv_pmos w=0.5u l=10u
-XMNH HOLD IB VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMPH HOLD TIMER VDD VDD sg13_hv_pmos w=0.5u l=10u
+XMNH HOLD TIMER VSS VSS sg13_hv_nmos w=0.5u l=10u
 
 * LINE SWITCHES
 * Small and 2 um long, as the test sources' switches, for fA off leakage at ff_hot.
@@ -43,5 +48,5 @@ XSY VCY HOLD VREF VSS sg13_hv_nmos w=0.5u l=2u
 
 * WIRE LOADS
 XwHOLD HOLD VSS cparasitic c=120f
-XwIB IB VSS cparasitic c=20f
+XwTIMER TIMER VSS cparasitic c=20f
 .ends shrike_hold

@@ -26,6 +26,7 @@ XCC7 COL7 VSS cap_cmim w=34u l=34u
 * ROW ERROR NODE
 * A row carries up to 4.8 nA in the cell (k = 1), twice the channel's brightest, and the
 * row centroid loop then crossed over near 200 kHz, under the buffer's 250 kHz GBW, with
-* 35 deg at code 0. 0.6 pF beside the core's 0.6 pF at VCY halves that crossover.
-XCVY VCY VSS cap_cmim w=20u l=20u
+* 35 deg at code 0. 1 pF beside the core's 0.6 pF at VCY brings the crossover to about
+* 90 kHz. With 0.6 pF the margin was 48.5 deg at tt, too close to the 45 deg limit.
+XCVY VCY VSS cap_cmim w=26u l=26u
 .ends shrike_linecap

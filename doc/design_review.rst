@@ -359,6 +359,6 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
        row channel's error node as in the channel the row centroid loop kept 35.2 deg in
        that bright field at code 0.
      - serious
-     - 0.6 pF of cap_cmim more at VCY in the cell (shrike_linecap).
+     - 1 pF of cap_cmim more at VCY in the cell (shrike_linecap).
      - ``cell_loops`` row ``cell_stability_network_bright_y`` (4.8 nA on every row and
        2.4 nA on every column, codes 0, 16 and 31).

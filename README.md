@@ -55,7 +55,7 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
            [shrike_inject_col] 1 nA source into one column, selected with its row
            [shrike_hold]      lines and both VCs at VREF until a timer from the bias releases them
            [shrike_linecap]   1.74 pF of cap_cmim from every row and column to ground,
-                              0.6 pF more at the row channel's VC
+                              1 pF more at the row channel's VC
            [shrike_shifter] x18  INJ0..7, TRIMX0..4 and TRIMY0..4
    shrike_logic (SystemVerilog, 1.2 V cells): shrike_ctrl steps INJ one-hot on the
    tester clock, shrike_trim holds the serially loaded codes of both axes (trim_x, trim_y)
@@ -273,6 +273,12 @@ commit and netlist they come from.
   and writes doc/montecarlo.md. It took 2 hours 24 minutes with `JOBS=5` on a machine that
   also ran CI and the crossings.
   doc/montecarlo_schematic.md is the same record of the channel before the core was drawn.
+
+For the two-axis cell, `make montecarlo MC_RUNS="cell_error:tt:30" MC_RECORD=doc/montecarlo_cell.md`
+runs the cell's error after trim over 30 fixed-seed samples at tt, and
+`make crossings CROSSING_BENCHES="cell_settle cell_startup cell_dark" CROSSING_RECORD=doc/crossings_cell.md`
+runs its shortest benches at the eight crossings. Both are in the default lists of their
+targets.
 
 The Monte Carlo record (commit 4b64e5a, extracted core) holds every sample within 4 mV and
 within the 3 mV stretch goal after trim. The worst error is 2.75 mV at tt (sample 41 of 100),

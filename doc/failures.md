@@ -510,14 +510,28 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 
 ## Slow start-up of the cell at 100 pA a line
 
-- Failure: after a 10 us ramp the row output took 1330 us to come within 2 mV of its final
-  value, against 1000 us (cell_startup at tt, tramp 10 us).
-- Cause: both error nodes fell to VSS during the ramp while the tails were still off. At
-  100 pA a line the eight tails carry 4 nA together, so VC came back at about 2 mV/us.
-- Fix: shrike_hold also holds VCX and VCY at VREF until the release (1052 us), and its timer
-  cap is 0.5 pF in place of 1 pF, so the release comes 75 us earlier (979 us at tt). The
-  outputs still swing up to 100 mV after the release while the input loops take the lines
-  over, and this sets the remaining start-up time.
+The row start-up of the cell stays above its 1000 us limit after a 10 us ramp at tt and
+ss_cold after four attempts (cell_startup, 100 pA a line, k = 0).
+
+- Attempt 1: with the lines held at VREF until a 1 pF timer released them, the row output
+  took 1330 us at tt. Both error nodes fell to VSS during the ramp while the tails were off,
+  and the eight tails, 4 nA together, brought VC back at about 2 mV/us.
+- Attempt 2: shrike_hold also holds VCX and VCY at VREF until the release. 1052 us at tt.
+- Attempt 3: a timer of 0.5 pF releases 75 us earlier. 979 us at tt, but 1299 us at
+  ss_cold, and a 1 ms ramp released the lines at VDD = 1.5 V, where the loops did not run,
+  so the rows settled 100 mV high and VOUTX 360 mV off.
+- Attempt 4: the timer charges through a PMOS diode and a PMOS gated by VREF, so it waits
+  until VDD is about VREF plus two thresholds. The 1 ms ramp now starts in 413 us at tt,
+  664 us at ss_cold and 227 us at ff_hot, and the 10 us ramp in 856 us at ff_hot, but in
+  1034 us at tt and 1444 us at ss_cold, where the gate delays the release to 376 us.
+- Cause of what remains: while a line is switched to VREF its amplifier sees no error, so
+  its mirror sits at the amplifier's balance and not at the line's current. After the
+  release each input loop pulls its mirror to the line's current with a time constant of
+  about C nU_T/(A0 i), some 200 us at 100 pA on the 3.7 pF that a line sees, and the outputs
+  swing by up to 100 mV meanwhile.
+- Not fixed: a release that hands the lines over without that step, for example a switch
+  that lets the mirror carry the line's current while it holds, is the next thing to try.
+  The rows cell_startup stay in signoff/pending with these figures.
 
 ## Flagged operating points of the cell
 
@@ -535,11 +549,15 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 
 - Failure: a transient that stepped both codes every 300 us stopped with a time step too
   small at a code change, ngspice naming the row well diode (cell_dc at tt), also with the
-  codes changed over 50 us.
-- Cause: the shifters switch in nanoseconds whatever their input ramp, and the small steps
-  that follow stall on the ddnwpsub model.
-- Fix: each code is a settled operating point. The spot staircases, which switch no logic,
-  stay transients.
+  codes changed over 50 us. Power-ups of the cell from 0 V stopped the same way at random
+  codes and supply ramps, and a run that stopped at one point passed with another largest
+  step or ramp.
+- Cause: numerical. The same power-up passed with the trim bits from the rig's sources and
+  stopped with plain sources of the same levels.
+- Fix: the cell's transients are repeated with other largest steps (Cell.tran), and its
+  settling power-ups with other supply ramps (SettledCell.settled_op), each retry printed.
+  A staircase of codes with 500 us steps still stopped at the change from code 2 to 3 at
+  every largest step, at tt and ff_hot, so each code is an operating point of its own.
 
 ## Cell injection bench of 18 minutes
 
@@ -560,5 +578,5 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
   keeps 52.5 deg.
 - Cause: twice the pair current puts the crossover near 200 kHz, where the buffer's
   250 kHz GBW adds its phase.
-- Fix: shrike_linecap puts 0.6 pF of cap_cmim at VCY in the cell, beside the core's 0.6 pF,
-  which halves the crossover. shrike_core and shrike_buffer stay as the channel has them.
+- Fix: shrike_linecap puts 1 pF of cap_cmim at VCY in the cell, beside the core's 0.6 pF.
+  0.6 pF gave 48.5 deg at tt, too close to the limit. shrike_core and shrike_buffer stay as the channel has them.
