@@ -32,8 +32,9 @@ SPOT = ".param light=0 k=0\nVposx POSX 0 dc 3.5 PWL(0 3.5)\nVposy POSY 0 dc 3.5 
 
 
 def pwl(cell, source, text):
-    """Replace the PWL of a source, from PWL(...) text or a constant."""
+    """Replace the PWL of a source, from PWL(...) text or a constant, until the next load."""
     points = text[4:-1] if text.startswith("PWL(") else f"0 {text}"
+    cell.pwls[source] = points
     cell.session.command(f"alter {source} pwl = [ {points} ]")
 
 
@@ -73,20 +74,26 @@ class Cell(Channel):
         pathlib.Path(f"{name}.sp").write_text(deck)
         self.session.load(deck, replace={"$ROOT": ROOT})
         self.temp = corner["temp"]
+        self.pwls = {}
 
     def tran(self, stop, max_step=10e-6):
         """A transient from 0 V node voltages. Where ngspice stops with a time step too
         small, which the row well diodes of the pixel network cause at random points, the
-        run is repeated with each of the other largest steps in turn, and says so."""
-        steps = (max_step, max_step / 4, max_step / 2, max_step / 10)
-        for number, step in enumerate(steps):
+        run is repeated with the other supply ramps and then with smaller largest steps,
+        and says so. Sources set through pwl() are set again after each reset."""
+        tries = [(ramp, max_step) for ramp in TRAN_RAMPS] + [(TRAN_RAMPS[0], max_step / 4)]
+        for number, (ramp, step) in enumerate(tries):
+            if number:
+                print(f"time step too small with a {tries[number - 1][0]} ramp and a largest step of "
+                      f"{tries[number - 1][1]:g} s; repeated with a {ramp} ramp and {step:g} s", flush=True)
+                self.set(tramp=ramp)
+                for source, text in self.pwls.items():
+                    self.session.command(f"alter {source} pwl = [ {text} ]")
             try:
                 return self.session.tran("1u", stop, 0, step, uic=True)
             except SpiceError as error:
-                if "timestep too small" not in str(error).lower() or number + 1 == len(steps):
+                if "timestep too small" not in str(error).lower() or number + 1 == len(tries):
                     raise
-                print(f"time step too small with a largest step of {step:g} s; "
-                      f"repeated with {steps[number + 1]:g} s", flush=True)
 
     def draws(self):
         """Threshold draws of a few schematic devices of both axes, to show that two loads
@@ -120,8 +127,10 @@ class Cell(Channel):
 # nodes are set too, because a resistor's inner node left at 0 V gave vmax warnings on
 # the first step.
 SETTLE_TIME = 2e-3
-# supply ramps of cell_supplies.inc, tried in turn
+# supply ramps of cell_supplies.inc, tried in turn by a settling power-up and by a
+# transient of a bench
 RAMPS = ("1n", "10u", "100u", "300u")
+TRAN_RAMPS = ("10u", "1n", "100u")
 
 
 def node_voltages(session):

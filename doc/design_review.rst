@@ -342,9 +342,12 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
      - In shrike_core_col TRIMk high steers leg k to the diode side, with 49 fixed units
        on the output side and 48 on the diode side, so M = (80 - c)/(48 + c) and a code
        moves VOUTX the same way as VOUTY.
-     - ``cell_dc`` rows ``cell_trim_*_x`` (range, step and direction of all 32 codes),
-       ``cell_error_x`` and ``cell_inject_x`` (the column axis trimmed by trim_cell from
-       one sequence); tests/test_trim.py (column offsets of each sign).
+     - ``cell_error_x`` and ``cell_inject_x`` (the column axis trimmed by trim_cell,
+       whose two-sequence slope would come out negative and be refused with the wrong
+       law); tests/test_trim.py (column offsets of each sign); benches/trim_col_design.sp
+       (all 32 codes of the column core with ideal tails, ``make col_design``). The
+       cell's own trim rows (``cell_trim``) give no figure yet and stand in
+       signoff/pending.
    * - X1
      - In a harness with ideal tail sinks, the column centroid loop kept 38 deg in the
        bright field: the PMOS mirror's pole at IA sits near the crossover at every light,

@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
-"""Static figures of both axes: the trim codes, one operating point a code, and at the reset
-codes the light scale and each output while the spot crosses the other axis, each a
-staircase of spot positions in one transient from 0 V."""
+"""Both outputs of the cell with every current scaled by 0.5 and by 2, and each output while
+the spot crosses the other axis, each a staircase of spot positions in one transient from
+0 V."""
 
 import numpy as np
 
-from cell_session import SPOT, SettledCell, pwl, stairs
+from cell_session import SPOT, Cell, pwl, stairs
 from channel_session import ROOT, condition, report
 
 POWER_UP = 1e-3
 DWELL = 300e-6
 QUARTERS = np.arange(29) / 4
-CODES = np.arange(32)
 LIGHTS = (1, 0.5, 2)
 # The other axis's position while the spot crosses one axis.
 CROSSING_AT = 2.25
@@ -34,31 +33,7 @@ def sources(cell, posx, posy):
 
 def main():
     stimulus = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT}/benches/idle_inject.inc"
-    cell = SettledCell(stimulus, condition())
-
-    # TRIM CODES
-    # Spot centred, 700 pA on lines 3 and 4 and 200 pA on the others. A staircase of codes
-    # stopped with a time step too small at the same code change at every largest step, so
-    # each code is an operating point of its own, from the settled state of the code before
-    # or, where ngspice flags that, settled afresh.
-    found = {"voutx": [], "vouty": []}
-    for code in CODES:
-        cell.apply(codex=code, codey=code, light=1, k=0)
-        voutx, vouty = cell.settled_op(f"code {code}")[:2]
-        found["voutx"].append(voutx)
-        found["vouty"].append(vouty)
-    found = {name: np.array(values) for name, values in found.items()}
-    cell.load(stimulus)
-    cell.set(codex=16, codey=16, light=1, k=0)
-    for axis in ("x", "y"):
-        outputs = found[f"vout{axis}"]
-        for code, vout in zip(CODES, outputs):
-            print(f"axis {axis} code {code} vout {vout:.7f} V")
-        steps = np.diff(outputs) * 1e3
-        report(f"range_up_{axis}_mv", (outputs[0] - outputs[16]) * 1e3)
-        report(f"range_down_{axis}_mv", (outputs[16] - outputs[31]) * 1e3)
-        report(f"step_{axis}_mv", np.abs(steps).max())
-        report(f"monotonic_{axis}", int(bool((steps < 0).all() or (steps > 0).all())))
+    cell = Cell(stimulus, condition())
 
     # LIGHT SCALE
     # The diagonal at each light; the largest move at any position against light 1.
@@ -90,6 +65,7 @@ def main():
               + " ".join(f"{1e3 * (value - values.mean()):+.3f}" for value in values))
         report(f"cross_{name}_mv", (values.max() - values.min()) * 1e3)
     cell.close()
+
 
 
 if __name__ == "__main__":

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Trim codes 0 to 31 of both axes, one operating point a code, spot centred."""
+
+import numpy as np
+
+from cell_session import SPOT, SettledCell
+from channel_session import ROOT, condition, report
+from spice_session import SpiceError
+
+CODES = range(32)
+
+
+def main():
+    stimulus = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT}/benches/idle_inject.inc"
+    cell = SettledCell(stimulus, condition())
+
+    # TRIM CODES
+    # Spot centred, 700 pA on lines 3 and 4 and 200 pA on the others. A staircase of codes
+    # stopped with a time step too small at the same code change at every largest step, so
+    # each code is an operating point of its own, from the settled state of the code before
+    # or, where ngspice flags that, settled afresh.
+    found = {"voutx": [], "vouty": []}
+    for code in CODES:
+        cell.apply(codex=code, codey=code, light=1, k=0)
+        voutx, vouty = cell.settled_op(f"code {code}")[:2]
+        found["voutx"].append(voutx)
+        found["vouty"].append(vouty)
+    found = {name: np.array(values) for name, values in found.items()}
+    cell.close()
+    for axis in ("x", "y"):
+        outputs = found[f"vout{axis}"]
+        for code, vout in zip(CODES, outputs):
+            print(f"axis {axis} code {code} vout {vout:.7f} V")
+        steps = np.diff(outputs) * 1e3
+        report(f"range_up_{axis}_mv", (outputs[0] - outputs[16]) * 1e3)
+        report(f"range_down_{axis}_mv", (outputs[16] - outputs[31]) * 1e3)
+        report(f"step_{axis}_mv", np.abs(steps).max())
+        report(f"monotonic_{axis}", int(bool((steps < 0).all() or (steps > 0).all())))
+
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SpiceError as error:
+        raise SystemExit(f"cell_trim: {error}") from None

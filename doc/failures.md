@@ -548,7 +548,7 @@ ss_cold after four attempts (cell_startup, 100 pA a line, k = 0).
 ## Trim staircase stalls on the well diodes
 
 - Failure: a transient that stepped both codes every 300 us stopped with a time step too
-  small at a code change, ngspice naming the row well diode (cell_dc at tt), also with the
+  small at a code change, ngspice naming the row well diode (the cell's trim bench at tt), also with the
   codes changed over 50 us. Power-ups of the cell from 0 V stopped the same way at random
   codes and supply ramps, and a run that stopped at one point passed with another largest
   step or ramp.
@@ -557,7 +557,13 @@ ss_cold after four attempts (cell_startup, 100 pA a line, k = 0).
 - Fix: the cell's transients are repeated with other largest steps (Cell.tran), and its
   settling power-ups with other supply ramps (SettledCell.settled_op), each retry printed.
   A staircase of codes with 500 us steps still stopped at the change from code 2 to 3 at
-  every largest step, at tt and ff_hot, so each code is an operating point of its own.
+  every largest step, at tt and ff_hot. One operating point a code from a settled power-up
+  passed at code 0, but at code 1 (tt) Newton from the settled state failed after the 1 ns,
+  10 us and 100 us ramps and the 300 us ramp stalled again.
+- Not fixed: the trim rows of the cell (cell_trim) give no figure and stand in
+  signoff/pending. The column core's 32 codes were run in its design deck
+  (benches/trim_col_design.sp, `make col_design`, ideal tails) and the error and
+  injection benches trim both axes of the whole cell from two sequences.
 
 ## Cell injection bench of 18 minutes
 
