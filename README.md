@@ -139,6 +139,44 @@ mismatch samples where a row has them. The rows after the locked ones are the pr
 from the design reviews. Both configurations gave SIGNOFF PASS in that run, and every row,
 the stretch goals included, is met. doc/datasheet.md gives the same figures with their margins.
 
+The two-axis cell's own rows come from the CI run of commit c2fdc5c on a clean clone (empty
+HOME), on a machine that also ran part of the cell's Monte Carlo record for the first 65
+minutes of that run. They simulate the extracted shrike_core and every other block as a
+schematic on the bench's pixel network, each axis against its own ideal moment. The channel
+rows above are the same circuits and benches as in the run of 59bcf40 (the cell adds blocks
+beside them, and shrike_bias only brings out its gate line BG).
+
+| cell row | limit | X (columns, VOUTX) | Y (rows, VOUTY) | status |
+|---|---|---|---|---|
+| error after trim, 29 diagonal positions, k = 0 and k = 1, three corners | at most 4 mV (stretch 3 mV) | 2.16 mV (ss_cold) | 1.74 mV (tt) | met, stretch met |
+| error after trim over 3 fixed mismatch samples at tt | at most 4 mV | 1.96 mV (sample 1) | 1.51 mV (sample 3) | met |
+| shift with every current scaled by 0.5 and by 2 | at most 2 mV | 0.59 mV (ff_hot) | 1.06 mV (ff_hot) | met |
+| move while the spot crosses the other axis, own position held at 2.25 | at most 1 mV | 0.004 mV (ff_hot) | 0.002 mV (ff_hot) | met |
+| settling to 5% after a spot jump from pixel (0, 0) to (7, 7) and back | at most 200 us | 109 us (ff_hot) | 99 us (ff_hot) | met |
+| output at the end of each 1 ms injection step after trim, controller acting | at most 5 mV | 1.80 mV (ff_hot) | 4.70 mV (ff_hot) | met |
+| trim range, step and monotonicity | at least 15 mV, at most 2.5 mV | no figure | no figure | not measured (pending) |
+| supply current of the cell at tt | at most 12 uA | 8.87 uA for both axes | | met |
+| start-up after 10 us and 1 ms ramps, 100 pA a line | at most 1000 us | 1444 us (ss_cold, 10 us ramp), both outputs | | unmet (pending) |
+| every line against VREF after the power-up hold is released | at most 20 mV | 3.44 mV (ff_hot) | | met |
+| every line against VREF 2 ms after an all-dark power-up | at most 50 mV | 10.9 mV (ff_hot) | | met |
+
+The phase margins of the cell's loops (cell_loops, rows cell_stability_*) are in the report of
+the same run. In the runs of the same circuits while they were designed (signoff sim at each
+corner, schematic blocks), the coupled input loops kept at least 51.7 deg (every line broken
+together, ff_hot), the X centroid loop 63.5 deg and the Y centroid loop 48.0 deg in the bright
+field (4.8 nA on every row, code 31, ss_cold).
+
+The Y injection figure at ff_hot is close to its limit because the row well diodes leak
+about 9 pA a row at 70 C (and ngspice adds 4.8 pA of gmin across each), which is a dark
+current on the rows that the trim at 27 C does not see. The cell's trim sweep gives no figure,
+because ngspice stops it with a time step too small on those well diodes, and the start-up
+after a 10 us ramp stays above 1000 us at tt and ss_cold after four attempts
+(doc/failures.md). Both stand in signoff/pending.
+
+The Monte Carlo record of the cell (doc/montecarlo_cell.md, commit c2fdc5c) holds 19 of the
+30 samples asked at tt, stopped to give the CI run the machine: the worst error after trim is
+2.53 mV on X and 2.19 mV on Y, within the 3 mV stretch.
+
 The drawn core alone (signoff/core.toml, extracted layout):
 
 | row | limit | worst | where | status |
