@@ -95,28 +95,29 @@ class Cell(Channel):
                 if "timestep too small" not in str(error).lower() or number + 1 == len(tries):
                     raise
 
-    def draws(self):
-        """Threshold draws of a few schematic devices of both axes, to show that two loads
-        share a sample."""
-        names = ["xin0.xmi.nsg13_hv_pmos", "xinx7.xmi.nsg13_hv_nmos", "xbias.xma1.nsg13_hv_nmos",
-                 "xbufx.xm6.nsg13_hv_pmos"]
-        found = []
-        for name in names:
-            line = self.session.command(f"print @n.xcell.xopen.{name}[delvto]")[-1]
-            found.append(float(line.split("=")[-1]))
-        return found
+    # Schematic devices of both axes.
+    DRAWN = ("xcell.xopen", ["xin0.xmi.nsg13_hv_pmos", "xinx7.xmi.nsg13_hv_nmos",
+                             "xbias.xma1.nsg13_hv_nmos", "xbufx.xm6.nsg13_hv_pmos"])
 
     def op(self, *names, point="operating point"):
         """An operating point of the cell, refused where either output or either string
         span lies far from the sane state, and repeated along other gmin paths where
         ngspice flags it, as Channel.op does."""
         self.clean_op(point)
-        voutx, vouty, vref, highx, lowx, highy, lowy = (float(self.session.value(name)) for name in STATE)
-        found = state_problems([(voutx - vref) * 1e3, (vouty - vref) * 1e3],
-                               [(highx - lowx) * 1e3, (highy - lowy) * 1e3])
-        if found:
-            raise SpiceError("false operating point: " + "; ".join(found))
+        judge_state(self.session, STATE, point)
         return [float(self.session.value(name)) for name in names]
+
+
+def judge_state(session, names, point):
+    """The values of the seven state vectors (both outputs, VREF, both string ends), which
+    are refused where either output or either string span lies far from the sane state."""
+    values = [float(session.value(name)) for name in names]
+    voutx, vouty, vref, highx, lowx, highy, lowy = values
+    found = state_problems([(voutx - vref) * 1e3, (vouty - vref) * 1e3],
+                           [(highx - lowx) * 1e3, (highy - lowy) * 1e3])
+    if found:
+        raise SpiceError(f"{point}: false operating point: " + "; ".join(found))
+    return values
 
 
 # SETTLED OPERATING POINTS
@@ -163,6 +164,10 @@ class SettledCell(Cell):
         """Set params, reset, and leave out the gmin steps. Sources altered before stay
         altered."""
         self.params = params
+        self.restore(**params)
+
+    def restore(self, **params):
+        """Set params and reset, then leave out the gmin steps and alter the sources again."""
         self.set(**params)
         self.session.command("option noopiter=0")
         for source, value in self.alters.items():
@@ -178,9 +183,7 @@ class SettledCell(Cell):
         every node's final voltage as a nodeset."""
         print(f"{point}: settled from a {SETTLE_TIME * 1e3:g} ms power-up, ramp {ramp}", flush=True)
         self.load(self.stimulus)
-        self.set(**self.params, tramp=ramp)
-        for source, value in self.alters.items():
-            self.session.command(f"alter {source} dc = {value}")
+        self.restore(**self.params, tramp=ramp)
         self.session.tran("1u", SETTLE_TIME, 0, 10e-6, uic=True)
         found = node_voltages(self.session)
         self.nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
@@ -207,13 +210,7 @@ class SettledCell(Cell):
 
     def checked_op(self, point):
         self.session.op()
-        values = [float(self.session.value(name)) for name in self.state]
-        voutx, vouty, vref, highx, lowx, highy, lowy = values
-        found = state_problems([(voutx - vref) * 1e3, (vouty - vref) * 1e3],
-                               [(highx - lowx) * 1e3, (highy - lowy) * 1e3])
-        if found:
-            raise SpiceError(f"{point}: false operating point: " + "; ".join(found))
-        return values
+        return judge_state(self.session, self.state, point)
 
 
 def injection_readings(cell):

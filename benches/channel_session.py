@@ -156,14 +156,17 @@ class Channel:
         self.session.load(deck, replace={"$ROOT": ROOT})
         self.temp = corner["temp"]
 
+    # Devices whose threshold draws show that two loads share a sample. They are taken
+    # from blocks that stay schematic, whose device names hold.
+    DRAWN = ("xchan.xopen", ["xin0.xmi.nsg13_hv_pmos", "xin7.xm1.nsg13_hv_nmos",
+                             "xbias.xma1.nsg13_hv_nmos", "xbuf.xm6.nsg13_hv_pmos"])
+
     def draws(self):
-        """Threshold draws of a few devices, to show that two loads share a sample. They
-        are taken from blocks that stay schematic, whose device names hold."""
-        names = ["xin0.xmi.nsg13_hv_pmos", "xin7.xm1.nsg13_hv_nmos", "xbias.xma1.nsg13_hv_nmos",
-                 "xbuf.xm6.nsg13_hv_pmos"]
+        """Threshold draws of the DRAWN devices, to show that two loads share a sample."""
+        prefix, names = self.DRAWN
         found = []
         for name in names:
-            line = self.session.command(f"print @n.xchan.xopen.{name}[delvto]")[-1]
+            line = self.session.command(f"print @n.{prefix}.{name}[delvto]")[-1]
             found.append(float(line.split("=")[-1]))
         return found
 
