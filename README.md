@@ -164,7 +164,7 @@ That CI run is not green. After 80 minutes it was still running the cell's loop 
 and ff_hot, whose limit is 40 minutes, and the same bench had already found no clean operating
 point at ss_cold (code 16, twice the light, spot on pixel (3, 3)). That run did not list those
 rows in signoff/pending, so its verdict will be SIGNOFF FAIL. Commit 062a821 lists them, and
-its own CI run has not been made. The loop bench's phase margins at tt that had printed by
+its own CI run, and that of 956d1b6 (a tidy-up of the cell session), have not been made. The loop bench's phase margins at tt that had printed by
 then were at least 52.7 deg. In the runs of the same circuits while they were designed (signoff sim at each
 corner, schematic blocks), the coupled input loops kept at least 51.7 deg (every line broken
 together, ff_hot), the X centroid loop 63.5 deg and the Y centroid loop 48.0 deg in the bright
