@@ -1,46 +1,25 @@
 #!/usr/bin/env python3
 """Error of both axes after trim: trim search at 27 C and 3.3 V from one injection sequence,
 then the spot along the diagonal at the corner, with no deep current (k = 0) and with as
-much deep current as shallow (k = 1)."""
+much deep current as shallow (k = 1), each a dc sweep from a settled operating point."""
 
 import numpy as np
 
-from cell_session import SPOT, Cell, pwl, stairs, trim_search
+from cell_session import SWEPT_SPOT, SettledCell, trim_search
 from channel_session import INJECTION, condition, report
 from error import ideal_moment
+from spice_session import SpiceError
 
-# SPOT STAIRCASE
-# x and y move together in quarter steps after a 1 ms power-up at (0, 0), so each axis
-# sees every specified position.
-POWER_UP = 1e-3
-DWELL = 300e-6
+# SPOT
+# x and y move together in quarter steps, so each axis sees every specified position.
 QUARTERS = np.arange(29) / 4
 DEEP = (0, 1)
-
-
-def staircase(cell):
-    """Both outputs at the end of each quarter step, against their ideal moments, mV."""
-    diagonal = stairs(QUARTERS, POWER_UP - DWELL, DWELL)
-    pwl(cell, "vposx", diagonal)
-    pwl(cell, "vposy", diagonal)
-    cell.session.command("save posx posy voutx vouty vref")
-    cell.tran(POWER_UP + 28 * DWELL)
-    time = cell.session.vector("time")
-    ends = POWER_UP + DWELL * np.arange(29) - 2e-6
-    errors = {}
-    vref = np.interp(ends, time, cell.session.vector("vref"))
-    for axis in ("x", "y"):
-        position = np.interp(ends, time, cell.session.vector(f"pos{axis}"))
-        if np.abs(position - QUARTERS).max() > 1e-3:
-            raise SystemExit("the spot positions of the staircase are not the quarter steps")
-        vout = np.interp(ends, time, cell.session.vector(f"vout{axis}"))
-        errors[axis] = (vout - ideal_moment(position, vref)) * 1e3
-    return errors
+SAVED = ("v(voutx)", "v(vouty)", "v(vref)", "v(posx)", "v(posy)")
 
 
 def main():
     corner = condition()
-    cell = Cell(SPOT + "\n" + INJECTION, corner)
+    cell = SettledCell(SWEPT_SPOT + "\n" + INJECTION, corner)
 
     # trim search on the tester, pixels dark, pixel (n, n) injected on step n
     chosen = trim_search(cell)
@@ -49,12 +28,19 @@ def main():
     cell.at_corner()
     worst = {"x": 0.0, "y": 0.0}
     for deep in DEEP:
-        cell.set(codex=chosen.x.code, codey=chosen.y.code, light=1, k=deep, sequence=0)
-        errors = staircase(cell)
+        point = f"k {deep}, diagonal"
+        cell.apply(codex=chosen.x.code, codey=chosen.y.code, light=1, k=deep, sequence=0,
+                   posx=3.5, posy=0, tie=1)
+        cell.settled_op(point)
+        found = cell.sweep("vposx", QUARTERS, SAVED, point)
         for axis in ("x", "y"):
-            for spot, error in zip(QUARTERS, errors[axis]):
+            position = found[f"v(pos{axis})"]
+            if np.abs(position - QUARTERS).max() > 1e-6:
+                raise SystemExit("the spot positions of the sweep are not the quarter steps")
+            errors = (found[f"v(vout{axis})"] - ideal_moment(position, found["v(vref)"])) * 1e3
+            for spot, error in zip(QUARTERS, errors):
                 print(f"k {deep} axis {axis} position {spot:.2f} error {error:+.3f} mV")
-            largest = np.abs(errors[axis]).max()
+            largest = np.abs(errors).max()
             report(f"error_{axis}_k{deep}_mv", largest)
             worst[axis] = max(worst[axis], largest)
     report("error_x_mv", worst["x"])
@@ -63,4 +49,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SpiceError as error:
+        raise SystemExit(f"cell_error: {error}") from None

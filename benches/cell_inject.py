@@ -3,6 +3,10 @@
 and 3.3 V, then the eight 1 ms steps at the corner with the pixels dark, each step lighting
 pixel (n, n)."""
 
+import json
+import subprocess
+import sys
+
 from cell_session import SPOT, Cell, trim_search
 from channel_session import INJECTION, condition, report
 from inject import HOLD, at, controller, step_ends, step_errors_mv
@@ -30,23 +34,25 @@ def lines_mv(waves, moment, kind):
     return " ".join(f"{(at(waves, f'{kind}{n}', moment) - vref) * 1e3:+.1f}" for n in range(8))
 
 
-def main():
+# STEP RUNS
+# The controller's d_cosim runs one analysis a process, and Icarus can't step back in
+# time: where ngspice rejects a time point after an edge that the controller has already
+# seen, the shim stops with a time reversal. The steps therefore run in a child process
+# on the same die with both codes held, and a run that stops so is repeated with the
+# next largest step, which says so.
+STEP_TRIES = ("2u", "1u", "4u")
+
+
+def steps(code_x, code_y, max_step, draws):
+    """The eight steps at the corner with the controller acting, in this process."""
     corner = condition()
     vddd = corner["vddd"]
-
-    # trim search on the tester, with the injection selected by the tester's own sources
-    cell = Cell(SPOT + "\n" + INJECTION, corner)
-    draws = cell.draws()
-    chosen = trim_search(cell)
-
-    # The controller's d_cosim runs one analysis a process, so the steps at the corner
-    # run on a second load of the same die with both codes held.
-    codes = f"\n.param codex={chosen.x.code} codey={chosen.y.code}"
-    cell.load(SPOT + "\n" + controller("benches/cell_ctrl_cosim.inc") + TESTER + codes, "steps")
+    codes = f"\n.param codex={code_x} codey={code_y}"
+    cell = Cell(SPOT + "\n" + controller("benches/cell_ctrl_cosim.inc") + TESTER + codes, corner)
     if cell.draws() != draws:
-        raise SystemExit(f"the second load drew another mismatch sample: {draws} against {cell.draws()}")
+        raise SystemExit(f"the steps' load drew another mismatch sample: {draws} against {cell.draws()}")
     cell.session.command("save " + " ".join(name for name in SAVED if name != "time"))
-    cell.session.tran("0.5u", STOP, 0, "2u", uic=True)
+    cell.session.tran("0.5u", STOP, 0, max_step, uic=True)
     waves = {name: cell.session.vector(name) for name in SAVED}
     ends = step_ends(waves["time"], [waves[f"inj{n}"] for n in range(8)], vddd)
     vref = at(waves, "vref", ends[-1] - 2e-6)
@@ -61,5 +67,32 @@ def main():
     cell.close()
 
 
+def main():
+    corner = condition()
+
+    # trim search on the tester, with the injection selected by the tester's own sources
+    cell = Cell(SPOT + "\n" + INJECTION, corner)
+    draws = cell.draws()
+    chosen = trim_search(cell)
+    cell.close()
+
+    for number, max_step in enumerate(STEP_TRIES):
+        command = [sys.executable, __file__, "--steps", str(chosen.x.code), str(chosen.y.code), max_step,
+                   json.dumps(draws)]
+        run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        print(run.stdout, end="", flush=True)
+        if run.returncode == 0:
+            return
+        if "time reversal" not in run.stdout or number + 1 == len(STEP_TRIES):
+            raise SystemExit(f"the steps' run with a largest step of {max_step} exited with {run.returncode}")
+        print(f"the controller's co-simulation stopped with a time reversal at a largest step of {max_step}; "
+              f"the steps are repeated with {STEP_TRIES[number + 1]}", flush=True)
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) == 6 and sys.argv[1] == "--steps":
+        steps(int(sys.argv[2]), int(sys.argv[3]), sys.argv[4], json.loads(sys.argv[5]))
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        raise SystemExit("usage: cell_inject.py, or cell_inject.py --steps CODE_X CODE_Y LARGEST_STEP DRAWS")

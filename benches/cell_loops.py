@@ -63,7 +63,7 @@ NETWORK_PROBES = ("network_x", "network_y")
 # 2.4 nA over 0.2 and 0.4 nA, row 3 at 4.8 nA with k = 1, and the
 # bright field, 2.4 nA on every column and 4.8 nA on every row. Codes 0 and 31 set the
 # mirror ratios from 0.6 to 1.7, each at half and twice the test light and in the bright
-# field.
+# field. The cases of one code follow each other, since each new code is settled afresh.
 ALL = INPUT_PROBES + NETWORK_PROBES
 CASES = [
     (16, 0.5, 0, -10, -10, ALL),
@@ -71,8 +71,8 @@ CASES = [
     (16, 2, 0, 3, 3, ALL),
     (16, 2, 1, 3, 3, ALL),
     (16, 12, 1, -10, -10, ALL),
-] + [(code, light, 0, 3.5, 3.5, NETWORK_PROBES) for code in (0, 31) for light in (0.5, 2)] + [
-    (code, 12, 1, -10, -10, NETWORK_PROBES) for code in (0, 31)]
+] + [case for code in (0, 31) for case in (
+    [(code, light, 0, 3.5, 3.5, NETWORK_PROBES) for light in (0.5, 2)] + [(code, 12, 1, -10, -10, NETWORK_PROBES)])]
 
 
 def phase_margin(frequency, loop):

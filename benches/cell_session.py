@@ -10,7 +10,7 @@ import numpy as np
 
 from channel_session import HOLD, ROOT, SETTLE, Channel, gmin_factor, report
 from check_state import state_problems
-from spice_session import SpiceError
+from spice_session import SpiceError, op_flags
 import trim
 
 # Vectors that Cell.op reads to judge the state of both axes.
@@ -27,25 +27,15 @@ Xcell VDD 0 VDDD VREF VOUTX VOUTY {ROWS} {COLUMNS}
 
 # SPOT
 # Position, light and the deep fraction k of the pixel network; LIGHT = 0 leaves it dark.
-# A bench moves the spot in a transient by altering the PWL of either source.
 SPOT = ".param light=0 k=0\nVposx POSX 0 dc 3.5 PWL(0 3.5)\nVposy POSY 0 dc 3.5 PWL(0 3.5)"
 
-
-def pwl(cell, source, text):
-    """Replace the PWL of a source, from PWL(...) text or a constant, until the next load."""
-    points = text[4:-1] if text.startswith("PWL(") else f"0 {text}"
-    cell.pwls[source] = points
-    cell.session.command(f"alter {source} pwl = [ {points} ]")
-
-
-def stairs(values, start, dwell, edge=1e-6):
-    """PWL text that holds values[0] until start + dwell and each later value for one dwell,
-    changing over edge."""
-    points = [f"0 {values[0]:g}"]
-    for k in range(1, len(values)):
-        moment = start + k * dwell
-        points.append(f"{moment:.6g} {values[k - 1]:g} {moment + edge:.6g} {values[k]:g}")
-    return "PWL(" + " ".join(points) + ")"
+# SPOT FOR DC SWEEPS
+# The spot at (posx, posy), with tie = 1 adding POSX to POSY, so that a dc sweep of vposx
+# moves the spot along the diagonal (posy = 0) and with tie = 0 along one axis.
+SWEPT_SPOT = """.param light=0 k=0 posx=3.5 posy=0 tie=1
+Vposx POSX 0 dc {posx}
+Etie TIE 0 POSX 0 {tie}
+Vposy POSY TIE dc {posy}"""
 
 
 class Cell(Channel):
@@ -74,21 +64,18 @@ class Cell(Channel):
         pathlib.Path(f"{name}.sp").write_text(deck)
         self.session.load(deck, replace={"$ROOT": ROOT})
         self.temp = corner["temp"]
-        self.pwls = {}
 
     def tran(self, stop, max_step=10e-6):
         """A transient from 0 V node voltages. Where ngspice stops with a time step too
         small, which the row well diodes of the pixel network cause at random points, the
         run is repeated with the other supply ramps and then with smaller largest steps,
-        and says so. Sources set through pwl() are set again after each reset."""
+        and says so."""
         tries = [(ramp, max_step) for ramp in TRAN_RAMPS] + [(TRAN_RAMPS[0], max_step / 4)]
         for number, (ramp, step) in enumerate(tries):
             if number:
                 print(f"time step too small with a {tries[number - 1][0]} ramp and a largest step of "
                       f"{tries[number - 1][1]:g} s; repeated with a {ramp} ramp and {step:g} s", flush=True)
                 self.set(tramp=ramp)
-                for source, text in self.pwls.items():
-                    self.session.command(f"alter {source} pwl = [ {text} ]")
             try:
                 return self.session.tran("1u", stop, 0, step, uic=True)
             except SpiceError as error:
@@ -128,6 +115,13 @@ def judge_state(session, names, point):
 # nodes are set too, because a resistor's inner node left at 0 V gave vmax warnings on
 # the first step.
 SETTLE_TIME = 2e-3
+# From the settled nodesets plain Newton needs a few hundred iterations at the cell's pA
+# currents, more than ngspice's limits of 100 for an operating point and 50 for each
+# point of a dc sweep. Past those limits ngspice falls back to gmin stepping, which ends
+# in a singular matrix at the inner nodes of the rppd resistors. With these limits Newton
+# finishes: at code 16, tt, the point took 3 s where gmin and source stepping had failed
+# after 37 s.
+NEWTON = "option itl1=2000 itl2=500"
 # supply ramps of cell_supplies.inc, tried in turn by a settling power-up and by a
 # transient of a bench
 RAMPS = ("1n", "10u", "100u", "300u")
@@ -153,6 +147,7 @@ class SettledCell(Cell):
         self.instance = instance
         self.state = state
         self.nodesets = ""
+        self.settled_codes = None
         self.params = {}
         self.alters = {}
         Channel.__init__(self, stimulus, corner)
@@ -170,6 +165,7 @@ class SettledCell(Cell):
         """Set params and reset, then leave out the gmin steps and alter the sources again."""
         self.set(**params)
         self.session.command("option noopiter=0")
+        self.session.command(NEWTON)
         for source, value in self.alters.items():
             self.session.command(f"alter {source} dc = {value}")
 
@@ -189,12 +185,17 @@ class SettledCell(Cell):
         self.nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
         self.load(self.stimulus + "\n" + self.nodesets)
         self.apply(**self.params)
+        self.settled_codes = {name: self.params.get(name) for name in ("codex", "codey")}
 
     def settled_op(self, point):
         """An operating point at the current params from the last settled state. Where
         ngspice flags that point or it lies far from the sane state, the cell is settled
-        afresh with each supply ramp in turn until a point passes."""
-        if self.nodesets:
+        afresh with each supply ramp in turn until a point passes. A point at other trim
+        codes than the settled state is settled afresh at once: Newton from the nodesets
+        of another code did not finish in 2000 iterations (code 16 to 17 at tt), since
+        a code change flips level-shifter latches."""
+        codes = {name: self.params.get(name) for name in ("codex", "codey")}
+        if self.nodesets and codes == self.settled_codes:
             try:
                 return self.checked_op(point)
             except SpiceError as error:
@@ -211,6 +212,33 @@ class SettledCell(Cell):
     def checked_op(self, point):
         self.session.op()
         return judge_state(self.session, self.state, point)
+
+    def sweep(self, source, values, names, point):
+        """A dc sweep of a voltage source over evenly spaced values from the current params, each
+        point starting from the one before, the first from the settled state. Refused
+        where ngspice flags the sweep, where it ends early, or where any point lies far
+        from the sane state. Returns the named vectors."""
+        values = np.asarray(values, dtype=float)
+        if len(values) < 2 or values[1] == values[0]:
+            raise ValueError("a sweep needs two or more evenly spaced values")
+        step = values[1] - values[0]
+        if np.abs(np.diff(values) - step).max() > 1e-9 * abs(step):
+            raise ValueError("a sweep needs two or more evenly spaced values")
+        lines = self.session.command(f"dc {source} {values[0]:.9g} {values[-1]:.9g} {step:.9g}")
+        flagged = op_flags(lines)
+        if flagged:
+            raise SpiceError(f"{point}: ngspice flagged the sweep of {source}: {flagged[0].strip()}")
+        swept = np.real(np.asarray(self.session.vector("v-sweep")))
+        if len(swept) != len(values) or np.abs(swept - values).max() > 1e-6 * max(1, np.abs(values).max()):
+            raise SpiceError(f"{point}: the sweep of {source} gave {len(swept)} points, not {len(values)}")
+        state = [np.real(np.asarray(self.session.vector(name))) for name in self.state]
+        for number, value in enumerate(values):
+            voutx, vouty, vref, highx, lowx, highy, lowy = (vector[number] for vector in state)
+            found = state_problems([(voutx - vref) * 1e3, (vouty - vref) * 1e3],
+                                   [(highx - lowx) * 1e3, (highy - lowy) * 1e3])
+            if found:
+                raise SpiceError(f"{point}, {source} = {value:g}: false operating point: " + "; ".join(found))
+        return {name: np.real(np.asarray(self.session.vector(name))) for name in names}
 
 
 def injection_readings(cell):

@@ -15,10 +15,11 @@ def main():
     cell = SettledCell(stimulus, condition())
 
     # TRIM CODES
-    # Spot centred, 700 pA on lines 3 and 4 and 200 pA on the others. A staircase of codes
-    # stopped with a time step too small at the same code change at every largest step, so
-    # each code is an operating point of its own, from the settled state of the code before
-    # or, where ngspice flags that, settled afresh.
+    # Spot centred, 700 pA on lines 3 and 4 and 200 pA on the others. Each code is an
+    # operating point of its own from a settled power-up at that code: a staircase of
+    # codes in one transient stopped with a time step too small at a code change, and a
+    # dc sweep or Newton from the nodesets of another code did not finish, because a code
+    # change flips the level-shifter latches of the trim bits.
     found = {"voutx": [], "vouty": []}
     for code in CODES:
         cell.apply(codex=code, codey=code, light=1, k=0)

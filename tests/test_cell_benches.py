@@ -7,7 +7,7 @@ import pytest
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent / "benches")]
 
 import cell_loops  # noqa: E402
-from cell_session import stairs  # noqa: E402
+from cell_session import SettledCell  # noqa: E402
 
 FREQUENCY = np.logspace(1, 6, 51)
 
@@ -73,11 +73,9 @@ def test_garbled_inputs_fail():
         cell_loops.phase_margin(FREQUENCY[::-1], two_pole(1000, 100, 20e3))
 
 
-# STAIRCASE
-def test_stairs_hold_each_value_for_one_dwell():
-    text = stairs([0, 0.25, 0.5], 1e-3, 3e-4)
-    assert text.startswith("PWL(0 0 ")
-    points = [float(word) for word in text[4:-1].split()]
-    times, values = points[0::2], points[1::2]
-    assert times == pytest.approx([0, 1.3e-3, 1.301e-3, 1.6e-3, 1.601e-3])
-    assert values == pytest.approx([0, 0, 0.25, 0.25, 0.5])
+# DC SWEEPS
+@pytest.mark.parametrize("values", [[0.0], [1.0, 1.0], [0.0, 0.25, 0.75]])
+def test_a_sweep_needs_evenly_spaced_values(values):
+    # refused before ngspice is asked, so no session is needed
+    with pytest.raises(ValueError, match="evenly spaced"):
+        SettledCell.sweep(None, "vposx", values, (), "test point")
