@@ -4,6 +4,7 @@ and 3.3 V, then the eight 1 ms steps at the corner with the pixels dark, each st
 pixel (n, n)."""
 
 import json
+import pathlib
 import subprocess
 import sys
 
@@ -80,13 +81,16 @@ def main():
         command = [sys.executable, __file__, "--steps", str(chosen.x.code), str(chosen.y.code), max_step,
                    json.dumps(draws)]
         run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        print(run.stdout, end="", flush=True)
         if run.returncode == 0:
+            print(run.stdout, end="", flush=True)
             return
+        log = pathlib.Path(f"steps_{max_step}.log")
+        log.write_text(run.stdout)
         if "time reversal" not in run.stdout or number + 1 == len(STEP_TRIES):
+            print(run.stdout, end="", flush=True)
             raise SystemExit(f"the steps' run with a largest step of {max_step} exited with {run.returncode}")
-        print(f"the controller's co-simulation stopped with a time reversal at a largest step of {max_step}; "
-              f"the steps are repeated with {STEP_TRIES[number + 1]}", flush=True)
+        print(f"the controller's co-simulation stopped with a time reversal at a largest step of {max_step} "
+              f"(its output is in {log.resolve()}); the steps are repeated with {STEP_TRIES[number + 1]}", flush=True)
 
 
 if __name__ == "__main__":

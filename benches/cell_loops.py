@@ -63,7 +63,7 @@ NETWORK_PROBES = ("network_x", "network_y")
 # 2.4 nA over 0.2 and 0.4 nA, row 3 at 4.8 nA with k = 1, and the
 # bright field, 2.4 nA on every column and 4.8 nA on every row. Codes 0 and 31 set the
 # mirror ratios from 0.6 to 1.7, each at half and twice the test light and in the bright
-# field. The cases of one code follow each other, since each new code is settled afresh.
+# field.
 ALL = INPUT_PROBES + NETWORK_PROBES
 CASES = [
     (16, 0.5, 0, -10, -10, ALL),

@@ -109,11 +109,11 @@ def judge_state(session, names, point):
 
 # SETTLED OPERATING POINTS
 # An operating point of the cell from the nodesets alone is flagged (vmax on the string
-# resistors during gmin steps, or a singular matrix) at some codes and lights. The cell
-# is then powered up in a transient from 0 V (2 ms), and the operating point is found by plain
-# Newton steps from every node's voltage at the transient's end. The devices' own inner
-# nodes are set too, because a resistor's inner node left at 0 V gave vmax warnings on
-# the first step.
+# resistors during gmin steps, or a singular matrix) at some codes and lights. The cell is
+# then powered up in a transient from 0 V (2 ms unless a bench sets another time), and the
+# operating point is found by plain Newton steps from every node's voltage at the
+# transient's end. The devices' own inner nodes are set too, because a resistor's inner
+# node left at 0 V gave vmax warnings on the first step.
 SETTLE_TIME = 2e-3
 # From the settled nodesets plain Newton needs a few hundred iterations at the cell's pA
 # currents, more than ngspice's limits of 100 for an operating point and 50 for each
@@ -142,12 +142,11 @@ class SettledCell(Cell):
     """The cell whose operating points start from its own settled state. params are the
     .param values of each point, applied after every load."""
 
-    def __init__(self, stimulus, corner, instance=CELL, state=STATE):
+    def __init__(self, stimulus, corner, instance=CELL, state=STATE, settle_time=SETTLE_TIME):
         self.stimulus = stimulus
+        self.settle_time = settle_time
         self.instance = instance
         self.state = state
-        self.nodesets = ""
-        self.settled_codes = None
         self.params = {}
         self.alters = {}
         Channel.__init__(self, stimulus, corner)
@@ -177,29 +176,22 @@ class SettledCell(Cell):
     def settle(self, point, ramp):
         """Power up at the current params from 0 V with this supply ramp, then reload with
         every node's final voltage as a nodeset."""
-        print(f"{point}: settled from a {SETTLE_TIME * 1e3:g} ms power-up, ramp {ramp}", flush=True)
+        print(f"{point}: settled from a {self.settle_time * 1e3:g} ms power-up, ramp {ramp}", flush=True)
         self.load(self.stimulus)
         self.restore(**self.params, tramp=ramp)
-        self.session.tran("1u", SETTLE_TIME, 0, 10e-6, uic=True)
+        self.session.tran("1u", self.settle_time, 0, 10e-6, uic=True)
         found = node_voltages(self.session)
-        self.nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
-        self.load(self.stimulus + "\n" + self.nodesets)
+        nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
+        self.load(self.stimulus + "\n" + nodesets)
         self.apply(**self.params)
-        self.settled_codes = {name: self.params.get(name) for name in ("codex", "codey")}
 
     def settled_op(self, point):
-        """An operating point at the current params from the last settled state. Where
-        ngspice flags that point or it lies far from the sane state, the cell is settled
-        afresh with each supply ramp in turn until a point passes. A point at other trim
-        codes than the settled state is settled afresh at once: Newton from the nodesets
-        of another code did not finish in 2000 iterations (code 16 to 17 at tt), since
-        a code change flips level-shifter latches."""
-        codes = {name: self.params.get(name) for name in ("codex", "codey")}
-        if self.nodesets and codes == self.settled_codes:
-            try:
-                return self.checked_op(point)
-            except SpiceError as error:
-                print(f"{point}: from the last settled state: {str(error).splitlines()[0]}", flush=True)
+        """An operating point at the current params from a power-up settled at those
+        params, tried with each supply ramp in turn until ngspice finds a point that it
+        does not flag and that lies near the sane state. Each point is settled afresh:
+        Newton from the settled state of other params failed slowly where it failed (one
+        trim code to the next at tt, k = 0 to k = 1 at twice the light at ss_cold), each
+        attempt spending minutes in gmin and source stepping and a transient op."""
         for number, ramp in enumerate(RAMPS):
             try:
                 self.settle(point, ramp)

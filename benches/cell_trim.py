@@ -8,11 +8,15 @@ from channel_session import ROOT, condition, report
 from spice_session import SpiceError
 
 CODES = range(32)
+# A power-up a code, half as long as the other benches' power-ups, because the centred spot
+# puts 200 pA or more on every line and the lines are within Newton's reach of their state
+# 1 ms after the ramp.
+SETTLE = 1e-3
 
 
 def main():
     stimulus = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT}/benches/idle_inject.inc"
-    cell = SettledCell(stimulus, condition())
+    cell = SettledCell(stimulus, condition(), settle_time=SETTLE)
 
     # TRIM CODES
     # Spot centred, 700 pA on lines 3 and 4 and 200 pA on the others. Each code is an

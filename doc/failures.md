@@ -545,6 +545,21 @@ ss_cold after four attempts (cell_startup, 100 pA a line, k = 0).
   nodes included (without them a resistor's inner node at 0 V still gave vmax on the first
   step). A point from the last settled state that ngspice flags is settled afresh.
 
+## Newton limits of the cell's operating points
+
+- Failure: an operating point of the cell from the nodesets of a settled power-up was not
+  found at code 16, tt (gmin stepping ended in a singular matrix at an rppd inner node of
+  the column string, source stepping failed, and ngspice fell back to a transient
+  operating point), and the loop bench of the CI run of c2fdc5c ran past its 40 minutes
+  settling again and again.
+- Cause: from the settled state plain Newton needs a few hundred iterations at the cell's pA
+  currents, more than ngspice's limits of 100 for an operating point and 50 for each point of
+  a dc sweep.
+- Fix: SettledCell sets `itl1=2000 itl2=500`. The same point then converged in 3 s with no
+  warning. With it, the error and scale benches move the spot in dc sweeps from a settled
+  point, each position starting from the one before (29 positions in about 36 s), where the
+  transient staircases held each position for 300 us.
+
 ## Trim staircase stalls on the well diodes
 
 - Failure: a transient that stepped both codes every 300 us stopped with a time step too
