@@ -1,5 +1,5 @@
 .subckt shrike_bias_col VDD VSS BG STRHI STRLO
-+ IBIN0 IBIN1 IBIN2 IBIN3 IBIN4 IBIN5 IBIN6 IBIN7 IBBUF IBINJ IBHOLD
++ IBIN0 IBIN1 IBIN2 IBIN3 IBIN4 IBIN5 IBIN6 IBIN7 IBBUF IBINJ IBHOLD IBKEEP
 
 * STRING SOURCE
 * Three of shrike_bias's 67 nA units, so the column string carries I_S = VREF/R_X x 3/5
@@ -34,6 +34,7 @@ XMJ IBINJ NSINK VSS VSS sg13_hv_nmos w=1u l=40u
 * SOURCE OUTPUTS
 XMB IBBUF BG VDD VDD sg13_hv_pmos w=3u l=20u  ; 100 nA
 XMH IBHOLD BG VDD VDD sg13_hv_pmos w=0.5u l=40u  ; 10 nA
+XMK2 IBKEEP BG VDD VDD sg13_hv_pmos w=0.5u l=40u  ; 10 nA
 
 * WIRE LOADS
 XwNREF NREF VSS cparasitic c=20f

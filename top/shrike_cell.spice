@@ -36,7 +36,7 @@ Xbias VDD VSS VREF RXT RXS STRHIY STRLOY
 + IBIN0 IBIN1 IBIN2 IBIN3 IBIN4 IBIN5 IBIN6 IBIN7 IBBUFY IBINJY BG
 + shrike_bias
 Xbiasx VDD VSS BG STRHIX STRLOX
-+ IBINX0 IBINX1 IBINX2 IBINX3 IBINX4 IBINX5 IBINX6 IBINX7 IBBUFX IBINJX IBHOLD
++ IBINX0 IBINX1 IBINX2 IBINX3 IBINX4 IBINX5 IBINX6 IBINX7 IBBUFX IBINJX IBHOLD IBKEEP
 + shrike_bias_col
 
 * POWER-UP HOLD
@@ -45,6 +45,8 @@ Xbiasx VDD VSS BG STRHIX STRLOX
 Xhold VDD VSS VREF IBHOLD
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 VCX VCY
++ TAILY0 TAILY1 TAILY2 TAILY3 TAILY4 TAILY5 TAILY6 TAILY7
++ TAILX0 TAILX1 TAILX2 TAILX3 TAILX4 TAILX5 TAILX6 TAILX7 IBKEEP
 + shrike_hold
 
 * LINE CAPACITANCE
@@ -122,4 +124,5 @@ XwSTRHIX STRHIX VSS cparasitic c=40f
 XwSTRLOX STRLOX VSS cparasitic c=40f
 XwBG BG VSS cparasitic c=80f
 XwIBHOLD IBHOLD VSS cparasitic c=30f
+XwIBKEEP IBKEEP VSS cparasitic c=30f
 .ends shrike_cell_open

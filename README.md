@@ -53,7 +53,8 @@ ROW0..7 ──[shrike_input x8]── TAIL0..7 = 5 x I(ROWn)
            [shrike_buffer]    the same follower ── VOUTX (10 pF)
            [shrike_bias_col]  column biases and string current, mirrored from shrike_bias
            [shrike_inject_col] 1 nA source into one column, selected with its row
-           [shrike_hold]      lines and both VCs at VREF until a timer from the bias releases them
+           [shrike_hold]      lines and both VCs at VREF until a timer from the bias releases them,
+                              every core tail kept near its working voltage meanwhile
            [shrike_linecap]   1.74 pF of cap_cmim from every row and column to ground,
                               1 pF more at the row channel's VC
            [shrike_shifter] x18  INJ0..7, TRIMX0..4 and TRIMY0..4
@@ -173,9 +174,11 @@ field (4.8 nA on every row, code 31, ss_cold).
 The Y injection figure at ff_hot is close to its limit because the row well diodes leak
 about 9 pA a row at 70 C (and ngspice adds 4.8 pA of gmin across each), which is a dark
 current on the rows that the trim at 27 C does not see. The cell's trim sweep gives no figure,
-because ngspice stops it with a time step too small on those well diodes, and the start-up
-after a 10 us ramp stays above 1000 us at tt and ss_cold after four attempts
-(doc/failures.md). Both stand in signoff/pending.
+because ngspice stops it with a time step too small on those well diodes, and it stands in
+signoff/pending. The start-up after a 10 us ramp stayed above 1000 us at tt and ss_cold in
+that run. Since then the hold keeps the core tails near their working voltages (attempt 5 in
+doc/failures.md), and `signoff sim` gives 891 us at worst (ss_cold) on all three corners and
+both ramps, so its pending row is gone. No CI run has the change yet.
 
 The Monte Carlo record of the cell (doc/montecarlo_cell.md, commit c2fdc5c) holds 19 of the
 30 samples asked at tt, stopped to give the CI run the machine: the worst error after trim is
@@ -366,8 +369,8 @@ that list.
 | shrike_input_col | VDD VSS VREF COL SENSE TAIL IB |
 | shrike_core_col | VDD VSS VREF VC VOUT STRHI STRLO TAIL0..7 TRIM0..4 TRIMB0..4 |
 | shrike_inject_col | VDD VSS IB COL0..7 SEL0..7 |
-| shrike_bias_col | VDD VSS BG STRHI STRLO IBIN0..7 IBBUF IBINJ IBHOLD |
-| shrike_hold | VDD VSS VREF IB ROW0..7 COL0..7 VCX VCY |
+| shrike_bias_col | VDD VSS BG STRHI STRLO IBIN0..7 IBBUF IBINJ IBHOLD IBKEEP |
+| shrike_hold | VDD VSS VREF IB ROW0..7 COL0..7 VCX VCY TAILY0..7 TAILX0..7 IBK |
 | shrike_linecap | VSS ROW0..7 COL0..7 VCY |
 
 SENSE (the input amplifier's input), VFB (the buffer's inverting input) and RXS (the string

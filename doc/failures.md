@@ -510,8 +510,8 @@ Each was found by the kit's DRC deck in `signoff run signoff/core.toml`.
 
 ## Slow start-up of the cell at 100 pA a line
 
-The row start-up of the cell stays above its 1000 us limit after a 10 us ramp at tt and
-ss_cold after four attempts (cell_startup, 100 pA a line, k = 0).
+The row start-up of the cell stayed above its 1000 us limit after a 10 us ramp at tt and
+ss_cold through four attempts (cell_startup, 100 pA a line, k = 0). The fifth meets it.
 
 - Attempt 1: with the lines held at VREF until a 1 pF timer released them, the row output
   took 1330 us at tt. Both error nodes fell to VSS during the ramp while the tails were off,
@@ -529,9 +529,32 @@ ss_cold after four attempts (cell_startup, 100 pA a line, k = 0).
   release each input loop pulls its mirror to the line's current with a time constant of
   about C nU_T/(A0 i), some 200 us at 100 pA on the 3.7 pF that a line sees, and the outputs
   swing by up to 100 mV meanwhile.
-- Not fixed: a release that hands the lines over without that step, for example a switch
-  that lets the mirror carry the line's current while it holds, is the next thing to try.
-  The rows cell_startup stay in signoff/pending with these figures.
+- Attempt 5: the waveforms of attempt 4 showed that the input mirrors come up within about
+  100 us of the release. What follows is the core. With the mirrors off during the hold, every
+  tail falls about 0.8 V below its working point (row tails to 0.85 V against 1.60 to 1.65 V,
+  column tails rise to 1.2 V against 0.67 to 0.71 V), and 500 pA a tail then needs some
+  400 us to bring them back. Only after that does the subtracting mirror's gate node IA
+  (0.17 V held, 0.30 V final on the row core) charge at the A-side current. Both output
+  excursions of 50 to 100 mV came from that. shrike_hold now keeps each tail near its
+  working voltage during the hold with one follower a tail (NMOS sourcing into the row tails,
+  PMOS in its own well sinking from the column tails). The gate lines KY and KX come from
+  replicas of four pair devices at 2.5 nA each, fed by a 10 nA output of shrike_bias_col. A
+  follower drives in one direction only, so a mirror with more current lifts its tail off the
+  keeper, and HOLD cuts both gate lines off at the release. An exploratory deck that kept the
+  lines switched as before but held VCX and VCY to 500 to 700 us gave no gain (1021 to 1066 us
+  at tt), which pointed to the tails.
+- Result of attempt 5 (cell_startup, --samples 0, schematic with the extracted core):
+
+  | corner | 10 us ramp | 1 ms ramp | lines after the release |
+  |---|---|---|---|
+  | tt | 848 us | 353 us | 2.75 mV |
+  | ss_cold | 891 us | 603 us | 2.46 mV |
+  | ff_hot | 800 us | 231 us | 3.44 mV |
+
+  The row is met at all three corners and both ramps. The hold still releases 378 us after
+  the 10 us ramp at ss_cold, so most of the margin there is in that gate. At tt cell_settle
+  (97.5 us X, 75.0 us Y), cell_dark (9.3 mV) and cell_supply (8.91 uA, 8.87 uA before) still
+  pass. No Monte Carlo or crossing run of the start-up was made. Commit COMMIT.
 
 ## Flagged operating points of the cell
 
