@@ -531,9 +531,9 @@ ss_cold through four attempts (cell_startup, 100 pA a line, k = 0). The fifth me
   swing by up to 100 mV meanwhile.
 - Attempt 5: the waveforms of attempt 4 showed that the input mirrors come up within about
   100 us of the release. What follows is the core. With the mirrors off during the hold, every
-  tail falls about 0.8 V below its working point (row tails to 0.85 V against 1.60 to 1.65 V,
-  column tails rise to 1.2 V against 0.67 to 0.71 V), and 500 pA a tail then needs some
-  400 us to bring them back. Only after that does the subtracting mirror's gate node IA
+  tail drifts 0.5 to 0.8 V away from its working point (row tails fall to 0.85 V against 1.60
+  to 1.65 V, column tails rise to 1.2 V against 0.67 to 0.71 V), and 500 pA a tail then needs
+  some 400 us to bring them back. Only after that does the subtracting mirror's gate node IA
   (0.17 V held, 0.30 V final on the row core) charge at the A-side current. Both output
   excursions of 50 to 100 mV came from that. shrike_hold now keeps each tail near its
   working voltage during the hold with one follower a tail (NMOS sourcing into the row tails,
@@ -554,7 +554,7 @@ ss_cold through four attempts (cell_startup, 100 pA a line, k = 0). The fifth me
   The row is met at all three corners and both ramps. The hold still releases 378 us after
   the 10 us ramp at ss_cold, so most of the margin there is in that gate. At tt cell_settle
   (97.5 us X, 75.0 us Y), cell_dark (9.3 mV) and cell_supply (8.91 uA, 8.87 uA before) still
-  pass. No Monte Carlo or crossing run of the start-up was made. Commit COMMIT.
+  pass. No Monte Carlo or crossing run of the start-up was made. Commit d44caa8.
 
 ## Flagged operating points of the cell
 
