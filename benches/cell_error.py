@@ -30,7 +30,7 @@ def main():
     for deep in DEEP:
         point = f"k {deep}, diagonal"
         cell.apply(codex=chosen.x.code, codey=chosen.y.code, light=1, k=deep, sequence=0,
-                   posx=3.5, posy=0, tie=1)
+                   posx=QUARTERS[0], posy=0, tie=1)
         cell.settled_op(point)
         found = cell.sweep("vposx", QUARTERS, SAVED, point)
         for axis in ("x", "y"):

@@ -24,7 +24,7 @@ def main():
     outputs = {}
     for light in LIGHTS:
         point = f"light {light:g}, diagonal"
-        cell.apply(codex=16, codey=16, light=light, k=0, posx=3.5, posy=0, tie=1)
+        cell.apply(codex=16, codey=16, light=light, k=0, posx=QUARTERS[0], posy=0, tie=1)
         cell.settled_op(point)
         outputs[light] = cell.sweep("vposx", QUARTERS, OUTPUTS, point)
     for axis in ("x", "y"):
@@ -39,11 +39,11 @@ def main():
     # The spot crosses one axis end to end with the other held; the held axis's output
     # must not move.
     point = f"x held at {CROSSING_AT:g}"
-    cell.apply(codex=16, codey=16, light=1, k=0, posx=CROSSING_AT, posy=3.5, tie=0)
+    cell.apply(codex=16, codey=16, light=1, k=0, posx=CROSSING_AT, posy=QUARTERS[0], tie=0)
     cell.settled_op(point)
     held_x = cell.sweep("vposy", QUARTERS, OUTPUTS, point)["v(voutx)"]
     point = f"y held at {CROSSING_AT:g}"
-    cell.apply(codex=16, codey=16, light=1, k=0, posx=3.5, posy=CROSSING_AT, tie=0)
+    cell.apply(codex=16, codey=16, light=1, k=0, posx=QUARTERS[0], posy=CROSSING_AT, tie=0)
     cell.settled_op(point)
     held_y = cell.sweep("vposx", QUARTERS, OUTPUTS, point)["v(vouty)"]
     for name, values in (("x", held_x), ("y", held_y)):

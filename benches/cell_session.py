@@ -67,20 +67,23 @@ class Cell(Channel):
 
     def tran(self, stop, max_step=10e-6):
         """A transient from 0 V node voltages. Where ngspice stops with a time step too
-        small, which the row well diodes of the pixel network cause at random points, the
-        run is repeated with the other supply ramps and then with smaller largest steps,
-        and says so."""
-        tries = [(ramp, max_step) for ramp in TRAN_RAMPS] + [(TRAN_RAMPS[0], max_step / 4)]
-        for number, (ramp, step) in enumerate(tries):
+        small, which the row well diodes of the pixel network cause at some points, the
+        run is repeated with backward Euler and then with another supply ramp, and says
+        so."""
+        tries = TRAN_TRIES
+        for number, (ramp, order) in enumerate(tries):
             if number:
-                print(f"time step too small with a {tries[number - 1][0]} ramp and a largest step of "
-                      f"{tries[number - 1][1]:g} s; repeated with a {ramp} ramp and {step:g} s", flush=True)
-                self.set(tramp=ramp)
+                print(f"time step too small with a {tries[number - 1][0]} ramp and order {tries[number - 1][1]}; "
+                      f"repeated with a {ramp} ramp and order {order}", flush=True)
+            self.set(tramp=ramp)
+            self.session.command(f"option maxord={order}")
             try:
-                return self.session.tran("1u", stop, 0, step, uic=True)
+                return self.session.tran("1u", stop, 0, max_step, uic=True)
             except SpiceError as error:
                 if "timestep too small" not in str(error).lower() or number + 1 == len(tries):
                     raise
+            finally:
+                self.session.command("option maxord=2")
 
     # Schematic devices of both axes.
     DRAWN = ("xcell.xopen", ["xin0.xmi.nsg13_hv_pmos", "xinx7.xmi.nsg13_hv_nmos",
@@ -122,10 +125,17 @@ SETTLE_TIME = 2e-3
 # finishes: at code 16, tt, the point took 3 s where gmin and source stepping had failed
 # after 37 s.
 NEWTON = "option itl1=2000 itl2=500"
-# supply ramps of cell_supplies.inc, tried in turn by a settling power-up and by a
-# transient of a bench
-RAMPS = ("1n", "10u", "100u", "300u")
-TRAN_RAMPS = ("10u", "1n", "100u")
+# Plain Newton only: no gmin or source stepping and no transient operating point after it.
+# Each of those took minutes where Newton from a settled state failed, and none gave a point
+# that could be taken, so a failed point is settled again with the next ramp at once.
+NEWTON_ONLY = "optran 1 0 0 0 1u 0"
+# Supply ramp of cell_supplies.inc and largest integration order of each settling power-up,
+# tried in turn. At the release of the hold, second-order gear stopped with a time step too
+# small on a row well diode at some codes and corners (code 0 at ss_cold with every ramp),
+# where backward Euler passed with the same ramps in about three times the CPU time.
+SETTLE_TRIES = (("10u", 2), ("10u", 1), ("1n", 1), ("300u", 1))
+# the same for a transient of a bench
+TRAN_TRIES = (("10u", 2), ("10u", 1), ("1n", 1))
 
 
 def node_voltages(session):
@@ -149,6 +159,7 @@ class SettledCell(Cell):
         self.state = state
         self.params = {}
         self.alters = {}
+        self.first_try = 0
         Channel.__init__(self, stimulus, corner)
 
     def load(self, stimulus, name="session", supplies=True, logic="", nodesets=False, instance=None):
@@ -163,8 +174,9 @@ class SettledCell(Cell):
     def restore(self, **params):
         """Set params and reset, then leave out the gmin steps and alter the sources again."""
         self.set(**params)
-        self.session.command("option noopiter=0")
+        self.session.command("option noopiter=0 maxord=2")
         self.session.command(NEWTON)
+        self.session.command(NEWTON_ONLY)
         for source, value in self.alters.items():
             self.session.command(f"alter {source} dc = {value}")
 
@@ -173,12 +185,14 @@ class SettledCell(Cell):
         self.alters[source] = value
         self.session.command(f"alter {source} dc = {value}")
 
-    def settle(self, point, ramp):
-        """Power up at the current params from 0 V with this supply ramp, then reload with
-        every node's final voltage as a nodeset."""
-        print(f"{point}: settled from a {self.settle_time * 1e3:g} ms power-up, ramp {ramp}", flush=True)
+    def settle(self, point, ramp, order):
+        """Power up at the current params from 0 V with this supply ramp and largest
+        integration order, then reload with every node's final voltage as a nodeset."""
+        print(f"{point}: settled from a {self.settle_time * 1e3:g} ms power-up, ramp {ramp}, "
+              f"order {order}", flush=True)
         self.load(self.stimulus)
         self.restore(**self.params, tramp=ramp)
+        self.session.command(f"option maxord={order}")
         self.session.tran("1u", self.settle_time, 0, 10e-6, uic=True)
         found = node_voltages(self.session)
         nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
@@ -187,29 +201,36 @@ class SettledCell(Cell):
 
     def settled_op(self, point):
         """An operating point at the current params from a power-up settled at those
-        params, tried with each supply ramp in turn until ngspice finds a point that it
-        does not flag and that lies near the sane state. Each point is settled afresh:
-        Newton from the settled state of other params failed slowly where it failed (one
-        trim code to the next at tt, k = 0 to k = 1 at twice the light at ss_cold), each
-        attempt spending minutes in gmin and source stepping and a transient op."""
-        for number, ramp in enumerate(RAMPS):
+        params, tried with each ramp and order of SETTLE_TRIES in turn until ngspice finds
+        a point that it does not flag and that lies near the sane state. Each point is
+        settled afresh: Newton from the settled state of other params failed where it was
+        tried (one trim code to the next at tt, k = 0 to k = 1 at twice the light at
+        ss_cold). The next point starts from the try that passed, since a die and corner
+        that needed backward Euler once needed it at most points (ss_cold)."""
+        tries = SETTLE_TRIES[self.first_try:]
+        for number, (ramp, order) in enumerate(tries):
             try:
-                self.settle(point, ramp)
-                return self.checked_op(point)
+                self.settle(point, ramp, order)
+                found = self.checked_op(point)
+                self.first_try = SETTLE_TRIES.index((ramp, order))
+                return found
             except SpiceError as error:
-                if number + 1 == len(RAMPS):
+                if number + 1 == len(tries):
                     raise
-                print(f"{point}: settling with a ramp of {ramp} failed: {str(error).splitlines()[0]}", flush=True)
+                print(f"{point}: settling with a ramp of {ramp} and order {order} failed: "
+                      f"{str(error).splitlines()[0]}", flush=True)
 
     def checked_op(self, point):
         self.session.op()
         return judge_state(self.session, self.state, point)
 
     def sweep(self, source, values, names, point):
-        """A dc sweep of a voltage source over evenly spaced values from the current params, each
-        point starting from the one before, the first from the settled state. Refused
-        where ngspice flags the sweep, where it ends early, or where any point lies far
-        from the sane state. Returns the named vectors."""
+        """A dc sweep of a voltage source over evenly spaced values from the current
+        params, each point starting from the one before. The first starts from the
+        settled state, which must be settled at the first value, because from a state
+        settled elsewhere the first point failed at ss_cold. Refused where ngspice flags
+        the sweep, where it ends early, or where any point lies far from the sane state.
+        Returns the named vectors."""
         values = np.asarray(values, dtype=float)
         if len(values) < 2 or values[1] == values[0]:
             raise ValueError("a sweep needs two or more evenly spaced values")

@@ -8,7 +8,7 @@ runs of the model, the logic and its flow. A review of the finished channel as i
 pick it up (a fresh clone, the tester's trim, the model, the drawn core) found U1 to U5. N1
 comes from the review of the plan for a faster centroid loop, and S1 to S7 from the runs of the
 channel and its drawn core that preceded it. N2 to N4 concern the two-axis subaperture cell,
-and X1 and X2 come from the runs of the cell.
+and X1 to X3 come from the runs of the cell.
 Each finding is kept here with the bench or run that covers it. Figures for these benches are in the README's results table.
 
 .. list-table::
@@ -345,9 +345,9 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
      - ``cell_error_x`` and ``cell_inject_x`` (the column axis trimmed by trim_cell,
        whose two-sequence slope would come out negative and be refused with the wrong
        law); tests/test_trim.py (column offsets of each sign); benches/trim_col_design.sp
-       (all 32 codes of the column core with ideal tails, ``make col_design``). The
-       cell's own trim rows (``cell_trim``) give no figure yet and stand in
-       signoff/pending.
+       (all 32 codes of the column core with ideal tails, ``make col_design``);
+       ``cell_trim`` (codes 0 to 31 of both axes on the whole cell, rows
+       ``cell_trim_monotonic_x`` and ``_y``).
    * - X1
      - In a harness with ideal tail sinks, the column centroid loop kept 38 deg in the
        bright field: the PMOS mirror's pole at IA sits near the crossover at every light,
@@ -365,3 +365,15 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
      - 1 pF of cap_cmim more at VCY in the cell (shrike_linecap).
      - ``cell_loops`` row ``cell_stability_network_bright_y`` (4.8 nA on every row and
        2.4 nA on every column, codes 0, 16 and 31).
+   * - X3
+     - While the lines are held at VREF the input mirrors are off, and every core tail
+       drifts about 0.8 V from its working voltage (row tails down, column tails up). At
+       100 pA a line the tails then need some 400 us after the release, and start-up after
+       a 10 us ramp took 1034 us at tt and 1444 us at ss_cold.
+     - serious
+     - shrike_hold keeps each tail near its working voltage during the hold with a
+       one-way follower set by a replica of four pair devices, cut off hard at the release
+       (NMOS sourcing into the row tails, PMOS in its own well sinking from the column
+       tails).
+     - ``cell_startup`` row ``cell_startup`` (10 us and 1 ms ramps, 100 pA a line, three
+       corners).

@@ -582,6 +582,25 @@ ss_cold through four attempts (cell_startup, 100 pA a line, k = 0). The fifth me
   warning. With it, the error and scale benches move the spot in dc sweeps from a settled
   point, each position starting from the one before (29 positions in about 36 s), where the
   transient staircases held each position for 300 us.
+- Newton from the settled state of other params failed where it was tried (code 16 to 17 at
+  tt, k = 0 to k = 1 at twice the light at ss_cold, the first point of a sweep settled at
+  another position at ss_cold), and the gmin steps, source steps and transient operating
+  point that ngspice then tried took minutes each without giving a point that could be taken.
+  Every point is therefore settled at its own params, sweeps start at the settled position,
+  and `optran 1 0 0 0 1u 0` leaves plain Newton alone, so a failed point is settled again at
+  once (about 12 s instead of several minutes).
+
+## Power-ups stopping at the hold release
+
+- Failure: at ss_cold most power-ups of the cell stopped with a time step too small at the
+  release of the hold (code 0 of the trim sweep with the 10 us, 1 ns, 100 us and 300 us ramps,
+  each at 604 us on the 300 us ramp), ngspice naming the row well diode of row 0.
+- Cause: numerical, in second-order gear at the release, where every line's switch opens
+  and the tail keepers turn off. A batch run of a deck at the same code and ramp passed, and
+  itl4 = 100 in the session stopped at the same 604.363 us.
+- Fix: a power-up that stops so is repeated with backward Euler (`maxord=1`), which passed
+  with the 10 us and 300 us ramps at about three times the CPU time, and the next point of
+  the bench starts with what passed.
 
 ## Trim staircase stalls on the well diodes
 
