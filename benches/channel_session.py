@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from check_state import state_problems  # noqa: E402
-from spice_session import FlaggedPoint, SpiceError, SpiceSession, flag_names  # noqa: E402
+from spice_session import FlaggedPoint, SpiceError, SpiceSession, flag_names, op_flags  # noqa: E402
 import trim  # noqa: E402
 
 # TRIM CONDITION
@@ -33,6 +33,13 @@ RESET_CODE = 16
 NODESETS = ROOT / "benches" / "nodeset.inc"
 DEFAULT_GMIN_FACTOR = "10"
 RETRY_GMIN_FACTORS = ("3", "1.5", "5")
+
+# SETTLED SWEEPS
+# From every node's voltage of a converged point, the devices' inner nodes included,
+# plain Newton finishes in a few iterations, and a dc sweep then takes each point from
+# the one before. ngspice's limits of 100 iterations for an operating point and 50 for a
+# sweep point are raised, because past them it falls back to gmin stepping from scratch.
+NEWTON = ".option itl1=2000 itl2=500"
 
 # Vectors that Channel.op reads to judge the state, so a bench's save list must hold them.
 STATE = ("v(vout)", "v(vref)", "v(xchan.xopen.strhi)", "v(xchan.xopen.strlo)")
@@ -228,6 +235,73 @@ class Channel:
             if found:
                 self.session.command(f"option gminfactor={self.gmin_factor}")
         raise SpiceError(f"{point}: ngspice flagged the operating point on every gmin path: " + "; ".join(found))
+
+    def settle(self, stimulus, **params):
+        """Reload with stimulus and the last point of the current plot as nodesets for
+        every node, then set params. The plot must hold every node, so no save list may
+        stand before the analysis that gave it."""
+        names = [name for name in self.session.vectors()
+                 if "(" not in name and not name.endswith("#branch") and name != "time"]
+        if not names:
+            raise SpiceError("the plot holds no node voltages to settle from")
+        nodesets = "\n".join(f".nodeset v({name})={float(self.session.vector(name)[-1]):.9g}" for name in names)
+        self.load(stimulus + "\n" + NEWTON + "\n" + nodesets, "settled")
+        if params:
+            self.set(**params)
+
+    def sweep(self, source, values, names, point):
+        """A dc sweep of a voltage source over evenly spaced values, each point from the one
+        before. Refused where ngspice flags the sweep, ends it early, or any point lies far
+        from the sane state. Returns the named vectors."""
+        values = np.asarray(values, dtype=float)
+        step = values[1] - values[0] if len(values) > 1 else 0
+        if not step or np.abs(np.diff(values) - step).max() > 1e-9 * abs(step):
+            raise ValueError("a sweep needs two or more evenly spaced values")
+        self.session.command("save " + " ".join(dict.fromkeys(STATE + tuple(names))))
+        lines = self.session.command(f"dc {source} {values[0]:.9g} {values[-1]:.9g} {step:.9g}")
+        flagged = op_flags(lines)
+        if flagged:
+            raise SpiceError(f"{point}: ngspice flagged the sweep of {source}: {flagged[0].strip()}")
+        swept = np.real(self.session.vector("v-sweep"))
+        if len(swept) != len(values) or np.abs(swept - values).max() > 1e-6 * max(1, np.abs(values).max()):
+            raise SpiceError(f"{point}: the sweep of {source} gave {len(swept)} points, not {len(values)}")
+        vout, vref, high, low = (np.real(self.session.vector(name)) for name in STATE)
+        for number, value in enumerate(values):
+            found = state_problems([(vout[number] - vref[number]) * 1e3], [(high[number] - low[number]) * 1e3])
+            if found:
+                raise SpiceError(f"{point}, {source} = {value:g}: false operating point: " + "; ".join(found))
+        return {name: np.real(self.session.vector(name)) for name in names}
+
+    def ops(self, source, values, names, point):
+        """One operating point from the nodesets a value of a dc source, as Channel.op
+        takes it. Returns the named values as arrays."""
+        self.session.command("save " + " ".join(dict.fromkeys(STATE + tuple(names))))
+        found = []
+        for value in values:
+            self.session.command(f"alter {source} dc = {value:g}")
+            found.append(self.op(*names, point=f"{point} {value:g}"))
+        return dict(zip(names, np.array(found).T))
+
+    def swept_ops(self, stimulus, source, values, names, point, **params):
+        """The named vectors over values of a dc source at params, from a session that
+        holds stimulus with its nodesets and no save list: one operating point at the
+        first value, then a dc sweep from its settled state. Where the sweep is refused,
+        stimulus is loaded again with its nodesets and every value takes an operating
+        point of its own, with a line that says so."""
+        if params:
+            self.set(**params)
+        self.session.command(f"alter {source} dc = {values[0]:g}")
+        self.op(point=f"{point} {values[0]:g}")
+        try:
+            self.settle(stimulus, **params)
+            return self.sweep(source, values, names, point)
+        except SpiceError as error:
+            print(f"retry: the sweep of {point} was refused ({str(error).splitlines()[0]}); "
+                  f"one operating point a value instead", flush=True)
+        self.load(stimulus, nodesets=True)
+        if params:
+            self.set(**params)
+        return self.ops(source, values, names, point)
 
     def close(self):
         self.session.close()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Centroid transfer at code 16: 29 spot positions, one operating point each from the nodesets."""
+"""Centroid transfer at code 16: 29 spot positions, a dc sweep from one operating point from the nodesets."""
 
 import numpy as np
 
@@ -15,15 +15,8 @@ STIMULUS = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT
 
 def main():
     channel = Channel(STIMULUS, condition(), nodesets=True)
-    channel.session.command("save " + " ".join(STATE))
-
-    # one operating point a position, because the first point of a dc sweep takes a
-    # plain Newton step, which runs into a singular matrix on some dies
-    points = []
-    for position in POSITIONS:
-        channel.session.command(f"alter vpos dc = {position:g}")
-        points.append(channel.op(*STATE, point=f"position {position:.2f}"))
-    vout, vref, high, low = np.array(points).T
+    found = channel.swept_ops(STIMULUS, "vpos", POSITIONS, STATE, "position")
+    vout, vref, high, low = (found[name] for name in STATE)
     channel.close()
 
     error = (vout - ideal_moment(POSITIONS, vref)) * 1e3

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -87,3 +88,86 @@ def test_gmin_factor_of_a_deck():
     assert gmin_factor(NODESETS.read_text()) == "2"
     assert gmin_factor(".options reltol=1e-4 gminfactor = 3\n") == "3"
     assert gmin_factor("V1 A 0 1\n") == "10"
+
+
+# SWEEPS
+POSITIONS = np.arange(5) / 4
+
+
+class SweepSession(FakeSession):
+    """Answers a dc sweep with the given lines and vectors, and records loads."""
+
+    def __init__(self, lines=(), vectors=None, answers=()):
+        super().__init__(answers)
+        self.lines = list(lines)
+        self.swept = dict(vectors or sweep_vectors())
+
+    def command(self, line):
+        self.commands.append(line)
+        return self.lines if line.startswith("dc ") else []
+
+    def vector(self, name):
+        return np.asarray(self.swept[name])
+
+    def reset(self):
+        self.commands.append("reset")
+
+
+def sweep_vectors(count=len(POSITIONS), **changed):
+    found = {"v-sweep": POSITIONS[:count]}
+    found.update({name: np.full(count, value) for name, value in SANE.items()})
+    found.update(changed)
+    return found
+
+
+def swept_channel(session):
+    found = Channel.__new__(Channel)
+    found.session = session
+    found.gmin_factor = "2"
+    found.temp = 27
+    return found
+
+
+def test_clean_sweep_gives_its_vectors():
+    chan = swept_channel(SweepSession())
+    found = chan.sweep("vpos", POSITIONS, ["v(vout)"], "position")
+    assert list(found["v(vout)"]) == [1.21] * len(POSITIONS)
+    assert chan.session.commands[-1] == "dc vpos 0 1 0.25"
+
+
+def test_flagged_sweep_is_refused():
+    chan = swept_channel(SweepSession(lines=[SINGULAR]))
+    with pytest.raises(SpiceError, match="flagged the sweep of vpos"):
+        chan.sweep("vpos", POSITIONS, ["v(vout)"], "position")
+
+
+def test_short_sweep_is_refused():
+    chan = swept_channel(SweepSession(vectors=sweep_vectors(count=3)))
+    with pytest.raises(SpiceError, match="3 points, not 5"):
+        chan.sweep("vpos", POSITIONS, ["v(vout)"], "position")
+
+
+def test_false_point_in_a_sweep_is_refused():
+    vout = np.array([1.21, 1.21, 2.6, 1.21, 1.21])
+    chan = swept_channel(SweepSession(vectors=sweep_vectors(**{"v(vout)": vout})))
+    with pytest.raises(SpiceError, match="vpos = 0.5: false operating point"):
+        chan.sweep("vpos", POSITIONS, ["v(vout)"], "position")
+
+
+def test_uneven_values_are_no_sweep():
+    chan = swept_channel(SweepSession())
+    with pytest.raises(ValueError):
+        chan.sweep("vpos", [0, 0.25, 0.75], ["v(vout)"], "position")
+
+
+def test_refused_sweep_falls_back_to_one_point_a_value(capsys):
+    chan = swept_channel(SweepSession(lines=[VMAX], answers=[None] * (1 + len(POSITIONS))))
+    loads = []
+    chan.load = lambda stimulus, nodesets=False: loads.append(nodesets)
+    chan.settle = lambda stimulus, **params: loads.append("settled")
+    found = chan.swept_ops("STIMULUS", "vpos", POSITIONS, ["v(vout)"], "position", light=2)
+    assert loads == ["settled", True]
+    assert list(found["v(vout)"]) == [1.21] * len(POSITIONS)
+    assert chan.session.commands.count("op") == 1 + len(POSITIONS)
+    assert "alterparam light = 2" in chan.session.commands
+    assert capsys.readouterr().out.startswith("retry: the sweep of position was refused")
