@@ -3,7 +3,7 @@
 
 import numpy as np
 
-from channel_session import ROOT, SPOT, STATE, Channel, condition, report
+from channel_session import ROOT, SPOT, Channel, condition, report
 from spice_session import SpiceError
 
 POSITIONS = np.arange(29) / 4
@@ -16,16 +16,22 @@ STIMULUS = SPOT.replace(".param light=0", ".param light=1") + f"\n.include {ROOT
 def main():
     channel = Channel(STIMULUS, condition(), nodesets=True)
 
-    # one operating point a position at each light, as in the transfer
+    # The positions at full light as in the transfer. The other lights sweep from the
+    # settled state at full light, and where that sweep is refused they start afresh from
+    # an operating point of their own.
     outputs = {}
     for light in LIGHTS:
-        channel.set(light=light)
-        channel.session.command("save " + " ".join(STATE))
-        found = []
-        for position in POSITIONS:
-            channel.session.command(f"alter vpos dc = {position:g}")
-            found.append(channel.op("v(vout)", point=f"light {light:g} position {position:.2f}")[0])
-        outputs[light] = np.array(found)
+        point = f"light {light:g} position"
+        if outputs:
+            try:
+                channel.set(light=light)
+                outputs[light] = channel.sweep("vpos", POSITIONS, ["v(vout)"], point)["v(vout)"]
+                continue
+            except SpiceError as error:
+                print(f"retry: the sweep of {point} from full light was refused "
+                      f"({str(error).splitlines()[0]}); it starts from its own operating point", flush=True)
+                channel.load(STIMULUS, nodesets=True)
+        outputs[light] = channel.swept_ops(STIMULUS, "vpos", POSITIONS, ["v(vout)"], point, light=light)["v(vout)"]
     channel.close()
 
     # largest move at any position against the unscaled transfer
