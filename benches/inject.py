@@ -10,18 +10,16 @@ from channel_session import INJECTION, ROOT, Channel, condition, position_mv, re
 from tester import cosim_include
 
 # TESTER
-# 100 kHz clock with 5 ns edges, reset released at 1 ms, start pulsed at 1.05 ms, each
-# through 100 Ohm. The controller holds each input for 100 clocks. The channel powers up
-# dark from 0 V node voltages during the first millisecond, because an operating point
-# with dark rows is not found reliably.
+# Reset released at 1 ms and start pulsed at 1.05 ms, each through 100 Ohm, and the
+# 100 kHz clock inside ctrl_cosim.inc. The controller holds each input for 100 clocks.
+# The channel powers up dark from 0 V node voltages during the first millisecond,
+# because an operating point with dark rows is not found reliably.
 TESTER = """
-Vclk CLKSRC 0 PULSE(0 {vddd} 2u 5n 5n 4.995u 10u)
-Rclk CLKSRC CLK 100
 Vrst RSTSRC 0 PWL(0 0 1m 0 1.000005m {vddd})
 Rrst RSTSRC RSTN 100
 Vstart STARTSRC 0 PWL(0 0 1.05m 0 1.050005m {vddd} 1.07m {vddd} 1.070005m 0)
 Rstart STARTSRC START 100
-Xctrl CLK RSTN START INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE shrike_ctrl_cosim
+Xctrl RSTN START INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE shrike_ctrl_cosim
 Cbusy BUSY 0 20f
 Cdone DONE 0 20f
 """
