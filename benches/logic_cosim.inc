@@ -53,13 +53,51 @@ Rtrimout otrimout TRIMOUT 100
 
 * LOGIC ON ITS SUPPLY
 * Each output of the logic leaves through two inverters on VDDD, so a pin stays near
-* 0 V while VDDD is down, as on the chip, whatever the register holds.
-.subckt shrike_logic_supplied VDDD CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
+* 0 V while VDDD is down, as on the chip, whatever the register holds. The logic is
+* shrike_logic_cosim with the tester clock from a digital oscillator inside, rising
+* every 10 us from 10 us on. The clock reaches no analog block, and an analog source
+* put two breakpoints into the transient at each edge. Both resets are asynchronous, so
+* edges before their release change nothing. The outputs have 5 ns edges, because with
+* 1 ns edges and no clock edge nearby the transient stopped with a time step too small.
+.subckt shrike_logic_supplied VDDD RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
 + INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE
 + TRIMX0 TRIMX1 TRIMX2 TRIMX3 TRIMX4 TRIMY0 TRIMY1 TRIMY2 TRIMY3 TRIMY4 TRIMOUT
-Xlogic CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE
-+ cinj0 cinj1 cinj2 cinj3 cinj4 cinj5 cinj6 cinj7 cbusy cdone
-+ ctrimx0 ctrimx1 ctrimx2 ctrimx3 ctrimx4 ctrimy0 ctrimy1 ctrimy2 ctrimy3 ctrimy4 ctrimout shrike_logic_cosim
+Vcntl CNTL 0 1
+Aclk CNTL dclk tester_clock
+.model tester_clock d_osc cntl_array=[0 1] freq_array=[100k 100k] duty_cycle=0.5 init_phase=180
+Ain [RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE] [drstn dstart dtrimrstn dshift ddata dupdate] logic_in
+.model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
+Alogic [dupdate ddata dshift dtrimrstn dstart drstn dclk]
++ [dtrimout dtrimy4 dtrimy3 dtrimy2 dtrimy1 dtrimy0 dtrimx4 dtrimx3 dtrimx2 dtrimx1 dtrimx0
++ ddone dbusy dinj7 dinj6 dinj5 dinj4 dinj3 dinj2 dinj1 dinj0] logic_rtl
+.model logic_rtl d_cosim simulation="ivlng" delay=1n
++ sim_args=["$ROOT/build/rtl/shrike_logic_cosim.vvp"]
+Aout [dinj0 dinj1 dinj2 dinj3 dinj4 dinj5 dinj6 dinj7 dbusy ddone
++ dtrimx0 dtrimx1 dtrimx2 dtrimx3 dtrimx4 dtrimy0 dtrimy1 dtrimy2 dtrimy3 dtrimy4 dtrimout]
++ [oinj0 oinj1 oinj2 oinj3 oinj4 oinj5 oinj6 oinj7 obusy odone
++ otrimx0 otrimx1 otrimx2 otrimx3 otrimx4 otrimy0 otrimy1 otrimy2 otrimy3 otrimy4 otrimout] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=5n t_fall=5n
+Rlinj0 oinj0 cinj0 100
+Rlinj1 oinj1 cinj1 100
+Rlinj2 oinj2 cinj2 100
+Rlinj3 oinj3 cinj3 100
+Rlinj4 oinj4 cinj4 100
+Rlinj5 oinj5 cinj5 100
+Rlinj6 oinj6 cinj6 100
+Rlinj7 oinj7 cinj7 100
+Rlbusy obusy cbusy 100
+Rldone odone cdone 100
+Rltrimx0 otrimx0 ctrimx0 100
+Rltrimx1 otrimx1 ctrimx1 100
+Rltrimx2 otrimx2 ctrimx2 100
+Rltrimx3 otrimx3 ctrimx3 100
+Rltrimx4 otrimx4 ctrimx4 100
+Rltrimy0 otrimy0 ctrimy0 100
+Rltrimy1 otrimy1 ctrimy1 100
+Rltrimy2 otrimy2 ctrimy2 100
+Rltrimy3 otrimy3 ctrimy3 100
+Rltrimy4 otrimy4 ctrimy4 100
+Rltrimout otrimout ctrimout 100
 Xdinj0 VDDD cinj0 binj0 shrike_logic_driver
 Xdinj1 VDDD cinj1 binj1 shrike_logic_driver
 Xdinj2 VDDD cinj2 binj2 shrike_logic_driver

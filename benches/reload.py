@@ -6,7 +6,7 @@ the supplies ramp and the host reloads the code through shrike_logic."""
 import numpy as np
 
 from channel_session import INJECTION, RESET_CODE, SPOT, Channel, condition, report, trim_search
-from tester import clock, code_of, logic_block, pwl, serial_load, sources
+from tester import code_of, logic_block, pwl, serial_load, sources
 
 # LIGHT
 # A 1 nA spot at position 2.25 over 200 pA on every row, lit from the start.
@@ -23,7 +23,9 @@ DIRECT_STOP = 1.5e-3
 # for an update at 2.05 ms, with the chosen code on trim_y, which drives the channel, and
 # a check code with mixed bits on trim_x. A die trimmed at the reset code would show
 # nothing of the serial path, so the two codes are then loaded the other way round, for
-# an update at 3.05 ms. Each phase is read at its end.
+# an update at 3.05 ms. Each phase is read at its end. The tester clock runs inside
+# shrike_logic_supplied, rising every 10 us, and the host counts its cycles from the
+# rise at 1.02 ms.
 VDDD_UP = 1.0e-3
 FIRST_RISE = 1.02e-3
 RESET_RELEASE = 1.035e-3
@@ -45,7 +47,7 @@ Vref REFSRC 0 PWL(0 0 10u 0 {{10u + 100u*1.2/vdd}} 1.2)
 Rref REFSRC VREF 1k
 """
 
-LOGIC_PINS = ("Xlogic VDDD CLK RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE\n"
+LOGIC_PINS = ("Xlogic VDDD RSTN START TRIMRSTN TRIMSHIFT TRIMDATA TRIMUPDATE\n"
               "+ INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 BUSY DONE\n"
               "+ HTRIMX0 HTRIMX1 HTRIMX2 HTRIMX3 HTRIMX4 HTRIMY0 HTRIMY1 HTRIMY2 HTRIMY3 HTRIMY4 TRIMOUT\n"
               "+ shrike_logic_supplied\n"
@@ -61,13 +63,12 @@ def check_code(code):
 
 
 def host(code, second):
-    """Tester sources at VDDD levels through 100 Ohm: clock, resets, start, and the serial
+    """Tester sources at VDDD levels through 100 Ohm: resets, start, and the serial
     loads of (x, y) = (second, code) and then (code, second). Returns the text and the two
     update edges."""
     first = serial_load(second, code, FIRST_RISE, RELOAD_CYCLE)
     then = serial_load(code, second, FIRST_RISE, CHECK_CYCLE)
     text = sources({
-        "clk": clock(FIRST_RISE),
         "rstn": pwl([(RESET_RELEASE, 1)]),
         "start": "0",
         "trimrstn": pwl([(RESET_RELEASE, 1)]),
