@@ -586,3 +586,34 @@ ss_cold after four attempts (cell_startup, 100 pA a line, k = 0).
   250 kHz GBW adds its phase.
 - Fix: shrike_linecap puts 1 pF of cap_cmim at VCY in the cell, beside the core's 0.6 pF.
   0.6 pF gave 48.5 deg at tt, too close to the limit. shrike_core and shrike_buffer stay as the channel has them.
+
+## Channel benches over the CI budget
+
+- Failure: the channel's command benches alone took about 190 of the 180 CPU-minutes that
+  CI may use. Under full load error took 4930 s for its 30 runs, trim 3522 s, inject
+  1913 s, reload 1234 s, transfer 1181 s and scale 790 s.
+- Cause: transfer and scale took one operating point a spot position, each by about 500
+  gmin iterations from the nodesets. error took its 29 positions from a 9.7 ms staircase in
+  transient after the trim search. In inject and reload the tester's analog clock put two
+  breakpoints into the co-simulated transient at each of its edges.
+- Fix: transfer, scale and error take one operating point from the nodesets, load the
+  channel again with every node's voltage of that point as a nodeset (the devices' inner
+  nodes too), raise ngspice's iteration limits (itl1 2000, itl2 500) and sweep the spot in
+  dc, each point from the one before. A sweep that ngspice flags, that ends early or that
+  holds a point far from the sane state is refused, and the bench falls back to its former
+  method with a "retry:" line. The controller in inject and the logic in reload take the
+  clock from a digital oscillator on the tester's edges, and their outputs have 5 ns edges,
+  because with 1 ns edges and no clock edge nearby the transient stopped with a time step
+  too small. A largest step of 10 us in place of 2 us stopped inject with a time reversal
+  in the co-simulation. At tt on the nominal die the CPU time fell from 50 to 9 s
+  (transfer), 182 to 16 s (scale), 105 to 69 s (error), 509 to 185 s (inject) and 274 to
+  156 s (reload). Every figure stayed within 0.01 mV of the former one at tt, ss_cold and
+  ff_hot and on two mismatch samples at tt. The largest moves were in transfer, whose
+  single operating points had ended up to 18 uV (ss_cold) from the point that the sweep
+  and the staircase both find.
+- Not fixed: trim keeps one operating point a code by gmin steps, about 56 s a run at tt.
+  Plain Newton from the settled state of code 16 did not finish at codes 15, 17, 0 and 31
+  and fell back to gmin steps after 17 to 22 s a code. With the shifters' nodes left out
+  of the nodesets it finished at two of four codes, in 3.7 s, twice the time of the gmin
+  steps. A gmin factor of 10 took 76 s and one of 5 took 91 s for the 32 codes, against
+  56 s at 2.
