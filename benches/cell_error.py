@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Error of both axes after trim: trim search at 27 C and 3.3 V from one injection sequence,
 then the spot along the diagonal at the corner, with no deep current (k = 0) and with as
-much deep current as shallow (k = 1), each a dc sweep from a settled operating point."""
+much deep current as shallow (k = 1), each a dc sweep from a settled operating point, or a staircase of the spot in a transient where
+Newton or the sweep fails (SettledCell.settled_sweep)."""
 
 import numpy as np
 
@@ -31,8 +32,7 @@ def main():
         point = f"k {deep}, diagonal"
         cell.apply(codex=chosen.x.code, codey=chosen.y.code, light=1, k=deep, sequence=0,
                    posx=QUARTERS[0], posy=0, tie=1)
-        cell.settled_op(point)
-        found = cell.sweep("vposx", QUARTERS, SAVED, point)
+        found = cell.settled_sweep("vposx", QUARTERS, SAVED, point)
         for axis in ("x", "y"):
             position = found[f"v(pos{axis})"]
             if np.abs(position - QUARTERS).max() > 1e-6:

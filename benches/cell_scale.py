@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Both outputs of the cell with every current scaled by 0.5 and by 2, and each output while
-the spot crosses the other axis, each a dc sweep of the spot from a settled operating point."""
+the spot crosses the other axis, each a dc sweep of the spot from a settled operating point,
+or a staircase of the spot in a transient where Newton or the sweep fails (SettledCell.settled_sweep)."""
 
 import numpy as np
 
@@ -25,8 +26,7 @@ def main():
     for light in LIGHTS:
         point = f"light {light:g}, diagonal"
         cell.apply(codex=16, codey=16, light=light, k=0, posx=QUARTERS[0], posy=0, tie=1)
-        cell.settled_op(point)
-        outputs[light] = cell.sweep("vposx", QUARTERS, OUTPUTS, point)
+        outputs[light] = cell.settled_sweep("vposx", QUARTERS, OUTPUTS, point)
     for axis in ("x", "y"):
         name = f"v(vout{axis})"
         half = np.abs(outputs[0.5][name] - outputs[1][name]).max() * 1e3
@@ -40,12 +40,10 @@ def main():
     # must not move.
     point = f"x held at {CROSSING_AT:g}"
     cell.apply(codex=16, codey=16, light=1, k=0, posx=CROSSING_AT, posy=QUARTERS[0], tie=0)
-    cell.settled_op(point)
-    held_x = cell.sweep("vposy", QUARTERS, OUTPUTS, point)["v(voutx)"]
+    held_x = cell.settled_sweep("vposy", QUARTERS, OUTPUTS, point)["v(voutx)"]
     point = f"y held at {CROSSING_AT:g}"
     cell.apply(codex=16, codey=16, light=1, k=0, posx=QUARTERS[0], posy=CROSSING_AT, tie=0)
-    cell.settled_op(point)
-    held_y = cell.sweep("vposx", QUARTERS, OUTPUTS, point)["v(vouty)"]
+    held_y = cell.settled_sweep("vposx", QUARTERS, OUTPUTS, point)["v(vouty)"]
     for name, values in (("x", held_x), ("y", held_y)):
         print(f"axis {name} held at {CROSSING_AT:g} while the other crosses (mV from its mean): "
               + " ".join(f"{1e3 * (value - values.mean()):+.3f}" for value in values))

@@ -5,6 +5,7 @@ the measurement run in the same session, as for the channel.
 """
 
 import pathlib
+import re
 
 import numpy as np
 
@@ -137,6 +138,22 @@ SETTLE_TRIES = (("10u", 2), ("10u", 1), ("1n", 1), ("300u", 1))
 # the same for a transient of a bench
 TRAN_TRIES = (("10u", 2), ("10u", 1), ("1n", 1))
 
+# TRANSIENT READINGS
+# At ss_cold plain Newton from a settled power-up failed at some points (trim codes 0 to 3,
+# twice the light on the diagonal) with every ramp and order, and a dc sweep from such a
+# point failed at its first value. A bench that allows it then reads the settled transient
+# itself: the state at the end of the power-up, or at the end of each dwell of a staircase
+# of the swept source, taken only where both outputs moved at most DRIFT_MV in the last
+# DRIFT_WINDOW and the state is sane. The outputs settle to 5 % of a corner-to-corner jump
+# within 200 us (cell_settle); with a time constant of 70 us, a drift of 0.02 mV in the
+# last 100 us leaves at most 0.007 mV still to come, under a hundredth of the smallest
+# figure a transient reading is judged by (the 2.5 mV trim step).
+DRIFT_MV = 0.02
+DRIFT_WINDOW = 100e-6
+# One staircase step: 7 time constants of 70 us, so a quarter-step move of about 25 mV
+# settles to within the drift limit before its reading.
+DWELL = 500e-6
+
 
 def node_voltages(session):
     """Every circuit node's voltage at the end of the current plot, by name, the devices'
@@ -194,31 +211,80 @@ class SettledCell(Cell):
         self.restore(**self.params, tramp=ramp)
         self.session.command(f"option maxord={order}")
         self.session.tran("1u", self.settle_time, 0, 10e-6, uic=True)
+        self.transient_end = self.transient_state(point, [self.settle_time])
         found = node_voltages(self.session)
         nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
         self.load(self.stimulus + "\n" + nodesets)
         self.apply(**self.params)
 
-    def settled_op(self, point):
+    def settled_op(self, point, transient=False):
         """An operating point at the current params from a power-up settled at those
         params, tried with each ramp and order of SETTLE_TRIES in turn until ngspice finds
         a point that it does not flag and that lies near the sane state. Each point is
         settled afresh: Newton from the settled state of other params failed where it was
         tried (one trim code to the next at tt, k = 0 to k = 1 at twice the light at
         ss_cold). The next point starts from the try that passed, since a die and corner
-        that needed backward Euler once needed it at most points (ss_cold)."""
+        that needed backward Euler once needed it at most points (ss_cold).
+
+        With transient, a bench that reads only the state vectors takes the end of a
+        power-up whose Newton step failed, where that end has settled (see TRANSIENT
+        READINGS), with a line that says so; self.newton_failed then tells a sweep that
+        a dc sweep from this point cannot start. Where Newton passes, the line printed
+        gives how far the transient's end lay from the operating point."""
+        self.newton_failed = False
         tries = SETTLE_TRIES[self.first_try:]
         for number, (ramp, order) in enumerate(tries):
             try:
                 self.settle(point, ramp, order)
-                found = self.checked_op(point)
-                self.first_try = SETTLE_TRIES.index((ramp, order))
-                return found
             except SpiceError as error:
                 if number + 1 == len(tries):
                     raise
                 print(f"{point}: settling with a ramp of {ramp} and order {order} failed: "
                       f"{str(error).splitlines()[0]}", flush=True)
+                continue
+            try:
+                found = self.checked_op(point)
+            except SpiceError as error:
+                reading, problem = self.transient_end
+                if transient and not problem:
+                    self.first_try = SETTLE_TRIES.index((ramp, order))
+                    self.newton_failed = True
+                    print(f"retry: {point}: Newton from the settled state failed "
+                          f"({str(error).splitlines()[0]}); the power-up's end is read instead", flush=True)
+                    return [float(vector[0]) for vector in reading]
+                if number + 1 == len(tries):
+                    raise
+                print(f"{point}: Newton from the power-up with a ramp of {ramp} and order {order} failed: "
+                      f"{str(error).splitlines()[0]}"
+                      + (f"; its end was not read: {problem}" if transient else ""), flush=True)
+                continue
+            self.first_try = SETTLE_TRIES.index((ramp, order))
+            reading, problem = self.transient_end
+            print(f"{point}: the power-up's end lay {1e3 * (reading[0][0] - found[0]):+.4f} mV (x) and "
+                  f"{1e3 * (reading[1][0] - found[1]):+.4f} mV (y) from the operating point"
+                  + (f" ({problem})" if problem else ""), flush=True)
+            return found
+
+    def transient_state(self, point, ends):
+        """The state vectors of the current transient at each moment of ends, and what
+        bars them as readings (empty where nothing does): an output that moved more than
+        DRIFT_MV in the DRIFT_WINDOW before a moment, or a state far from the sane one."""
+        time = np.real(np.asarray(self.session.vector("time")))
+        vectors = [np.real(np.asarray(self.session.vector(name))) for name in self.state]
+        if time[-1] < ends[-1] * (1 - 1e-9):
+            raise SpiceError(f"{point}: the transient ended at {time[-1]:g} s, before {ends[-1]:g} s")
+        reading = [np.interp(ends, time, vector) for vector in vectors]
+        problems = []
+        for number, end in enumerate(ends):
+            for axis, vector in zip("xy", vectors[:2]):
+                drift = 1e3 * (reading["xy".index(axis)][number] - np.interp(end - DRIFT_WINDOW, time, vector))
+                if abs(drift) > DRIFT_MV:
+                    problems.append(f"at {end * 1e3:.3f} ms VOUT{axis.upper()} moved {drift:+.4f} mV "
+                                    f"in the last {DRIFT_WINDOW * 1e6:g} us, more than {DRIFT_MV} mV")
+            voutx, vouty, vref, highx, lowx, highy, lowy = (values[number] for values in reading)
+            problems += state_problems([(voutx - vref) * 1e3, (vouty - vref) * 1e3],
+                                       [(highx - lowx) * 1e3, (highy - lowy) * 1e3])
+        return reading, "; ".join(problems)
 
     def checked_op(self, point):
         self.session.op()
@@ -252,6 +318,63 @@ class SettledCell(Cell):
             if found:
                 raise SpiceError(f"{point}, {source} = {value:g}: false operating point: " + "; ".join(found))
         return {name: np.real(np.asarray(self.session.vector(name))) for name in names}
+
+    def settled_sweep(self, source, values, names, point):
+        """The named vectors over values of a voltage source: a settled operating point at
+        the first value and a dc sweep from it, or where Newton or the sweep fails, a
+        staircase of the source read at the end of each dwell, with a line that says so."""
+        try:
+            self.settled_op(point, transient=True)
+            if not self.newton_failed:
+                return self.sweep(source, values, names, point)
+        except SpiceError as error:
+            print(f"retry: {point}: {str(error).splitlines()[0]}", flush=True)
+        print(f"retry: {point}: {source} stepped in a transient, {DWELL * 1e6:g} us a value, "
+              f"after a {self.settle_time * 1e3:g} ms power-up at its first value", flush=True)
+        return self.staircase(source, values, names, point)
+
+    def staircase(self, source, values, names, point, dwell=DWELL):
+        """The named vectors over values of a dc voltage source of the stimulus, from one
+        transient that powers up at the first value for the settle time and then holds
+        each value for dwell, read at the end of each dwell. Refused where an output
+        drifts or a state lies far from the sane one at a reading (TRANSIENT READINGS).
+        The ramp and order tried first are those of the last settled point."""
+        values = np.asarray(values, dtype=float)
+        pattern = re.compile(rf"^({re.escape(source)}\s+\S+\s+\S+)\s+dc\s+\S+\s*$", re.I | re.M)
+        if len(pattern.findall(self.stimulus)) != 1:
+            raise ValueError(f"the stimulus has no single dc source line of {source}")
+        stimulus = pattern.sub(lambda match: match[1] + " " + stairs(values, self.settle_time, dwell), self.stimulus)
+        ends = [self.settle_time + (number + 1) * dwell for number in range(len(values))]
+        tries = SETTLE_TRIES[self.first_try:]
+        for number, (ramp, order) in enumerate(tries):
+            self.load(stimulus)
+            self.restore(**self.params, tramp=ramp)
+            self.session.command(f"option maxord={order}")
+            try:
+                self.session.tran("1u", ends[-1], 0, 10e-6, uic=True)
+                break
+            except SpiceError as error:
+                if "timestep too small" not in str(error).lower() or number + 1 == len(tries):
+                    raise
+                print(f"{point}: the staircase stopped with a time step too small with a ramp of {ramp} "
+                      f"and order {order}; repeated with the next", flush=True)
+            finally:
+                self.session.command("option maxord=2")
+        reading, problem = self.transient_state(point, ends)
+        if problem:
+            raise SpiceError(f"{point}: staircase of {source}: {problem}")
+        time = np.real(np.asarray(self.session.vector("time")))
+        return {name: np.interp(ends, time, np.real(np.asarray(self.session.vector(name)))) for name in names}
+
+
+def stairs(values, start, dwell, edge=1e-6):
+    """PWL text that holds values[0] until start + dwell and each later value for one dwell,
+    changing over edge."""
+    points = [f"0 {values[0]:.9g}"]
+    for number in range(1, len(values)):
+        moment = start + number * dwell
+        points.append(f"{moment:.9g} {values[number - 1]:.9g} {moment + edge:.9g} {values[number]:.9g}")
+    return "PWL(" + " ".join(points) + ")"
 
 
 def injection_readings(cell):

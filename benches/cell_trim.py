@@ -23,11 +23,13 @@ def main():
     # operating point of its own from a settled power-up at that code: a staircase of
     # codes in one transient stopped with a time step too small at a code change, and a
     # dc sweep or Newton from the nodesets of another code did not finish, because a code
-    # change flips the level-shifter latches of the trim bits.
+    # change flips the level-shifter latches of the trim bits. Where Newton from the
+    # settled power-up fails (codes 0 to 3 at ss_cold), the power-up's settled end is read
+    # (TRANSIENT READINGS in cell_session).
     found = {"voutx": [], "vouty": []}
     for code in CODES:
         cell.apply(codex=code, codey=code, light=1, k=0)
-        voutx, vouty = cell.settled_op(f"code {code}")[:2]
+        voutx, vouty = cell.settled_op(f"code {code}", transient=True)[:2]
         found["voutx"].append(voutx)
         found["vouty"].append(vouty)
     found = {name: np.array(values) for name, values in found.items()}

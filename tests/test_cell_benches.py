@@ -7,7 +7,9 @@ import pytest
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent / "benches")]
 
 import cell_loops  # noqa: E402
-from cell_session import SettledCell  # noqa: E402
+import types  # noqa: E402
+
+from cell_session import DRIFT_MV, STATE, SettledCell, stairs  # noqa: E402
 
 FREQUENCY = np.logspace(1, 6, 51)
 
@@ -79,3 +81,63 @@ def test_a_sweep_needs_evenly_spaced_values(values):
     # refused before ngspice is asked, so no session is needed
     with pytest.raises(ValueError, match="evenly spaced"):
         SettledCell.sweep(None, "vposx", values, (), "test point")
+
+
+# TRANSIENT READINGS
+def test_stairs_hold_each_value_until_its_reading():
+    text = stairs([0.0, 0.25, 0.5], 2e-3, 500e-6)
+    numbers = [float(word) for word in text[4:-1].split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    # each value holds up to the end of its dwell, where it is read
+    assert np.interp([2.5e-3, 3e-3, 3.5e-3], times, levels) == pytest.approx([0.0, 0.25, 0.5])
+    assert times == sorted(times)
+
+
+def test_a_staircase_needs_one_dc_line_of_its_source():
+    cell = types.SimpleNamespace(stimulus="Vposy POSY TIE dc {posy}", settle_time=2e-3)
+    with pytest.raises(ValueError, match="single dc source line of vposx"):
+        SettledCell.staircase(cell, "vposx", [0.0, 0.25], (), "test point")
+
+
+class PlotOf:
+    """A stand-in for a session's transient plot: time and the state vectors."""
+
+    def __init__(self, time, vectors):
+        self.vectors = dict(vectors, time=time)
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def settling_plot(time, tail_mv):
+    """Both outputs 20 mV above VREF = 1.65 V with an exponential tail of tail_mv at 1 ms
+    and a time constant of 100 us; string spans of 90 mV."""
+    out = 1.67 + 1e-3 * tail_mv * np.exp(-(time - 1e-3) / 100e-6)
+    fixed = {"v(vref)": 1.65, "v(xcell.xopen.strhix)": 1.695, "v(xcell.xopen.strlox)": 1.605,
+             "v(xcell.xopen.strhiy)": 1.695, "v(xcell.xopen.strloy)": 1.605}
+    vectors = {"v(voutx)": out, "v(vouty)": out}
+    vectors.update({name: np.full_like(time, value) for name, value in fixed.items()})
+    return PlotOf(time, vectors)
+
+
+def test_a_settled_transient_is_read():
+    time = np.linspace(0, 2e-3, 2001)
+    cell = types.SimpleNamespace(session=settling_plot(time, 1.0), state=STATE)
+    reading, problem = SettledCell.transient_state(cell, "test point", [2e-3])
+    assert problem == ""
+    assert reading[0][0] == pytest.approx(1.67, abs=1e-6)
+
+
+def test_a_drifting_transient_is_refused():
+    # 1 mV of tail at 1 ms is still 0.045 mV at 2 ms, and moves more than DRIFT_MV in 100 us
+    time = np.linspace(0, 2e-3, 2001)
+    cell = types.SimpleNamespace(session=settling_plot(time, 1000.0 * DRIFT_MV * 50), state=STATE)
+    reading, problem = SettledCell.transient_state(cell, "test point", [2e-3])
+    assert "VOUTX moved" in problem and "VOUTY moved" in problem
+
+
+def test_a_transient_that_ends_early_is_refused():
+    time = np.linspace(0, 1.5e-3, 1501)
+    cell = types.SimpleNamespace(session=settling_plot(time, 0.0), state=STATE)
+    with pytest.raises(Exception, match="ended at"):
+        SettledCell.transient_state(cell, "test point", [2e-3])

@@ -602,6 +602,33 @@ ss_cold through four attempts (cell_startup, 100 pA a line, k = 0). The fifth me
   with the 10 us and 300 us ramps at about three times the CPU time, and the next point of
   the bench starts with what passed.
 
+## Newton failing from settled power-ups at ss_cold
+
+- Failure: in signoff sim at ss_cold (schematic blocks, extracted core), cell_scale found no
+  operating point at twice the light on the diagonal: Newton from the settled power-up failed
+  after each ramp and order but the last, and the dc sweep from the point that passed failed
+  at its first value. cell_trim failed the same way at codes 0 to 3 and stopped.
+- Cause: not found. The power-up's end is settled (it lay within 0.003 mV of the operating
+  point wherever Newton passed: light 1, 0.5 and both crossings at ss_cold), so Newton starts
+  close to the solution and still does not converge at some points.
+- Fix: benches that read only the two outputs and the string ends (cell_trim, cell_error,
+  cell_scale) take the power-up's end where Newton fails, only where both outputs moved at
+  most 0.02 mV in its last 100 us and the state is sane, and step the spot in a transient,
+  500 us a position, where a dc sweep cannot start or fails. Each such fallback prints a
+  `retry:` line. The loop bench still needs a converged operating point for its ac analysis
+  and is unchanged. With it cell_scale at ss_cold gave 0.10 mV (X) and 0.17 mV (Y) of shift and
+  0.0004 and 0.0009 mV of crossing move (signoff sim cell_scale --corner ss_cold --samples 0,
+  21 minutes, two staircases), and cell_loops at ss_cold kept at least 48.0 deg (network_y
+  bright) in 33 minutes, so its pending row is gone.
+- Still open: the trim sweep at ss_cold then runs, but each of its 32 power-ups needs
+  backward Euler (second-order gear stops at the hold release), about 3 minutes each, some 95
+  minutes against the bench's 40. A staircase of codes in one backward-Euler transient
+  (500 us a code after a 1 ms power-up) stopped with a time step too small on the row 0 well
+  diode at the change from code 4 to 5. Starting each code's transient from the last code's
+  end (.ic of every node, uic) did not hold the state: VOUTY fell 346 mV from VREF within
+  500 us and the transient then stopped on the same diode. cell_trim's rows at ss_cold stay
+  in signoff/pending.
+
 ## Trim staircase stalls on the well diodes
 
 - Failure: a transient that stepped both codes every 300 us stopped with a time step too
