@@ -43,8 +43,9 @@ class Cell(Channel):
     """The cell on the pixel network, with the rig's reference, codes and loads."""
 
     def load(self, stimulus, name="session", supplies=True, logic="", nodesets=False, instance=CELL):
-        """Load the cell with this stimulus, as Channel.load does. instance is the line
-        that places the cell, so that a loop bench can place shrike_cell_open."""
+        """Load the cell with this stimulus, as Channel.load does, in place of every
+        circuit and plot loaded before. instance is the line that places the cell, so that
+        a loop bench can place shrike_cell_open."""
         corner = self.corner
         if nodesets:
             raise SpiceError("the cell has no nodeset file: its operating points come from SettledCell")
@@ -63,6 +64,8 @@ class Cell(Channel):
             ".end",
         ])
         pathlib.Path(f"{name}.sp").write_text(deck)
+        # every earlier circuit and plot goes first; no caller reads one after a load
+        self.session.clear()
         self.session.load(deck, replace={"$ROOT": ROOT})
         self.temp = corner["temp"]
 

@@ -309,6 +309,17 @@ class SpiceSession:
                     pass
         return found
 
+    def clear(self):
+        """Remove this session's circuits and plots. A bench that loads the circuit again
+        and again reads what it needs first: the cell's plots keep every node of every
+        transient, and a trim sweep of the cell that kept them grew to 6 GB."""
+        if self.closed:
+            raise SpiceError("the session is closed")
+        for _ in range(self._circuits):
+            self._lib.dll.ngSpice_Command(b"remcirc")
+        self._circuits = 0
+        self._lib.dll.ngSpice_Command(b"destroy all")
+
     # CLOSE
     def close(self):
         """Remove this session's circuits and plots, so the next session starts clean."""
