@@ -347,7 +347,8 @@ Each finding is kept here with the bench or run that covers it. Figures for thes
        law); tests/test_trim.py (column offsets of each sign); benches/trim_col_design.sp
        (all 32 codes of the column core with ideal tails, ``make col_design``);
        ``cell_trim`` (codes 0 to 31 of both axes on the whole cell, rows
-       ``cell_trim_monotonic_x`` and ``_y``).
+       ``cell_trim_monotonic_x`` and ``_y``; met at tt in the CI run of fff4246, ss_cold and
+       ff_hot past the bench's time and in signoff/pending).
    * - X1
      - In a harness with ideal tail sinks, the column centroid loop kept 38 deg in the
        bright field: the PMOS mirror's pole at IA sits near the crossover at every light,

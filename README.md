@@ -140,45 +140,42 @@ mismatch samples where a row has them. The rows after the locked ones are the pr
 from the design reviews. Both configurations gave SIGNOFF PASS in that run, and every row,
 the stretch goals included, is met. doc/datasheet.md gives the same figures with their margins.
 
-The two-axis cell's own rows come from the CI run of commit c2fdc5c on a clean clone (empty
-HOME), on a machine that also ran part of the cell's Monte Carlo record for the first 65
-minutes of that run. They simulate the extracted shrike_core and every other block as a
-schematic on the bench's pixel network, each axis against its own ideal moment. The channel
-rows above are the same circuits and benches as in the run of 59bcf40 (the cell adds blocks
-beside them, and shrike_bias only brings out its gate line BG).
+The two-axis cell's own rows come from the CI run of commit fff4246 on a clean clone (empty
+HOME), on an otherwise idle 8-core machine. It ended SIGNOFF PASS for signoff/core.toml and
+SIGNOFF OPEN for signoff/shrike.toml (exit 0): every row was met except the cell's trim rows at
+ss_cold and ff_hot, which ran into their time-out and stand in signoff/pending. It took
+82.7 minutes and 480 CPU-minutes (28662 s user, 112 s system, as `/usr/bin/time -v` printed
+them), far over the 30 minutes and 180 CPU-minutes that CI is meant to stay within; signoff/pending
+lists that too. The cell rows simulate the extracted shrike_core and every other block as a
+schematic on the bench's pixel network, each axis against its own ideal moment. Figures are the
+worst over tt, ss_cold and ff_hot unless a corner is named.
 
 | cell row | limit | X (columns, VOUTX) | Y (rows, VOUTY) | status |
 |---|---|---|---|---|
-| error after trim, 29 diagonal positions, k = 0 and k = 1, three corners | at most 4 mV (stretch 3 mV) | 2.16 mV (ss_cold) | 1.74 mV (tt) | met, stretch met |
-| error after trim over 3 fixed mismatch samples at tt | at most 4 mV | 1.96 mV (sample 1) | 1.51 mV (sample 3) | met |
-| shift with every current scaled by 0.5 and by 2 | at most 2 mV | 0.59 mV (ff_hot) | 1.06 mV (ff_hot) | met |
-| move while the spot crosses the other axis, own position held at 2.25 | at most 1 mV | 0.004 mV (ff_hot) | 0.002 mV (ff_hot) | met |
+| error after trim, 29 diagonal positions, k = 0 and k = 1, three corners | at most 4 mV (stretch 3 mV) | 2.41 mV (ss_cold) | 1.21 mV (ss_cold) | met, stretch met |
+| error after trim over 3 fixed mismatch samples at tt | at most 4 mV | 2.75 mV (sample 2) | 1.49 mV (sample 3) | met |
+| shift with every current scaled by 0.5 and by 2 | at most 2 mV | 0.52 mV (ff_hot) | 0.59 mV (ff_hot) | met |
+| move while the spot crosses the other axis, own position held at 2.25 | at most 1 mV | 0.0006 mV (ff_hot) | 0.0009 mV (ss_cold) | met |
 | settling to 5% after a spot jump from pixel (0, 0) to (7, 7) and back | at most 200 us | 109 us (ff_hot) | 99 us (ff_hot) | met |
-| output at the end of each 1 ms injection step after trim, controller acting | at most 5 mV | 1.80 mV (ff_hot) | 4.70 mV (ff_hot) | met |
-| trim range, step and monotonicity | at least 15 mV, at most 2.5 mV | no figure | no figure | not measured (pending) |
-| supply current of the cell at tt | at most 12 uA | 8.87 uA for both axes | | met |
-| start-up after 10 us and 1 ms ramps, 100 pA a line | at most 1000 us | 1444 us (ss_cold, 10 us ramp), both outputs | | unmet (pending) |
+| output at the end of each 1 ms injection step after trim, controller acting | at most 5 mV | 1.83 mV (ff_hot) | 4.22 mV (ff_hot) | met |
+| trim range and step at tt | at least +-15 mV, at most 2.5 mV, monotonic | +18.7/-17.6 mV, 1.21 mV, monotonic | +22.0/-20.6 mV, 1.43 mV, monotonic | met at tt; ss_cold and ff_hot not measured (pending) |
+| phase margin, centroid loop, normal and bright field | at least 45 deg | 81.1 / 63.7 deg (ss_cold) | 69.3 / 48.0 deg (ss_cold) | met |
+| phase margin, coupled input loops (row, column, pair, common, split) | at least 45 deg | 51.7 deg (common, ff_hot) | | met |
+| supply current of the cell at tt | at most 12 uA | 8.91 uA for both axes | | met |
+| start-up after 10 us and 1 ms ramps, 100 pA a line | at most 1000 us | 891 us (ss_cold, 10 us ramp) | | met |
 | every line against VREF after the power-up hold is released | at most 20 mV | 3.44 mV (ff_hot) | | met |
 | every line against VREF 2 ms after an all-dark power-up | at most 50 mV | 10.9 mV (ff_hot) | | met |
 
-That CI run is not green. After 80 minutes it was still running the cell's loop bench at tt
-and ff_hot, whose limit is 40 minutes, and the same bench had already found no clean operating
-point at ss_cold (code 16, twice the light, spot on pixel (3, 3)). That run did not list those
-rows in signoff/pending, so its verdict will be SIGNOFF FAIL. Commit 062a821 lists them, and
-its own CI run, and that of 956d1b6 (a tidy-up of the cell session), have not been made. The loop bench's phase margins at tt that had printed by
-then were at least 52.7 deg. In the runs of the same circuits while they were designed (signoff sim at each
-corner, schematic blocks), the coupled input loops kept at least 51.7 deg (every line broken
-together, ff_hot), the X centroid loop 63.5 deg and the Y centroid loop 48.0 deg in the bright
-field (4.8 nA on every row, code 31, ss_cold).
+At ss_cold plain Newton from a settled power-up fails at some points. There the error and
+scale benches read the settled end of the power-up and step the spot in a transient, 500 us a
+position, and the trim bench reads each power-up's end, each only where both outputs moved at
+most 0.02 mV in the last 100 us; each such reading prints a `retry:` line in the run's
+command.log (2 in cell_error, 4 in cell_scale, 6 in cell_trim at ss_cold in that run). Where
+Newton passed, the power-up's end lay within 0.003 mV of the operating point.
 
 The Y injection figure at ff_hot is close to its limit because the row well diodes leak
 about 9 pA a row at 70 C (and ngspice adds 4.8 pA of gmin across each), which is a dark
-current on the rows that the trim at 27 C does not see. The cell's trim sweep gives no figure,
-because ngspice stops it with a time step too small on those well diodes, and it stands in
-signoff/pending. The start-up after a 10 us ramp stayed above 1000 us at tt and ss_cold in
-that run. Since then the hold keeps the core tails near their working voltages (attempt 5 in
-doc/failures.md), and `signoff sim` gives 891 us at worst (ss_cold) on all three corners and
-both ramps, so its pending row is gone. No CI run has the change yet.
+current on the rows that the trim at 27 C does not see.
 
 The Monte Carlo record of the cell (doc/montecarlo_cell.md, commit c2fdc5c) holds 19 of the
 30 samples asked at tt, stopped to give the CI run the machine: the worst error after trim is

@@ -629,6 +629,17 @@ ss_cold through four attempts (cell_startup, 100 pA a line, k = 0). The fifth me
   500 us and the transient then stopped on the same diode. cell_trim's rows at ss_cold stay
   in signoff/pending.
 
+## Cell sessions holding every plot
+
+- Failure: in the clean-clone CI run of 25167ae the three cell_trim runs, one cell_loops run
+  and one cell_scale run held 2.5 to 6 GB each, the machine's 23 GB were used up, and the run
+  was stopped before its end.
+- Cause: a cell session loads the circuit again for every power-up, and ngspice kept every
+  circuit and every transient plot, each with all of the cell's nodes, until the session closed.
+- Fix: Cell.load removes the session's circuits and plots before it loads (SpiceSession.clear);
+  every bench reads what it needs before the next load. A trim sweep at tt then stayed at
+  180 MB after six codes.
+
 ## Trim staircase stalls on the well diodes
 
 - Failure: a transient that stepped both codes every 300 us stopped with a time step too
