@@ -325,9 +325,7 @@ class SpiceSession:
         """Remove this session's circuits and plots, so the next session starts clean."""
         if self.closed:
             return
-        for _ in range(self._circuits):
-            self._lib.dll.ngSpice_Command(b"remcirc")
-        self._lib.dll.ngSpice_Command(b"destroy all")
+        self.clear()
         self.closed = True
 
     def __enter__(self):
