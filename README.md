@@ -128,17 +128,18 @@ order. The test also draws a copy patched to swap one A and one B half of pair 3
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`, whose `make check` runs `signoff run` on
-signoff/core.toml and signoff/shrike.toml) on a clean clone of commit 59bcf40 with an empty
-HOME, on an otherwise idle machine. It took 28.5 minutes on 8 cores and used 196 CPU-minutes
-(11682 s user and 59 s system, as `/usr/bin/time -v` printed them), which is above the 180
-CPU-minutes that CI is meant to stay within, and signoff/pending lists it. An earlier clean-clone
-run of f202b03, whose circuits and benches are the same, gave the same figures. The channel rows simulate the extracted
-shrike_core with the other blocks schematic, which the sign-off prints as "on the schematic".
-Each figure is the worst over the corners tt, ss_cold and ff_hot, and over the 10 fixed
-mismatch samples where a row has them. The rows after the locked ones are the project's own,
-from the design reviews. Both configurations gave SIGNOFF PASS in that run, and every row,
-the stretch goals included, is met. doc/datasheet.md gives the same figures with their margins.
+The channel's figures below come from the CI run (`.ci/run`, whose `make check` runs
+`signoff run` on signoff/core.toml and signoff/shrike.toml) on a clean clone of commit fff4246
+with an empty HOME, on an otherwise idle 8-core machine; the paragraph before the cell's table
+gives that run's time. The channel rows simulate the extracted shrike_core with the other blocks
+schematic, which the sign-off prints as "on the schematic". Each figure is the worst over the
+corners tt, ss_cold and ff_hot, and over the 10 fixed mismatch samples where a row has them.
+The rows after the locked ones are the project's own, from the design reviews. Every channel
+row, the stretch goals included, is met in that run, and signoff/core.toml gave SIGNOFF PASS.
+The run of 59bcf40, before the channel's benches took their spot positions in dc sweeps and
+their logic clock from a digital oscillator, gave the same figures to the digits printed here
+except three: 0.990 mV of typical transfer error, 0.0912 ns of hold slack and 0.00079 mV of
+reload error. doc/datasheet.md still gives the figures of 59bcf40 with their margins.
 
 The two-axis cell's own rows come from the CI run of commit fff4246 on a clean clone (empty
 HOME), on an otherwise idle 8-core machine. It ended SIGNOFF PASS for signoff/core.toml and
@@ -194,7 +195,7 @@ The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| centroid transfer error, offset removed, typical | at most 4 mV | 0.990 mV | tt | met |
+| centroid transfer error, offset removed, typical | at most 4 mV | 0.997 mV | tt | met |
 | centroid transfer error, offset removed, every corner | at most 4 mV | 1.14 mV | ss_cold | met |
 | centroid error against the ideal first moment, every spot position, after trim, across mismatch seeds | at most 4 mV | 2.73 mV | ss_cold sample 3 | met |
 | stretch: error after trim at most 3 mV | at most 3 mV | 2.73 mV | ss_cold sample 3 | met (stretch) |
@@ -217,7 +218,7 @@ The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 | self-checking bench failures | at most 0 | 0 | tt | met |
 | outputs unknown after reset | at most 0 | 0 | tt | met |
 | worst setup slack, slow and fast corners | at least 0 ns | 5997 ns | tt (slow library) | met |
-| worst hold slack, slow and fast corners | at least 0 ns | 0.0912 ns | tt (fast library) | met |
+| worst hold slack, slow and fast corners | at least 0 ns | 0.0961 ns | tt (fast library) | met |
 | routing, DRC and antenna violations | at most 0 | 0 | tt | met |
 | every row against VREF 2 ms after an all-dark power-up (dark-row pull-down) | at most 50 mV | 12.6 mV | ff_hot | met |
 | each row's peak above its set point after a supply ramp (input clamp and pull-down) | at most 20 mV | 1.39 mV | ff_hot tramp=1e-05 | met |
@@ -230,7 +231,7 @@ The channel (signoff/shrike.toml, extracted core, other blocks schematic):
 | phase margin of the centroid loop with 2.4 nA on every input, codes 0, 16 and 31 | at least 45 deg | 52.5 deg | ss_cold | met |
 | largest trim step over fixed mismatch seeds, every corner | at most 2.5 mV | 1.84 mV | ff_hot sample 6 | met |
 | trim monotonic over fixed mismatch seeds, every corner | at least 1 | 1 | every corner and sample | met |
-| output after a power-up and a reload of the code through the logic block, against the same code applied directly | at most 0.3 mV | 0.00079 mV | tt | met |
+| output after a power-up and a reload of the code through the logic block, against the same code applied directly | at most 0.3 mV | 0.00077 mV | ff_hot | met |
 | time from a code change (16 to 0, 0 to 31, 16 to 31, and 0 to 16 at the shifters' release) until the output is within 0.5 mV of its final value | at most 1000 us | 291 us | ff_hot (release) | met |
 | largest output disturbance during those code changes, printed | no limit | 631 mV | ff_hot (release) | measured (stretch) |
 

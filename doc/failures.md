@@ -626,8 +626,10 @@ ss_cold through four attempts (cell_startup, 100 pA a line, k = 0). The fifth me
   (500 us a code after a 1 ms power-up) stopped with a time step too small on the row 0 well
   diode at the change from code 4 to 5. Starting each code's transient from the last code's
   end (.ic of every node, uic) did not hold the state: VOUTY fell 346 mV from VREF within
-  500 us and the transient then stopped on the same diode. cell_trim's rows at ss_cold stay
-  in signoff/pending.
+  500 us and the transient then stopped on the same diode. In the CI run of fff4246 the sweep
+  also ran out of its 40 minutes at ff_hot (code 21 of 31 reached; ss_cold reached code 14),
+  where second-order gear stopped at the hold release too and the power-ups ran in backward
+  Euler. cell_trim's rows at ss_cold and ff_hot stay in signoff/pending; tt met them.
 
 ## Cell sessions holding every plot
 
